@@ -1,0 +1,7 @@
+# Entry point
+
+import sys
+
+from .cli import main
+
+sys.exit(main())

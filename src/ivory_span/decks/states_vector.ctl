@@ -1,0 +1,6 @@
+* vector @index@
+@assignments@
+op
+@readings@
+echo "vector @index@ @report@"
+destroy all

@@ -1,0 +1,128 @@
+# Index grids, bilinear interpolation and refinement
+
+from bisect import bisect_right
+from dataclasses import dataclass, field
+from typing import Callable
+
+Point = tuple[float, float]
+Values = dict[str, float]
+
+
+class GridError(ValueError):
+    pass
+
+
+def bracket(axis: list[float] | tuple[float, ...], value: float) -> int:
+    """Index of the interval used for value, the edge intervals beyond the axis
+    (OpenSTA extrapolates from them)."""
+    if len(axis) < 2:
+        raise GridError(f"an axis needs two points, not {list(axis)}")
+    return min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)
+
+
+def bilinear(index_1, index_2, values, x: float, y: float) -> float:
+    """Interpolates values[i][j] at (index_1 = x, index_2 = y) as OpenSTA's
+    table model does for a two-axis table."""
+    i, j = bracket(index_1, x), bracket(index_2, y)
+    x0, x1 = index_1[i], index_1[i + 1]
+    y0, y1 = index_2[j], index_2[j + 1]
+    u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def exceeds(error: float, reference: float, percent: float, absolute: float) -> bool:
+    return error > max(abs(reference) * percent / 100.0, absolute)
+
+
+@dataclass
+class MidpointError:
+    point: Point
+    table: str
+    error: float
+    reference: float
+
+    @property
+    def percent(self) -> float:
+        return 100.0 * self.error / abs(self.reference) if self.reference else float("inf")
+
+
+@dataclass
+class Refinement:
+    index_1: list[float]
+    index_2: list[float]
+    values: dict[Point, Values]
+    worst: MidpointError | None
+    rounds: int
+    capped: list[str] = field(default_factory=list)
+
+    def table(self, name: str) -> list[list[float]]:
+        return [[self.values[(x, y)][name] for y in self.index_2] for x in self.index_1]
+
+
+def midpoints(axis: list[float]) -> list[tuple[float, float, float]]:
+    return [(low, high, (low + high) / 2) for low, high in zip(axis, axis[1:])]
+
+
+def judge(axis_values, other_values, make_point, values, percent, absolute):
+    """Returns the failing intervals of one axis with their worst error ratio, and
+    the worst midpoint error of the axis."""
+    failing: dict[float, float] = {}
+    worst: MidpointError | None = None
+    worst_ratio = -1.0
+    for low, high, middle in midpoints(axis_values):
+        for other in other_values:
+            simulated = values[make_point(middle, other)]
+            for name, reference in simulated.items():
+                estimate = (values[make_point(low, other)][name] + values[make_point(high, other)][name]) / 2
+                error = abs(estimate - reference)
+                ratio = error / max(abs(reference) * percent / 100.0, absolute)
+                if ratio > worst_ratio:
+                    worst_ratio = ratio
+                    worst = MidpointError(make_point(middle, other), name, error, reference)
+                if exceeds(error, reference, percent, absolute):
+                    failing[middle] = max(failing.get(middle, 0.0), ratio)
+    return failing, worst, worst_ratio
+
+
+def refine(index_1, index_2, simulate: Callable[[list[Point]], dict[Point, Values]],
+           percent: float = 2.5, absolute: float = 0.001, max_points: int = 13) -> Refinement:
+    """Simulates every grid point and the midpoint of every interval in each axis.
+    A midpoint whose linear estimate from its interval misses the simulation by more
+    than the bound becomes a grid point, worst first, until an axis holds max_points."""
+    axis_1, axis_2 = sorted(index_1), sorted(index_2)
+    if len(set(axis_1)) != len(axis_1) or len(set(axis_2)) != len(axis_2):
+        raise GridError("an index holds a value twice")
+    if len(axis_1) > max_points or len(axis_2) > max_points:
+        raise GridError(f"the starting grid has more than {max_points} points an axis")
+    values: dict[Point, Values] = {}
+    rounds = 0
+    while True:
+        rounds += 1
+        wanted = [(x, y) for x in axis_1 for y in axis_2]
+        wanted += [(middle, y) for _, _, middle in midpoints(axis_1) for y in axis_2]
+        wanted += [(x, middle) for x in axis_1 for _, _, middle in midpoints(axis_2)]
+        missing = list(dict.fromkeys(point for point in wanted if point not in values))
+        if missing:
+            results = simulate(missing)
+            absent = [point for point in missing if point not in results]
+            if absent:
+                raise GridError(f"the simulation returned no values at {absent[:3]}")
+            values.update(results)
+
+        failing_1, worst_1, ratio_1 = judge(axis_1, axis_2, lambda m, o: (m, o), values, percent, absolute)
+        failing_2, worst_2, ratio_2 = judge(axis_2, axis_1, lambda m, o: (o, m), values, percent, absolute)
+        worst = worst_1 if ratio_1 >= ratio_2 else worst_2
+
+        capped = []
+        added = False
+        for axis, failing, label in ((axis_1, failing_1, "index_1"), (axis_2, failing_2, "index_2")):
+            for middle in sorted(failing, key=failing.get, reverse=True):
+                if len(axis) >= max_points:
+                    capped.append(label)
+                    break
+                axis.append(middle)
+                added = True
+            axis.sort()
+        if not added:
+            return Refinement(axis_1, axis_2, values, worst, rounds, capped)

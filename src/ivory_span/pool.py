@@ -1,0 +1,159 @@
+# Deck pool and content-addressed cache
+
+import hashlib
+import os
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from joblib import Parallel, delayed
+
+from . import ngspice
+
+INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\S+)", re.I)
+LIBRARY = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)", re.I)
+SECTION_START = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.I)
+SECTION_END = re.compile(r"^\s*\.endl\b", re.I)
+OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.I)
+SOURCEPATH = re.compile(r"^\s*setcs\s+sourcepath\s*=\s*\((.*)\)", re.I)
+
+_file_digests: dict[tuple[str, int, int], str] = {}
+
+
+@dataclass(frozen=True)
+class Job:
+    deck: str
+    spiceinit: str
+    env: tuple[tuple[str, str], ...]
+    label: str
+    options: tuple[str, ...] = field(default=())
+
+
+def default_cache() -> Path:
+    return Path(os.environ.get("IVORY_CACHE", "build/cache")).resolve()
+
+
+def default_runs() -> Path:
+    return Path(os.environ.get("IVORY_RUNS", "build/runs")).resolve()
+
+
+def file_digest(path: Path) -> str:
+    stat = path.stat()
+    key = (str(path), stat.st_size, stat.st_mtime_ns)
+    if key not in _file_digests:
+        _file_digests[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _file_digests[key]
+
+
+def expand(text: str, env: dict[str, str]) -> str:
+    text = text.strip("'\"")
+    return re.sub(r"\$(\w+)", lambda match: env.get(match.group(1), os.environ.get(match.group(1), match.group(0))), text)
+
+
+def search_path(spiceinit: str, env: dict[str, str]) -> list[Path]:
+    folders: list[Path] = []
+    for line in spiceinit.splitlines():
+        match = SOURCEPATH.match(line)
+        if match:
+            folders += [Path(expand(word, env)) for word in match.group(1).split() if word != "$sourcepath"]
+    return folders
+
+
+def locate(name: str, base: Path, folders: list[Path], env: dict[str, str]) -> Path:
+    path = Path(expand(name, env))
+    candidates = [path] if path.is_absolute() else [base / path] + [folder / path for folder in folders]
+    for candidate in candidates:
+        if candidate.is_file():
+            return candidate.resolve()
+    raise FileNotFoundError(f"deck loads {name}, which is in none of {[str(c) for c in candidates]}")
+
+
+def section_lines(lines: list[str], section: str | None) -> list[str]:
+    if section is None:
+        return lines
+    kept, inside = [], False
+    for line in lines:
+        start = SECTION_START.match(line)
+        if start and start.group(1).lower() == section.lower():
+            inside = True
+            continue
+        if inside and SECTION_END.match(line):
+            break
+        if inside:
+            kept.append(line)
+    return kept
+
+
+def loaded_files(deck: str, spiceinit: str, env: dict[str, str], base: Path) -> list[Path]:
+    """Every file that the deck and its .spiceinit load, followed through
+    .include, .lib sections and osdi lines."""
+    folders = search_path(spiceinit, env)
+    found: set[Path] = set()
+    visited: set[tuple[Path, str | None]] = set()
+    pending: list[tuple[list[str], Path]] = [(deck.splitlines(), base)]
+
+    for line in spiceinit.splitlines():
+        match = OSDI.match(line)
+        if match:
+            found.add(locate(match.group(1), base, folders, env))
+
+    while pending:
+        lines, folder = pending.pop()
+        for line in lines:
+            include, library = INCLUDE.match(line), LIBRARY.match(line)
+            if include:
+                path, section = locate(include.group(2), folder, folders, env), None
+            elif library:
+                path, section = locate(library.group(1), folder, folders, env), library.group(2)
+            else:
+                continue
+            if (path, section) in visited:
+                continue
+            visited.add((path, section))
+            found.add(path)
+            text = path.read_text(errors="replace").splitlines()
+            pending.append((section_lines(text, section), path.parent))
+    return sorted(found)
+
+
+def cache_key(job: Job, base: Path | None = None) -> str:
+    env = dict(job.env)
+    digest = hashlib.sha256()
+    for part in (job.deck, job.spiceinit, ngspice.version_line(), *job.options):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    for path in loaded_files(job.deck, job.spiceinit, env, base or Path.cwd()):
+        digest.update(str(path).encode())
+        digest.update(file_digest(path).encode())
+    return digest.hexdigest()
+
+
+def run_job(job: Job, cache: Path, runs: Path) -> str:
+    key = cache_key(job)
+    entry = cache / key[:2] / f"{key}.out"
+    if entry.is_file():
+        return entry.read_text()
+
+    folder = runs / key[:16]
+    if folder.exists():
+        shutil.rmtree(folder)
+    output = ngspice.run(job.deck, folder, job.spiceinit, dict(job.env), job.label)
+
+    # Write under a temporary name and rename, so an interrupted run leaves no half entry.
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    temporary = entry.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(output)
+    temporary.replace(entry)
+    shutil.rmtree(folder, ignore_errors=True)
+    return output
+
+
+def run_jobs(jobs: list[Job], workers: int | None = None, cache: Path | None = None,
+             runs: Path | None = None) -> list[str]:
+    cache, runs = cache or default_cache(), runs or default_runs()
+    if len(jobs) == 1 or workers == 1:
+        return [run_job(job, cache, runs) for job in jobs]
+    return Parallel(n_jobs=workers or os.cpu_count(), backend="loky")(
+        delayed(run_job)(job, cache, runs) for job in jobs)
+
