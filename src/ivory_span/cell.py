@@ -36,7 +36,7 @@ class PinResult:
 class CellResult:
     facts: CellFacts
     functions: dict[str, str]
-    leakage: dict[logic.Vector, float]          # in the library's leakage unit
+    leakage: dict[logic.Vector, float]          # watts
     pins: dict[tuple[str, str], PinResult] = field(default_factory=dict)   # (output, pin)
 
 

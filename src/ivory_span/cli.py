@@ -9,7 +9,7 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import cell as cells, gates, header as headers, kits, liberty, logic, nldm, pool
+from . import cell as cells, gates, header as headers, kits, liberty, logic, nldm, pool, report
 from .spec import read_spec
 
 
@@ -136,6 +136,16 @@ def check_gates(args) -> int:
     return 1 if found else 0
 
 
+def write_report(args) -> int:
+    fragments = Path(args.fragments) / args.kit / args.corner / "cells"
+    text = report.corner_report(args.kit, args.corner, fragments, Path(args.signoff_report), args.made_by)
+    out = Path(args.out) / args.kit / f"{args.corner}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ivory-span")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -163,6 +173,15 @@ def main(argv=None) -> int:
     gate.add_argument("--pending", default="signoff/pending")
     gate.add_argument("--kits", default="sky130hd,ihp-sg13g2")
     gate.set_defaults(run=check_gates)
+
+    summary_report = commands.add_parser("report", help="write reports/KIT/CORNER.md")
+    summary_report.add_argument("--kit", required=True)
+    summary_report.add_argument("--corner", required=True)
+    summary_report.add_argument("--fragments", default="lib")
+    summary_report.add_argument("--signoff-report", required=True)
+    summary_report.add_argument("--made-by", required=True, help="the command that made the fragments")
+    summary_report.add_argument("--out", default="reports")
+    summary_report.set_defaults(run=write_report)
 
     args = parser.parse_args(argv)
     return args.run(args)

@@ -10,6 +10,7 @@ from .ngspice import NgspiceError, number, render, template
 TIMING_NAMES = ["window", "delay1", "transition1", "delay2", "transition2",
                 "settled1", "settled2", "charge1", "charge2"]
 SETTLE_FRACTION = 0.005
+RERUNS = 3
 START_TIME = 1e-10
 MIN_WINDOW = 2e-9
 
@@ -215,13 +216,13 @@ def rerun_window(report: dict[str, float | None]) -> float:
 def measure(setting: Setting, cell: CellFacts, arc: Arc, points: list[TimingPoint],
             cache=None, runs=None) -> list[Measured]:
     """Runs the points in one deck. A point that fails or has not settled is run
-    again once with twice its window (at least three times its own delay plus
-    transition), and fails the arc after that."""
+    again with twice its window (at least three times its own delay plus
+    transition), at most RERUNS times, and fails the arc after that."""
     label = setting.label(cell.name, f"{arc.pin}->{arc.output}")
     results: list[Measured | None] = [None] * len(points)
     pending = list(range(len(points)))
     windows: dict[int, float] = {}
-    for attempt in range(2):
+    for attempt in range(1 + RERUNS):
         batch = [points[i] if attempt == 0 else
                  TimingPoint(points[i].slew, points[i].load, points[i].state, 2 * windows[i]) for i in pending]
         job = setting.job(timing_deck(setting, cell, arc, batch), label)
@@ -241,6 +242,6 @@ def measure(setting: Setting, cell: CellFacts, arc: Arc, points: list[TimingPoin
             break
     if pending:
         point = points[pending[0]]
-        raise NgspiceError(f"{label}: {len(pending)} points failed or did not settle with twice the window, "
+        raise NgspiceError(f"{label}: {len(pending)} points failed or did not settle after {RERUNS} longer windows, "
                            f"first at slew {point.slew} load {point.load} side state '{point.state.when}'")
     return results

@@ -18,7 +18,7 @@ SECTION_END = re.compile(r"^\s*\.endl\b", re.I)
 OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.I)
 SOURCEPATH = re.compile(r"^\s*setcs\s+sourcepath\s*=\s*\((.*)\)", re.I)
 
-_file_digests: dict[tuple[str, int, int], str] = {}
+_file_digests: dict[tuple, str] = {}
 
 
 @dataclass(frozen=True)
@@ -39,8 +39,10 @@ def default_runs() -> Path:
 
 
 def file_digest(path: Path) -> str:
+    # The change time is part of the key because tools can set a file's
+    # modification time back, and nothing sets the change time.
     stat = path.stat()
-    key = (str(path), stat.st_size, stat.st_mtime_ns)
+    key = (str(path), stat.st_ino, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns)
     if key not in _file_digests:
         _file_digests[key] = hashlib.sha256(path.read_bytes()).hexdigest()
     return _file_digests[key]
