@@ -80,7 +80,8 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - minor
      - Every point ends with ``destroy all``.
      - ``tests/test_runs.py`` bounds the growth of peak resident memory from a 10-point to a 250-point
-       sg13g2 deck to 30 MB (measured 17.9 MB and 18.7 MB).
+       sg13g2 deck to 30 MB. ``pytest -s tests/test_runs.py -k memory`` at commit abcf98f measured
+       17.9 MB at 10 points and 18.7 MB at 250 points.
 
 Cases from the second review
 ----------------------------
