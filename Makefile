@@ -1,5 +1,9 @@
 # ivory-span: characterisation, merge and sign-off
 
+# A recipe with a pipe must fail when any command of it fails, not only the last.
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
@@ -51,6 +55,7 @@ unit: setup
 	$(VENV)/bin/pytest -q tests
 
 signoff: setup
+	mkdir -p build
 	status=0; for kit in $(KITS); do \
 	  echo "signoff run signoff/$$kit.toml"; \
 	  signoff run signoff/$$kit.toml | tee build/signoff-$$kit.log || status=1; \

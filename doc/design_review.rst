@@ -97,16 +97,71 @@ Cases from the second review
      - A point counted as measured before its output had settled.
      - The output must be within 0.5% of the supply of its rail just before the second edge and at the
        end of the window, or the point is run again with a longer window (at most three times) and then
-       fails. The supply current check belongs to internal power, which is not built yet. Not simulated
-       at ss_n40C_1v28, which is not built yet.
+       fails. ``tests/test_review_cases.py`` runs the case on sky130 inv_1 at ss_n40C_1v28 (0.01 ns,
+       60 fF after a 26.7 fF neighbour). The window taken from the neighbour was 9.5 ns, because it
+       follows the slower edge, and the output was 0.174% short of its rail at the end, so the case
+       did not arise there. The accepted values agree with a run at ten times the window within 0.1%.
+       Where a window was too short (sg13g2 inv_1 at 0.90 V with 2 ns, 11% short of the rail), the
+       point was rejected and rerun. The supply current check belongs to internal power, which is not
+       built yet.
    * - 2
-     - The libraries stated no load or slew limit.
+     - The libraries stated no load or slew limit, and reduced-supply tables kept the nominal slew range.
      - Output pins carry ``max_capacitance`` and input pins ``max_transition`` from the last simulated
-       index. Extending the slew axis at the reduced supplies is not built yet (pending row
-       ``reduced_slew_axis``).
+       index. ``tests/test_review_cases.py`` shows the slew range case at sky130 tt_025C_1v20, where
+       inv_1 at the last point of its kit grid (1.5 ns, 0.181 pF) gives a rise_transition of 6.49 ns,
+       4.33 times the last slew index. That test is a listed miss until the slew axis is extended
+       (pending row ``reduced_slew_axis``). At sg13g2 typ_0p90V_25C, inv_1 gives 2.22 ns against a last
+       index of 2.51 ns. Only inv_1 was run as the driver.
    * - 3
      - One Verilog file a cell cannot hold the delays of every corner.
      - Not built yet. The pending row ``specify`` states one file a kit, corner and cell.
+
+Faults found by running the project
+-----------------------------------
+
+These faults were found on commit e7a4488 by running the project as a new user would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - fault
+     - failing case
+     - fix and test
+   * - F1
+     - ``make signoff`` piped ``signoff run`` into ``tee`` under ``/bin/sh``, where a pipeline returns
+       the status of ``tee``. A library with one garbled table made signoff print ``SIGNOFF FAIL`` and
+       exit 1, while ``make signoff`` and ``.ci/run`` exited 0.
+     - Recipes run under bash with ``-eu -o pipefail``. ``tests/test_make.py`` puts a stand-in
+       ``signoff`` that prints ``SIGNOFF FAIL`` and exits 1 first on the PATH, and asserts that
+       ``make signoff`` and ``tools/step signoff make signoff`` both fail, also when only the second kit
+       fails. The same tests fail on the old Makefile.
+   * - F2
+     - A cache entry cut in half, or filled with random bytes, was returned as it was. Every later run
+       failed with "102 of 205 points reported" or a ``UnicodeDecodeError``, and no message named the
+       entry.
+     - An entry holds the SHA-256 of its output in its first line, and an output is cached only after it
+       parses completely. An entry whose digest does not match, or whose output does not parse
+       completely, is reported with its file name, removed and simulated again. The key also hashes the
+       ngspice binary, its ``spinit`` and the code models that ``spinit`` names. ``tests/test_cache.py``
+       damages two entries of a sg13g2_inv_1 run both ways and gets a fragment byte-identical to the clean
+       run. ``tests/test_pool.py`` covers each kind of damage and an incomplete fresh output.
+   * - F3
+     - Two characterisations of one cell into one cache shared the run folder named by the first 16 hex
+       digits of the key, and each deleted it, so one died with ``FileNotFoundError`` on its
+       ``ngspice.log``.
+     - Every run gets a folder of its own, the key's first 16 digits and a unique suffix.
+       ``tests/test_cache.py`` starts two runs of sg13g2_inv_1 together into one cache and compares their
+       fragments. Both ``tests/test_cache.py`` cases fail on commit e7a4488.
+   * - F4
+     - Every error ended in a traceback of 18 to 67 lines, ``--kit nokit`` gave a raw ``KeyError``, and
+       the output folder was made before the cell names were checked.
+     - Bad input ends with one line and exit status 2, a failed run with one line naming kit, corner,
+       cell and arc and exit status 1, and ``--debug`` shows the traceback. Every kit fact and grid is read
+       before the first run, and the output folder is made only when the fragments are written.
+       ``tests/test_cli.py`` covers ``--kit nokit``, an unknown corner, a cell outside the cell list, a
+       cell that the kit lacks, a garbled spec line, a missing fragment, a missing or garbled pending list
+       and a stand-in ngspice that fails in a pool worker.
 
 CI step times
 -------------

@@ -1,6 +1,7 @@
 # Files a deck loads and the cache key
 
 import os
+import random
 
 import pytest
 
@@ -127,3 +128,145 @@ def test_missing_osdi_fails(tmp_path, monkeypatch):
     spiceinit = "osdi '$PDK_ROOT/osdi/psp103.osdi'\n"
     with pytest.raises(FileNotFoundError, match="psp103.osdi"):
         pool.loaded_files("* deck\n.end\n", spiceinit, {"PDK_ROOT": str(tmp_path)}, tmp_path)
+
+
+# cache entries and run folders
+
+OUTPUT = "".join(f"point {i} value={i * 0.5}\n" for i in range(40))
+
+
+def read_forty(output):
+    reports = ngspice.read_reports(output, "point", ["value"], "test")
+    if sorted(reports) != list(range(40)):
+        raise ngspice.NgspiceError(f"test: {len(reports)} of 40 points reported")
+    return reports
+
+
+class StandIn(list):
+    """Takes the place of ngspice.run and records its run folders."""
+    output = OUTPUT
+
+    def __call__(self, deck, folder, spiceinit, env, label):
+        assert folder.is_dir()
+        self.append(folder)
+        return self.output
+
+
+@pytest.fixture
+def simulator(monkeypatch):
+    stand_in = StandIn()
+    monkeypatch.setattr(ngspice, "run", stand_in)
+    return stand_in
+
+
+def job_and_entry(tmp_path):
+    job = Job("* deck\n.end\n", "", (), "test")
+    key = pool.cache_key(job)
+    return job, tmp_path / "cache" / key[:2] / f"{key}.out"
+
+
+def test_entry_round_trip(tmp_path):
+    entry = tmp_path / "entry.out"
+    pool.store_entry(entry, OUTPUT)
+    assert pool.load_entry(entry) == OUTPUT
+    assert list(tmp_path.iterdir()) == [entry]
+
+
+@pytest.mark.parametrize("damage", ["cut in half", "random bytes", "one byte changed", "no head"])
+def test_damaged_entry_fails_its_digest(tmp_path, damage):
+    entry = tmp_path / "entry.out"
+    pool.store_entry(entry, OUTPUT)
+    data = entry.read_bytes()
+    damaged = {
+        "cut in half": data[:len(data) // 2],
+        "random bytes": random.Random(1).randbytes(len(data)),
+        "one byte changed": data[:-10] + b"7" + data[-9:],
+        "no head": OUTPUT.encode(),
+    }[damage]
+    assert damaged != data
+    entry.write_bytes(damaged)
+    with pytest.raises(pool.EntryError, match="digest"):
+        pool.load_entry(entry)
+
+
+def test_entry_is_used_and_damage_is_simulated_again(tmp_path, simulator, capsys):
+    job, entry = job_and_entry(tmp_path)
+    cache, runs = tmp_path / "cache", tmp_path / "runs"
+    first = pool.run_job(job, cache, runs, read_forty)
+    assert len(simulator) == 1 and entry.is_file()
+    assert pool.run_job(job, cache, runs, read_forty) == first
+    assert len(simulator) == 1, "a sound entry was simulated again"
+
+    # Cut the entry in half, then fill it with random bytes
+    for count, damage in enumerate([lambda data: data[:len(data) // 2],
+                                    lambda data: random.Random(2).randbytes(len(data))], start=2):
+        entry.write_bytes(damage(entry.read_bytes()))
+        assert pool.run_job(job, cache, runs, read_forty) == first
+        message = capsys.readouterr().err
+        print(message, end="")
+        assert f"{entry}: damaged cache entry" in message
+        assert len(simulator) == count
+        assert pool.load_entry(entry) == OUTPUT
+
+
+def test_entry_that_parses_incompletely_is_simulated_again(tmp_path, simulator, capsys):
+    job, entry = job_and_entry(tmp_path)
+    pool.store_entry(entry, OUTPUT.split("point 20")[0])
+    assert len(pool.run_job(job, tmp_path / "cache", tmp_path / "runs", read_forty)) == 40
+    assert "20 of 40 points reported" in capsys.readouterr().err
+    assert len(simulator) == 1
+    assert pool.load_entry(entry) == OUTPUT
+
+
+def test_incomplete_output_is_not_cached(tmp_path, simulator):
+    job, entry = job_and_entry(tmp_path)
+    simulator.output = OUTPUT.replace("point 39 value=19.5\n", "")
+    with pytest.raises(ngspice.NgspiceError, match=r"39 of 40 points reported \(run folder .*runs"):
+        pool.run_job(job, tmp_path / "cache", tmp_path / "runs", read_forty)
+    assert not entry.exists()
+    assert simulator[0].is_dir(), "the folder of a failed run was removed"
+
+    # A later complete run is cached
+    simulator.output = OUTPUT
+    pool.run_job(job, tmp_path / "cache", tmp_path / "runs", read_forty)
+    assert pool.load_entry(entry) == OUTPUT
+
+
+def test_every_run_has_a_folder_of_its_own(tmp_path, simulator):
+    job, entry = job_and_entry(tmp_path)
+    for _ in range(2):
+        pool.run_job(job, tmp_path / "cache", tmp_path / "runs")
+        entry.unlink()
+    first, second = simulator
+    print("run folders:", first.name, second.name)
+    assert first != second
+    assert first.name.startswith(entry.stem[:16] + "-") and second.name.startswith(entry.stem[:16] + "-")
+    assert not first.exists() and not second.exists()
+
+
+def test_key_follows_the_simulator(tmp_path, monkeypatch):
+    binary, spinit, codemodel = tmp_path / "ngspice", tmp_path / "spinit", tmp_path / "analog.cm"
+    binary.write_bytes(b"\x7fELF build one")
+    spinit.write_text("codemodel analog.cm\n")
+    installed = [(binary, True), (spinit, True), (codemodel, False)]
+    monkeypatch.setattr(ngspice, "installation", lambda: tuple(installed))
+    job = Job("* deck\n.end\n", "", (), "test")
+    before = pool.cache_key(job, tmp_path)
+
+    # Another build with the same version line
+    binary.write_bytes(b"\x7fELF build two")
+    os.utime(binary, ns=(binary.stat().st_mtime_ns + 10**9,) * 2)
+    after_binary = pool.cache_key(job, tmp_path)
+    assert after_binary != before
+
+    # A code model that appears
+    codemodel.write_bytes(b"\x7fELF model")
+    installed[2] = (codemodel, True)
+    assert pool.cache_key(job, tmp_path) not in (before, after_binary)
+
+
+def test_installation_of_this_machine():
+    found = ngspice.installation()
+    print("ngspice installation:", [(str(path), present) for path, present in found])
+    assert found[0] == (ngspice.binary(), True)
+    assert found[1][0].name == "spinit" and found[1][1]

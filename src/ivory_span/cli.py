@@ -5,17 +5,36 @@ import json
 import os
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
 from joblib import Parallel, delayed
 
 from . import cell as cells, gates, header as headers, kits, liberty, logic, nldm, pool, report
-from .spec import read_spec
+from .grid import GridError
+from .ngspice import NgspiceError
+from .spec import SpecError, read_spec
+
+
+class UsageError(ValueError):
+    pass
+
+
+# Bad input ends with status 2, a failed run with status 1
+INPUT_ERRORS = (UsageError, SpecError, kits.KitError, headers.HeaderError, gates.PendingError,
+                liberty.MergeError, GridError, FileNotFoundError)
+RUN_ERRORS = (NgspiceError, logic.LogicError)
 
 
 def setting_for(spec_path: str, kit_name: str, corner_name: str):
     spec = read_spec(spec_path)
+    names = [kit.name for kit in spec.kits]
+    if kit_name not in names:
+        raise UsageError(f"--kit {kit_name}: not a kit of {spec_path} ({', '.join(names)})")
     kit = spec.kit(kit_name)
+    names = [corner.name for corner in kit.corners]
+    if corner_name not in names:
+        raise UsageError(f"--corner {corner_name}: not a corner of {kit.name} in {spec_path} ({', '.join(names)})")
     corner = kit.corner(corner_name)
     header = headers.read_header(corner.header)
     vdd = header.nom_voltage if corner.supply == "nominal" else float(corner.supply)
@@ -26,7 +45,7 @@ def setting_for(spec_path: str, kit_name: str, corner_name: str):
 
 def run_states(setting: nldm.Setting, facts: nldm.CellFacts, cache: Path, runs: Path) -> nldm.States:
     job = setting.job(nldm.states_deck(setting, facts), setting.label(facts.name, "states"))
-    return nldm.read_states(pool.run_job(job, cache, runs), setting, facts)
+    return pool.run_job(job, cache, runs, partial(nldm.read_states, setting=setting, cell=facts))
 
 
 def run_pin(setting, facts, arc, start, cache, runs):
@@ -59,16 +78,21 @@ def characterise(args) -> int:
     names = args.cells.split(",") if args.cells else list(kit.cells)
     unknown = [name for name in names if name not in kit.cells]
     if unknown:
-        raise SystemExit(f"cells not in the cell list of {kit.name}: {unknown}")
+        raise UsageError(f"--cells: {', '.join(unknown)} not in the cell list of {kit.name}")
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers {args.workers}: must be at least 1")
     cache, runs = pool.default_cache(), pool.default_runs()
     workers = args.workers or os.cpu_count()
     out = Path(args.out) / kit.name / corner.name / "cells"
-    out.mkdir(parents=True, exist_ok=True)
+
+    # read every kit fact before the first run
+    facts = {name: cells.cell_facts(kit.name, name, setting.files) for name in names}
+    grids = {name: headers.read_grids(corner.header, name) for name in names}
+    setting.files.model_files(setting.process)
     print(f"characterising {len(names)} cells of {kit.name} at {corner.name} ({setting.vdd} V) "
           f"on {workers} workers", flush=True)
 
     # find functions, arcs and leakage
-    facts = {name: cells.cell_facts(kit.name, name, setting.files) for name in names}
     states = Parallel(n_jobs=workers, backend="loky")(
         delayed(run_states)(setting, facts[name], cache, runs) for name in names)
     results = {}
@@ -78,12 +102,12 @@ def characterise(args) -> int:
                      for output in facts[name].outputs}
         leakage = {vector: watts for vector, watts in found.leakage.items()}
         results[name] = cells.CellResult(facts[name], functions, leakage)
-        grids = headers.read_grids(corner.header, name)
         for output in facts[name].outputs:
             for arc in logic.arcs(list(facts[name].inputs), output, found.tables[output], name):
-                if (output, arc.pin) not in grids:
-                    raise SystemExit(f"{name}: the header Liberty has no table for {arc.pin}->{output}")
-                tasks.append((name, arc, grids[(output, arc.pin)]))
+                if (output, arc.pin) not in grids[name]:
+                    raise kits.KitError(f"{corner.header}: cell {name} has no table for {arc.pin}->{output}, "
+                                        f"an arc that {kit.name} {corner.name} {name} shows in ngspice")
+                tasks.append((name, arc, grids[name][(output, arc.pin)]))
         print(f"  {name}: {functions}", flush=True)
 
     # refine every arc's grid
@@ -96,6 +120,7 @@ def characterise(args) -> int:
         cpu += seconds
 
     # write fragments
+    out.mkdir(parents=True, exist_ok=True)
     for name in names:
         text = liberty.fragment(results[name], setting.header, corner.name, setting.header.nom_process,
                                 corner.temp, setting.vdd)
@@ -119,7 +144,7 @@ def merge(args) -> int:
         elif committed.is_file():
             paths.append(committed)
         else:
-            raise SystemExit(f"no fragment of {name} in {args.fresh} or {args.committed}")
+            raise liberty.MergeError(f"{args.cells_file}: no fragment of {name} in {args.fresh} or {args.committed}")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(liberty.merge(paths))
     print(f"merged {len(paths)} fragments into {args.out}")
@@ -148,9 +173,11 @@ def write_report(args) -> int:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ivory-span")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--debug", action="store_true", help="show the traceback of an error")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    char = commands.add_parser("char", help="characterise cells of one kit at one corner")
+    char = commands.add_parser("char", parents=[common], help="characterise cells of one kit at one corner")
     char.add_argument("--spec", default="spec/ivory.toml")
     char.add_argument("--kit", required=True)
     char.add_argument("--corner", required=True)
@@ -159,7 +186,7 @@ def main(argv=None) -> int:
     char.add_argument("--workers", type=int)
     char.set_defaults(run=characterise)
 
-    join = commands.add_parser("merge", help="merge the fragments of one kit and corner")
+    join = commands.add_parser("merge", parents=[common], help="merge the fragments of one kit and corner")
     join.add_argument("--cells-file", required=True)
     join.add_argument("--fresh", required=True)
     join.add_argument("--committed", required=True)
@@ -169,12 +196,12 @@ def main(argv=None) -> int:
     join.add_argument("--pending", default="signoff/pending")
     join.set_defaults(run=merge)
 
-    gate = commands.add_parser("gates", help="fail when an accuracy check stands on the pending list")
+    gate = commands.add_parser("gates", parents=[common], help="fail when an accuracy check stands on the pending list")
     gate.add_argument("--pending", default="signoff/pending")
     gate.add_argument("--kits", default="sky130hd,ihp-sg13g2")
     gate.set_defaults(run=check_gates)
 
-    summary_report = commands.add_parser("report", help="write reports/KIT/CORNER.md")
+    summary_report = commands.add_parser("report", parents=[common], help="write reports/KIT/CORNER.md")
     summary_report.add_argument("--kit", required=True)
     summary_report.add_argument("--corner", required=True)
     summary_report.add_argument("--fragments", default="lib")
@@ -184,7 +211,13 @@ def main(argv=None) -> int:
     summary_report.set_defaults(run=write_report)
 
     args = parser.parse_args(argv)
-    return args.run(args)
+    try:
+        return args.run(args)
+    except INPUT_ERRORS + RUN_ERRORS as error:
+        if args.debug:
+            raise
+        print(f"ivory-span {args.command}: {error}", file=sys.stderr, flush=True)
+        return 2 if isinstance(error, INPUT_ERRORS) else 1
 
 
 if __name__ == "__main__":

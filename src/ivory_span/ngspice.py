@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from functools import lru_cache
 from importlib import resources
@@ -9,6 +10,7 @@ from pathlib import Path
 
 PLACEHOLDER = re.compile(r"@([a-z_0-9]+)@")
 REPORT_LINE = re.compile(r"^(point|vector) (\d+) (.*)$")
+LOADED_BY_SPINIT = re.compile(r"^\s*(codemodel|osdi)\s+(\S+)", re.I)
 
 
 class NgspiceError(RuntimeError):
@@ -33,8 +35,34 @@ def number(value: float) -> str:
 
 
 @lru_cache(maxsize=None)
+def binary() -> Path:
+    found = shutil.which("ngspice")
+    if found is None:
+        raise NgspiceError("ngspice is not on the PATH")
+    return Path(found).resolve()
+
+
+@lru_cache(maxsize=None)
+def installation() -> tuple[tuple[Path, bool], ...]:
+    """The binary, its spinit and every code model or OSDI file that spinit
+    names, each with whether it exists."""
+    spinit = binary().parent.parent / "share" / "ngspice" / "scripts" / "spinit"
+    if not spinit.is_file():
+        raise NgspiceError(f"{spinit}: the spinit of {binary()} is missing")
+    files = [(binary(), True), (spinit, True)]
+
+    # Note absent files too, because spinit loads some only when a variable is set
+    for line in spinit.read_text(errors="replace").splitlines():
+        match = LOADED_BY_SPINIT.match(line)
+        if match:
+            path = Path(match.group(2))
+            files.append((path.resolve() if path.is_file() else path, path.is_file()))
+    return tuple(files)
+
+
+@lru_cache(maxsize=None)
 def version_line() -> str:
-    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=False)
+    result = subprocess.run([str(binary()), "--version"], capture_output=True, text=True, check=False)
     for line in result.stdout.splitlines():
         if "ngspice-" in line:
             return line.strip(" *")
@@ -52,8 +80,8 @@ def run(deck: str, folder: Path, spiceinit: str, env: dict[str, str], label: str
     run_env.update(env)
     run_env.update({"HOME": str(folder), "OMP_NUM_THREADS": "1"})
 
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=run_env,
-                            capture_output=True, text=True, check=False)
+    result = subprocess.run([str(binary()), "-b", "deck.sp"], cwd=folder, env=run_env, capture_output=True,
+                            encoding="utf-8", errors="replace", check=False)
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
     if result.returncode != 0:

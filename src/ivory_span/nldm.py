@@ -1,6 +1,7 @@
 # Decks and measurements: function, leakage, delay, transition and pin capacitance
 
 from dataclasses import dataclass
+from functools import partial
 
 from . import kits, logic, ngspice, pool
 from .header import Header
@@ -213,6 +214,13 @@ def rerun_window(report: dict[str, float | None]) -> float:
     return max([window] + [1.5 * span for span in spans])
 
 
+def read_points(output: str, count: int, label: str) -> dict[int, dict[str, float | None]]:
+    reports = ngspice.read_reports(output, "point", TIMING_NAMES, label)
+    if sorted(reports) != list(range(count)):
+        raise NgspiceError(f"{label}: {len(reports)} of {count} points reported")
+    return reports
+
+
 def measure(setting: Setting, cell: CellFacts, arc: Arc, points: list[TimingPoint],
             cache=None, runs=None) -> list[Measured]:
     """Runs the points in one deck. A point that fails or has not settled is run
@@ -226,10 +234,8 @@ def measure(setting: Setting, cell: CellFacts, arc: Arc, points: list[TimingPoin
         batch = [points[i] if attempt == 0 else
                  TimingPoint(points[i].slew, points[i].load, points[i].state, 2 * windows[i]) for i in pending]
         job = setting.job(timing_deck(setting, cell, arc, batch), label)
-        output = pool.run_job(job, cache or pool.default_cache(), runs or pool.default_runs())
-        reports = ngspice.read_reports(output, "point", TIMING_NAMES, label)
-        if sorted(reports) != list(range(len(batch))):
-            raise NgspiceError(f"{label}: {len(reports)} of {len(batch)} points reported")
+        reports = pool.run_job(job, cache or pool.default_cache(), runs or pool.default_runs(),
+                               partial(read_points, count=len(batch), label=label))
         still = []
         for position, index in enumerate(pending):
             report = reports[position]

@@ -4,10 +4,11 @@ import hashlib
 import os
 import re
 import shutil
+import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
-
-from joblib import Parallel, delayed
+from typing import Callable
 
 from . import ngspice
 
@@ -17,8 +18,13 @@ SECTION_START = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.I)
 SECTION_END = re.compile(r"^\s*\.endl\b", re.I)
 OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.I)
 SOURCEPATH = re.compile(r"^\s*setcs\s+sourcepath\s*=\s*\((.*)\)", re.I)
+ENTRY_FORMAT = "ivory-span cache entry 2"
 
 _file_digests: dict[tuple, str] = {}
+
+
+class EntryError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -122,40 +128,68 @@ def loaded_files(deck: str, spiceinit: str, env: dict[str, str], base: Path) -> 
 def cache_key(job: Job, base: Path | None = None) -> str:
     env = dict(job.env)
     digest = hashlib.sha256()
-    for part in (job.deck, job.spiceinit, ngspice.version_line(), *job.options):
+    for part in (ENTRY_FORMAT, job.deck, job.spiceinit, ngspice.version_line(), *job.options):
         digest.update(part.encode())
         digest.update(b"\0")
+
+    # Hash the simulator itself, because two builds can print the same version line
+    for path, present in ngspice.installation():
+        digest.update(str(path).encode())
+        digest.update(file_digest(path).encode() if present else b"absent")
     for path in loaded_files(job.deck, job.spiceinit, env, base or Path.cwd()):
         digest.update(str(path).encode())
         digest.update(file_digest(path).encode())
     return digest.hexdigest()
 
 
-def run_job(job: Job, cache: Path, runs: Path) -> str:
-    key = cache_key(job)
-    entry = cache / key[:2] / f"{key}.out"
-    if entry.is_file():
-        return entry.read_text()
+def store_entry(entry: Path, output: str) -> None:
+    body = output.encode()
+    head = f"{ENTRY_FORMAT} sha256={hashlib.sha256(body).hexdigest()}\n".encode()
 
-    folder = runs / key[:16]
-    if folder.exists():
-        shutil.rmtree(folder)
-    output = ngspice.run(job.deck, folder, job.spiceinit, dict(job.env), job.label)
-
-    # Write under a temporary name and rename, so an interrupted run leaves no half entry.
+    # Write under a name of its own and rename, so an interrupted run leaves no half entry
     entry.parent.mkdir(parents=True, exist_ok=True)
-    temporary = entry.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(output)
-    temporary.replace(entry)
-    shutil.rmtree(folder, ignore_errors=True)
+    handle, temporary = tempfile.mkstemp(prefix=f"{entry.name}.", suffix=".tmp", dir=entry.parent)
+    with os.fdopen(handle, "wb") as stream:
+        stream.write(head + body)
+    os.chmod(temporary, 0o644)
+    os.replace(temporary, entry)
+
+
+def load_entry(entry: Path) -> str:
+    data = entry.read_bytes()
+    head, newline, body = data.partition(b"\n")
+    expected = f"{ENTRY_FORMAT} sha256={hashlib.sha256(body).hexdigest()}".encode()
+    if not newline or head != expected:
+        raise EntryError("its digest does not match its output")
+    return body.decode()
+
+
+def unchanged(output: str):
     return output
 
 
-def run_jobs(jobs: list[Job], workers: int | None = None, cache: Path | None = None,
-             runs: Path | None = None) -> list[str]:
-    cache, runs = cache or default_cache(), runs or default_runs()
-    if len(jobs) == 1 or workers == 1:
-        return [run_job(job, cache, runs) for job in jobs]
-    return Parallel(n_jobs=workers or os.cpu_count(), backend="loky")(
-        delayed(run_job)(job, cache, runs) for job in jobs)
+def run_job(job: Job, cache: Path, runs: Path, read: Callable[[str], object] = unchanged):
+    """Returns read(output) of the job, from the cache where an entry holds a
+    complete output. A fresh output is cached only after read accepts it."""
+    key = cache_key(job)
+    entry = cache / key[:2] / f"{key}.out"
+    if entry.is_file():
+        try:
+            return read(load_entry(entry))
+        except (EntryError, ngspice.NgspiceError) as error:
+            print(f"{entry}: damaged cache entry ({error}), removed and simulated again",
+                  file=sys.stderr, flush=True)
+            entry.unlink(missing_ok=True)
+
+    # Run in a folder of its own, so two runs of one deck never share one
+    runs.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{key[:16]}-", dir=runs))
+    try:
+        output = ngspice.run(job.deck, folder, job.spiceinit, dict(job.env), job.label)
+        result = read(output)
+    except ngspice.NgspiceError as error:
+        raise ngspice.NgspiceError(f"{error} (run folder {folder})") from None
+    store_entry(entry, output)
+    shutil.rmtree(folder, ignore_errors=True)
+    return result
 

@@ -3,7 +3,8 @@
 .include "@netlist@"
 .temp @temp@
 
-* A tight reltol keeps a measured time within 0.1 ps whatever the window.
+* A tight reltol keeps measured times from moving with the window. The step is a 500th of the
+* window, so a 95 ns window still moves a delay by about 1.5 ps.
 .option reltol=1e-6
 
 .param vdd=@vdd@

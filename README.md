@@ -19,6 +19,17 @@ the package first.
 `.ci/run` installs the Debian packages it needs (make, python3-venv) where they are missing and calls
 `make check`. `WORKERS=N` sets the number of ngspice processes run at once (default: the machine's cores).
 
+Bad input, such as a kit, corner or cell that the spec lacks or a garbled line of the spec, ends a
+command with one line that names the file and line (or the option) and exit status 2, before any run
+or output folder is made. A failed ngspice run ends it with one line that names the kit, corner, cell
+and arc and the run folder, and exit status 1. `--debug` after the command name shows the traceback.
+
+Runs are cached in `build/cache` (`IVORY_CACHE`) under the SHA-256 of the deck, every file that it
+loads and the ngspice binary with its code models. An entry holds the digest of its output, and an
+entry that does not match it or does not parse completely is reported by name, removed and simulated
+again. Every run has a folder of its own in `build/runs` (`IVORY_RUNS`), which is kept when the run
+fails.
+
 The built corners are tt_025C_1v80 (sky130hd) and typ_1p20V_25C (ihp-sg13g2). The other corners of the
 spec stand in `signoff/pending` until they are built.
 
