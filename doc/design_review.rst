@@ -166,8 +166,8 @@ These faults were found on commit e7a4488 by running the project as a new user w
 CI step times
 -------------
 
-Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit abcf98f
-(the two nominal corners, 239 tests).
+Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 0495fdc
+(the two nominal corners, 269 tests and one listed miss).
 
 .. list-table::
    :header-rows: 1
@@ -177,16 +177,16 @@ Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clon
      - measured (s)
    * - install
      - 5
-     - 26
+     - 23
    * - unit tests
      - 3
-     - 29
+     - 80
    * - CI sample at the nominal corners
      - 14
-     - 168
+     - 165
    * - merge
      - 
-     - 2
+     - 1
    * - signoff, both kits
      - 10
      - 11
