@@ -160,8 +160,9 @@ These faults were found on commit e7a4488 by running the project as a new user w
        cell and arc and exit status 1, and ``--debug`` shows the traceback. Every kit fact and grid is read
        before the first run, and the output folder is made only when the fragments are written.
        ``tests/test_cli.py`` covers ``--kit nokit``, an unknown corner, a cell outside the cell list, a
-       cell that the kit lacks, a garbled spec line, a missing fragment, a missing or garbled pending list
-       and a stand-in ngspice that fails in a pool worker.
+       cell that the kit lacks, a garbled spec line, a missing fragment, a missing or garbled pending list,
+       a missing signoff report and a stand-in ngspice that fails in a pool worker. A missing file that is
+       not an input, such as a run's log, still ends in a traceback.
 
 CI step times
 -------------

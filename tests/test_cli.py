@@ -131,3 +131,25 @@ def test_gates_on_a_missing_or_garbled_list(tmp_path, text):
     result = ivory(tmp_path, "gates", "--pending", str(pending))
     assert result.returncode == 2
     assert len(result.stderr.splitlines()) == 1 and str(pending) in result.stderr
+
+
+def test_report_without_a_signoff_report(tmp_path):
+    result = ivory(tmp_path, "report", *IHP, "--fragments", str(ROOT / "lib"), "--signoff-report", "absent.json",
+                   "--made-by", "test", "--out", "reports")
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == ["ivory-span report: absent.json: no signoff report"]
+    assert not (tmp_path / "reports").exists()
+
+
+def test_missing_file_inside_a_run_is_no_input_error(tmp_path):
+    """Only the project's own input errors are cut to one line; a stray missing file keeps its traceback."""
+    probe = ("import sys\nfrom ivory_span import cli\n"
+             "def fail(args):\n    open('absent/ngspice.log')\n"
+             "cli.merge = fail\n"
+             "sys.exit(cli.main(['merge', '--kit', 'k', '--corner', 'c', '--cells-file', 'x', '--fresh', 'f', "
+             "'--committed', 'c', '--out', 'o']))\n")
+    result = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "Traceback" in result.stderr and "FileNotFoundError" in result.stderr

@@ -22,7 +22,7 @@ class UsageError(ValueError):
 
 # Bad input ends with status 2, a failed run with status 1
 INPUT_ERRORS = (UsageError, SpecError, kits.KitError, headers.HeaderError, gates.PendingError,
-                liberty.MergeError, GridError, FileNotFoundError)
+                liberty.MergeError, GridError, pool.LoadError, report.ReportError)
 RUN_ERRORS = (NgspiceError, logic.LogicError)
 
 

@@ -27,6 +27,10 @@ class EntryError(ValueError):
     pass
 
 
+class LoadError(FileNotFoundError):
+    pass
+
+
 @dataclass(frozen=True)
 class Job:
     deck: str
@@ -74,7 +78,7 @@ def locate(name: str, base: Path, folders: list[Path], env: dict[str, str]) -> P
     for candidate in candidates:
         if candidate.is_file():
             return candidate.resolve()
-    raise FileNotFoundError(f"deck loads {name}, which is in none of {[str(c) for c in candidates]}")
+    raise LoadError(f"deck loads {name}, which is in none of {[str(c) for c in candidates]}")
 
 
 def section_lines(lines: list[str], section: str | None) -> list[str]:

@@ -5,6 +5,10 @@ import subprocess
 from pathlib import Path
 
 
+class ReportError(ValueError):
+    pass
+
+
 def commit() -> str:
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=False)
     if result.returncode != 0:
@@ -17,14 +21,16 @@ def commit() -> str:
 def reference_item(report: dict, corner: str) -> dict:
     items = [item for item in report["checks"]["reference"]["items"] if item["name"].startswith(f"{corner}/")]
     if len(items) != 1:
-        raise ValueError(f"signoff's report has {len(items)} reference items for {corner}, not one")
+        raise ReportError(f"signoff's report has {len(items)} reference items for {corner}, not one")
     return items[0]
 
 
 def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path, run: str) -> str:
     summaries = sorted(fragments.glob("*.json"))
     if not summaries:
-        raise FileNotFoundError(f"no cell summaries in {fragments}")
+        raise ReportError(f"no cell summaries in {fragments}")
+    if not signoff_report.is_file():
+        raise ReportError(f"{signoff_report}: no signoff report")
     report = json.loads(signoff_report.read_text())
     item = reference_item(report, corner)
 
