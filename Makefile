@@ -9,20 +9,17 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SPEC := spec/ivory.toml
 WORKERS ?= $(shell nproc)
-export PDK_ROOT ?= /opt/pdk
 export IVORY_CACHE ?= $(CURDIR)/build/cache
 export IVORY_RUNS ?= $(CURDIR)/build/runs
 
-# Corners built so far; the other corners of the spec stand in signoff/pending.
-CORNERS_sky130hd := tt_025C_1v80
-CORNERS_ihp-sg13g2 := typ_1p20V_25C
-KITS := sky130hd ihp-sg13g2
+# Kits and corners of the spec that signoff/pending does not leave out, one "KIT CORNER" a line
+BUILT = $(PY) -m ivory_span built --spec $(SPEC)
 
 # CI sample: the inverter and the NAND at each built corner, the kit's xor at its nominal corner
 SAMPLE_sky130hd := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__xor2_1
 SAMPLE_ihp-sg13g2 := sg13g2_inv_1,sg13g2_nand2_1,sg13g2_xnor2_1
 
-.PHONY: setup lib sample merge unit signoff pending check clean
+.PHONY: setup lib sample sample-corner rebuilt merge reports unit signoff pending check clean
 
 setup: $(VENV)/.installed
 
@@ -34,31 +31,62 @@ $(VENV)/.installed: pyproject.toml
 
 # full characterisation into the committed fragments
 lib: setup
-	$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(kit)),\
-	  $(PY) -m ivory_span char --spec $(SPEC) --kit $(kit) --corner $(corner) --out lib --workers $(WORKERS) &&)) true
+	$(BUILT) | while read -r kit corner; do \
+	  $(PY) -m ivory_span char --spec $(SPEC) --kit $$kit --corner $$corner --out lib \
+	    --workers $(WORKERS) </dev/null || exit 1; \
+	done
 	$(MAKE) merge FRESH=lib
 
 # CI sample, afresh into build/lib
 sample: setup
-	$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(kit)),\
-	  $(PY) -m ivory_span char --spec $(SPEC) --kit $(kit) --corner $(corner) --cells $(SAMPLE_$(kit)) --out build/lib --workers $(WORKERS) &&)) true
+	rm -rf build/lib
+	$(BUILT) | while read -r kit corner; do \
+	  $(MAKE) --no-print-directory sample-corner KIT=$$kit CORNER=$$corner </dev/null || exit 1; \
+	done
+
+sample-corner:
+	$(if $(SAMPLE_$(KIT)),,$(error no CI sample for kit $(KIT)))
+	$(PY) -m ivory_span char --spec $(SPEC) --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE_$(KIT)) \
+	  --out build/lib --workers $(WORKERS)
+
+# every fragment of the CI sample must equal its committed one byte for byte
+rebuilt:
+	count=0; for built in build/lib/*/*/cells/*.lib; do \
+	  cmp "$$built" "lib/$${built#build/lib/}"; \
+	  count=$$((count + 1)); \
+	done; \
+	echo "$$count rebuilt fragments equal the committed ones"
 
 # one library a kit and corner, from the fresh fragments where there are any
 FRESH ?= build/lib
 merge: setup
-	$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(kit)),\
-	  $(PY) -m ivory_span merge --kit $(kit) --corner $(corner) --cells-file cells/$(kit).txt \
-	    --fresh $(FRESH)/$(kit)/$(corner)/cells --committed lib/$(kit)/$(corner)/cells \
-	    --out build/lib/$(kit)/$(corner)/ivory_$(kit)_$(corner).lib &&)) true
+	$(BUILT) | while read -r kit corner; do \
+	  $(PY) -m ivory_span merge --kit $$kit --corner $$corner --cells-file cells/$$kit.txt \
+	    --fresh $(FRESH)/$$kit/$$corner/cells --committed lib/$$kit/$$corner/cells \
+	    --out build/lib/$$kit/$$corner/ivory_$${kit}_$$corner.lib </dev/null || exit 1; \
+	done
+
+# reports/KIT/CORNER.md from the committed fragments and a signoff run on their libraries, which
+# needs the CI sample rebuilt for its rebuilt check
+reports: sample
+	$(MAKE) rebuilt
+	$(MAKE) merge
+	$(MAKE) signoff
+	$(BUILT) | while read -r kit corner; do \
+	  $(PY) -m ivory_span report --kit $$kit --corner $$corner --fragments lib \
+	    --signoff-report build/signoff/$$kit/report.json --out reports </dev/null || exit 1; \
+	done
 
 unit: setup
 	$(VENV)/bin/pytest -q tests
 
 signoff: setup
 	mkdir -p build
-	status=0; for kit in $(KITS); do \
-	  echo "signoff run signoff/$$kit.toml"; \
-	  signoff run signoff/$$kit.toml | tee build/signoff-$$kit.log || status=1; \
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	status=0; for config in $$configs; do \
+	  kit=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$kit.log || status=1; \
 	done; exit $$status
 
 pending:
@@ -70,6 +98,7 @@ check:
 	tools/step install $(MAKE) setup
 	tools/step unit $(MAKE) unit
 	tools/step sample $(MAKE) sample
+	tools/step rebuilt $(MAKE) rebuilt
 	tools/step merge $(MAKE) merge
 	tools/step signoff $(MAKE) signoff
 	$(MAKE) pending

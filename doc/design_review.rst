@@ -29,7 +29,7 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - The default IOPATH is to be written first.
      - Not built yet (pending row ``sdf``). The Liberty side exists: the conditional arcs of xor2_1 and
        xnor2_1 carry ``when`` and ``sdf_cond`` and the default arc holds the slowest side state
-       (``tests/test_nldm.py``, signoff's arcs check).
+       (``tests/characterise/test_timing.py``, signoff's arcs check).
    * - R4
      - Truncated numerators leave a remainder under exact long division.
      - serious
@@ -57,7 +57,7 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - serious
      - Every run folder has its own ``.spiceinit`` (empty for sky130, the kit's for sg13g2), which is
        hashed into the key, and every run has HOME set to its folder.
-     - ``tests/test_runs.py``: a ``.spiceinit`` with ``option reltol=0.1`` in a temporary HOME leaves
+     - ``tests/characterise/test_runs.py``: a ``.spiceinit`` with ``option reltol=0.1`` in a temporary HOME leaves
        the key and the results unchanged on a fresh cache, and the same option in the deck does change a
        result.
    * - R9
@@ -79,8 +79,8 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - A ``.control`` loop without ``destroy all`` grows by about 220 MB over 250 points.
      - minor
      - Every point ends with ``destroy all``.
-     - ``tests/test_runs.py`` bounds the growth of peak resident memory from a 10-point to a 250-point
-       sg13g2 deck to 30 MB. ``pytest -s tests/test_runs.py -k memory`` at commit abcf98f measured
+     - ``tests/characterise/test_runs.py`` bounds the growth of peak resident memory from a 10-point to a 250-point
+       sg13g2 deck to 30 MB. ``pytest -s tests/test_runs.py -k memory`` (now ``tests/characterise/test_runs.py``) at commit abcf98f measured
        17.9 MB at 10 points and 18.7 MB at 250 points.
 
 Cases from the second review
@@ -97,7 +97,7 @@ Cases from the second review
      - A point counted as measured before its output had settled.
      - The output must be within 0.5% of the supply of its rail just before the second edge and at the
        end of the window, or the point is run again with a longer window (at most three times) and then
-       fails. ``tests/test_review_cases.py`` runs the case on sky130 inv_1 at ss_n40C_1v28 (0.01 ns,
+       fails. ``tests/characterise/test_review_cases.py`` runs the case on sky130 inv_1 at ss_n40C_1v28 (0.01 ns,
        60 fF after a 26.7 fF neighbour). The window taken from the neighbour was 9.5 ns, because it
        follows the slower edge, and the output was 0.174% short of its rail at the end, so the case
        did not arise there. The accepted values agree with a run at ten times the window within 0.1%.
@@ -107,7 +107,7 @@ Cases from the second review
    * - 2
      - The libraries stated no load or slew limit, and reduced-supply tables kept the nominal slew range.
      - Output pins carry ``max_capacitance`` and input pins ``max_transition`` from the last simulated
-       index. ``tests/test_review_cases.py`` shows the slew range case at sky130 tt_025C_1v20, where
+       index. ``tests/characterise/test_review_cases.py`` shows the slew range case at sky130 tt_025C_1v20, where
        inv_1 at the last point of its kit grid (1.5 ns, 0.181 pF) gives a rise_transition of 6.49 ns,
        4.33 times the last slew index. That test is a listed miss until the slew axis is extended
        (pending row ``reduced_slew_axis``). At sg13g2 typ_0p90V_25C, inv_1 gives 2.22 ns against a last
@@ -143,16 +143,16 @@ These faults were found on commit e7a4488 by running the project as a new user w
      - An entry holds the SHA-256 of its output in its first line, and an output is cached only after it
        parses completely. An entry whose digest does not match, or whose output does not parse
        completely, is reported with its file name, removed and simulated again. The key also hashes the
-       ngspice binary, its ``spinit`` and the code models that ``spinit`` names. ``tests/test_cache.py``
+       ngspice binary, its ``spinit`` and the code models that ``spinit`` names. ``tests/spice/test_cache_runs.py``
        damages two entries of a sg13g2_inv_1 run both ways and gets a fragment byte-identical to the clean
-       run. ``tests/test_pool.py`` covers each kind of damage and an incomplete fresh output.
+       run. ``tests/spice/test_cache.py`` covers each kind of damage and an incomplete fresh output.
    * - F3
      - Two characterisations of one cell into one cache shared the run folder named by the first 16 hex
        digits of the key, and each deleted it, so one died with ``FileNotFoundError`` on its
        ``ngspice.log``.
      - Every run gets a folder of its own, the key's first 16 digits and a unique suffix.
-       ``tests/test_cache.py`` starts two runs of sg13g2_inv_1 together into one cache and compares their
-       fragments. Both ``tests/test_cache.py`` cases fail on commit e7a4488.
+       ``tests/spice/test_cache_runs.py`` starts two runs of sg13g2_inv_1 together into one cache and compares their
+       fragments. Both ``tests/spice/test_cache_runs.py`` cases fail on commit e7a4488.
    * - F4
      - Every error ended in a traceback of 18 to 67 lines, ``--kit nokit`` gave a raw ``KeyError``, and
        the output folder was made before the cell names were checked.

@@ -135,7 +135,7 @@ def test_gates_on_a_missing_or_garbled_list(tmp_path, text):
 
 def test_report_without_a_signoff_report(tmp_path):
     result = ivory(tmp_path, "report", *IHP, "--fragments", str(ROOT / "lib"), "--signoff-report", "absent.json",
-                   "--made-by", "test", "--out", "reports")
+                   "--out", "reports")
     assert result.returncode == 2
     assert result.stderr.splitlines() == ["ivory-span report: absent.json: no signoff report"]
     assert not (tmp_path / "reports").exists()
@@ -153,3 +153,35 @@ def test_missing_file_inside_a_run_is_no_input_error(tmp_path):
     print(result.stderr)
     assert result.returncode == 1
     assert "Traceback" in result.stderr and "FileNotFoundError" in result.stderr
+
+
+def write_pending(tmp_path: Path, *rows: str) -> Path:
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_built_lists_the_corners_that_no_row_leaves_out(tmp_path):
+    left_out = [f"sky130hd:liberty:{corner}/present  not built yet" for corner in
+                ("ss_100C_1v60", "ff_n40C_1v95", "ss_n40C_1v28", "tt_025C_1v20")]
+    pending = write_pending(tmp_path, *left_out, "ihp-sg13g2:liberty:typ_0p90V_25C/present  not built yet")
+    result = ivory(tmp_path, "built", "--spec", str(SPEC), "--pending", str(pending))
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["sky130hd tt_025C_1v80", "ihp-sg13g2 typ_1p20V_25C",
+                                          "ihp-sg13g2 slow_1p08V_125C", "ihp-sg13g2 fast_1p32V_m40C"]
+    result = ivory(tmp_path, "built", "--spec", str(SPEC), "--pending", str(pending), "--kits")
+    assert result.stdout.splitlines() == ["sky130hd", "ihp-sg13g2"]
+
+
+def test_built_leaves_out_a_kit_with_every_corner_pending(tmp_path):
+    corners = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C", "typ_0p90V_25C")
+    pending = write_pending(tmp_path, *(f"ihp-sg13g2:liberty:{corner}/present  not built yet" for corner in corners))
+    result = ivory(tmp_path, "built", "--spec", str(SPEC), "--pending", str(pending), "--kits")
+    assert result.stdout.splitlines() == ["sky130hd"]
+
+
+def test_built_on_a_garbled_pending_list_fails(tmp_path):
+    pending = write_pending(tmp_path, "not a row")
+    result = ivory(tmp_path, "built", "--spec", str(SPEC), "--pending", str(pending))
+    assert result.returncode == 2 and result.stdout == ""
+    assert result.stderr.splitlines() == [f"ivory-span built: {pending}:1: unparsed row 'not a row'"]

@@ -1,6 +1,7 @@
 # Exit status of make signoff and tools/step
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,6 +21,7 @@ def stand_in(folder: Path, verdict: str, status: int) -> dict[str, str]:
 
 def make_signoff(tmp_path: Path, env: dict[str, str], *wrapper: str) -> subprocess.CompletedProcess:
     # Treat setup as done, so that no virtual environment is built here
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff", dirs_exist_ok=True)
     command = [*wrapper, "make", "-f", str(ROOT / "Makefile"), "-o", "setup", "signoff"]
     result = subprocess.run(command, cwd=tmp_path, env=env, capture_output=True, text=True)
     print(result.stdout + result.stderr)
@@ -53,3 +55,49 @@ def test_signoff_of_the_second_kit_counts(tmp_path):
     result = make_signoff(tmp_path, env)
     assert "SIGNOFF FAIL" in result.stdout
     assert result.returncode != 0
+
+
+def test_no_signoff_configuration_fails(tmp_path):
+    """A signoff step with nothing to run must not pass."""
+    env = stand_in(tmp_path / "bin", "OPEN", 0)
+    command = ["make", "-f", str(ROOT / "Makefile"), "-o", "setup", "signoff"]
+    result = subprocess.run(command, cwd=tmp_path, env=env, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode != 0
+    assert "SIGNOFF" not in result.stdout
+
+
+def make_rebuilt(tmp_path: Path) -> subprocess.CompletedProcess:
+    command = ["make", "-f", str(ROOT / "Makefile"), "rebuilt"]
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def fragment_pair(tmp_path: Path, name: str, built: str, committed: str | None) -> None:
+    folder = Path("sky130hd") / "tt_025C_1v80" / "cells"
+    (tmp_path / "build" / "lib" / folder).mkdir(parents=True, exist_ok=True)
+    (tmp_path / "build" / "lib" / folder / name).write_text(built)
+    if committed is not None:
+        (tmp_path / "lib" / folder).mkdir(parents=True, exist_ok=True)
+        (tmp_path / "lib" / folder / name).write_text(committed)
+
+
+def test_rebuilt_equal_fragments_pass(tmp_path):
+    fragment_pair(tmp_path, "a.lib", "cell_rise 0.1\n", "cell_rise 0.1\n")
+    fragment_pair(tmp_path, "b.lib", "cell_fall 0.2\n", "cell_fall 0.2\n")
+    result = make_rebuilt(tmp_path)
+    assert result.returncode == 0
+    assert "2 rebuilt fragments equal the committed ones" in result.stdout
+
+
+@pytest.mark.parametrize("built, committed", [("0.1000001\n", "0.1\n"), ("0.1\n", "0.1000001\n"), ("0.1\n", None)],
+                         ids=["longer built", "longer committed", "no committed"])
+def test_rebuilt_differing_or_missing_fragment_fails(tmp_path, built, committed):
+    fragment_pair(tmp_path, "a.lib", "cell_rise 0.1\n", "cell_rise 0.1\n")
+    fragment_pair(tmp_path, "b.lib", built, committed)
+    assert make_rebuilt(tmp_path).returncode != 0
+
+
+def test_rebuilt_without_fragments_fails(tmp_path):
+    assert make_rebuilt(tmp_path).returncode != 0

@@ -1,13 +1,12 @@
 """Spec file reader tests"""
 
-import os
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from ivory_span.kits.table import DEFAULT_PDK_ROOT, KITS, pdk_root
 from ivory_span.spec import (
-    KITS,
     Corner,
     Kit,
     Spec,
@@ -19,7 +18,7 @@ from ivory_span.spec import (
 from ivory_span.spec import _Locator
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+PDK_ROOT = pdk_root()
 
 SPEC = """\
 [[kit]]
@@ -125,7 +124,7 @@ def test_small_spec_reads(tmp_path, monkeypatch):
         process="tt",
         temp=25.0,
         supply="nominal",
-        header=PDK_ROOT.absolute() / KITS["sky130hd"] / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+        header=PDK_ROOT.absolute() / KITS["sky130hd"].liberty_folder / "sky130_fd_sc_hd__tt_025C_1v80.lib",
     )
     assert sky130.corner("ss_100C_1v60").supply == 1.5
     assert spec.kit("ihp-sg13g2").cells == ("sg13g2_inv_1", "sg13g2_nand2_1")
@@ -189,12 +188,12 @@ def test_pdk_root_default(tmp_path, monkeypatch):
     kit = read_spec(path).kit("sky130hd")
 
     assert isinstance(kit, Kit)
-    assert kit.corners[0].header.parent == Path("/opt/pdk") / KITS["sky130hd"]
+    assert kit.corners[0].header.parent == Path(DEFAULT_PDK_ROOT) / KITS["sky130hd"].liberty_folder
 
 
 def test_known_kit_missing_from_machine(tmp_path):
     path = write_project(tmp_path)
-    folder = tmp_path / "pdk" / KITS["sky130hd"]
+    folder = tmp_path / "pdk" / KITS["sky130hd"].liberty_folder
     folder.mkdir(parents=True)
     for header in ("sky130_fd_sc_hd__tt_025C_1v80.lib", "sky130_fd_sc_hd__ss_100C_1v60.lib"):
         (folder / header).write_text("")

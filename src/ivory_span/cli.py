@@ -1,19 +1,21 @@
 # Command line
 
 import argparse
-import json
 import os
 import sys
-import time
-from functools import partial
 from pathlib import Path
 
-from joblib import Parallel, delayed
-
-from . import cell as cells, gates, header as headers, kits, liberty, logic, nldm, pool, report
-from .grid import GridError
-from .ngspice import NgspiceError
-from .spec import SpecError, read_spec
+from . import kits, pending, report
+from .characterise.grid import GridError
+from .characterise.logic import LogicError
+from .characterise.run import characterise
+from .liberty import writer
+from .liberty.header import HeaderError
+from .liberty.merge import MergeError, merge as merge_fragments
+from .liberty.reader import LibertyError
+from .spec import SpecError, read_cell_list, read_spec
+from .spice.models import LoadError
+from .spice.ngspice import NgspiceError
 
 
 class UsageError(ValueError):
@@ -21,12 +23,12 @@ class UsageError(ValueError):
 
 
 # Bad input ends with status 2, a failed run with status 1
-INPUT_ERRORS = (UsageError, SpecError, kits.KitError, headers.HeaderError, gates.PendingError,
-                liberty.MergeError, GridError, pool.LoadError, report.ReportError)
-RUN_ERRORS = (NgspiceError, logic.LogicError)
+INPUT_ERRORS = (UsageError, SpecError, kits.KitError, HeaderError, pending.PendingError, MergeError,
+                LibertyError, GridError, LoadError, report.ReportError)
+RUN_ERRORS = (NgspiceError, LogicError)
 
 
-def setting_for(spec_path: str, kit_name: str, corner_name: str):
+def kit_and_corner(spec_path: str, kit_name: str, corner_name: str):
     spec = read_spec(spec_path)
     names = [kit.name for kit in spec.kits]
     if kit_name not in names:
@@ -35,105 +37,24 @@ def setting_for(spec_path: str, kit_name: str, corner_name: str):
     names = [corner.name for corner in kit.corners]
     if corner_name not in names:
         raise UsageError(f"--corner {corner_name}: not a corner of {kit.name} in {spec_path} ({', '.join(names)})")
-    corner = kit.corner(corner_name)
-    header = headers.read_header(corner.header)
-    vdd = header.nom_voltage if corner.supply == "nominal" else float(corner.supply)
-    files = kits.kit_files(kit.name)
-    setting = nldm.Setting(files, corner.name, corner.process, corner.temp, vdd, header)
-    return kit, corner, setting
+    return kit, kit.corner(corner_name)
 
 
-def run_states(setting: nldm.Setting, facts: nldm.CellFacts, cache: Path, runs: Path) -> nldm.States:
-    job = setting.job(nldm.states_deck(setting, facts), setting.label(facts.name, "states"))
-    return pool.run_job(job, cache, runs, partial(nldm.read_states, setting=setting, cell=facts))
-
-
-def run_pin(setting, facts, arc, start, cache, runs):
-    began = time.process_time()
-    result = cells.refine_pin(setting, facts, arc, start, cache, runs)
-    cells.check_capacitance(result, setting.label(facts.name, arc.pin))
-    print(f"  {facts.name} {arc.pin}->{arc.output}: {len(result.default.index_1)}x{len(result.default.index_2)} "
-          f"after {result.rounds} rounds", flush=True)
-    return result, time.process_time() - began
-
-
-def summary(result: cells.CellResult) -> dict:
-    arcs = []
-    for (output, pin), found in result.pins.items():
-        worst = found.worst
-        arcs.append({
-            "output": output, "pin": pin, "timing_sense": found.arc.timing_sense,
-            "side_states": [state.when for state in found.arc.states],
-            "grid": [len(found.default.index_1), len(found.default.index_2)],
-            "rounds": found.rounds, "capped": found.capped,
-            "worst_midpoint": None if worst is None else {
-                "table": worst.table, "slew": worst.point[0], "load": worst.point[1],
-                "error": worst.error, "percent": worst.percent},
-        })
-    return {"cell": result.facts.name, "functions": result.functions, "arcs": arcs}
-
-
-def characterise(args) -> int:
-    kit, corner, setting = setting_for(args.spec, args.kit, args.corner)
+def char(args) -> int:
+    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
     names = args.cells.split(",") if args.cells else list(kit.cells)
     unknown = [name for name in names if name not in kit.cells]
     if unknown:
         raise UsageError(f"--cells: {', '.join(unknown)} not in the cell list of {kit.name}")
     if args.workers is not None and args.workers < 1:
         raise UsageError(f"--workers {args.workers}: must be at least 1")
-    cache, runs = pool.default_cache(), pool.default_runs()
-    workers = args.workers or os.cpu_count()
-    out = Path(args.out) / kit.name / corner.name / "cells"
-
-    # read every kit fact before the first run
-    facts = {name: cells.cell_facts(kit.name, name, setting.files) for name in names}
-    grids = {name: headers.read_grids(corner.header, name) for name in names}
-    setting.files.model_files(setting.process)
-    print(f"characterising {len(names)} cells of {kit.name} at {corner.name} ({setting.vdd} V) "
-          f"on {workers} workers", flush=True)
-
-    # find functions, arcs and leakage
-    states = Parallel(n_jobs=workers, backend="loky")(
-        delayed(run_states)(setting, facts[name], cache, runs) for name in names)
-    results = {}
-    tasks = []
-    for name, found in zip(names, states):
-        functions = {output: logic.function(list(facts[name].inputs), found.tables[output], name)
-                     for output in facts[name].outputs}
-        leakage = {vector: watts for vector, watts in found.leakage.items()}
-        results[name] = cells.CellResult(facts[name], functions, leakage)
-        for output in facts[name].outputs:
-            for arc in logic.arcs(list(facts[name].inputs), output, found.tables[output], name):
-                if (output, arc.pin) not in grids[name]:
-                    raise kits.KitError(f"{corner.header}: cell {name} has no table for {arc.pin}->{output}, "
-                                        f"an arc that {kit.name} {corner.name} {name} shows in ngspice")
-                tasks.append((name, arc, grids[name][(output, arc.pin)]))
-        print(f"  {name}: {functions}", flush=True)
-
-    # refine every arc's grid
-    began = time.time()
-    refined = Parallel(n_jobs=workers, backend="loky")(
-        delayed(run_pin)(setting, facts[name], arc, start, cache, runs) for name, arc, start in tasks)
-    cpu = 0.0
-    for (name, arc, _), (found, seconds) in zip(tasks, refined):
-        results[name].pins[(arc.output, arc.pin)] = found
-        cpu += seconds
-
-    # write fragments
-    out.mkdir(parents=True, exist_ok=True)
-    for name in names:
-        text = liberty.fragment(results[name], setting.header, corner.name, setting.header.nom_process,
-                                corner.temp, setting.vdd)
-        (out / f"{name}.lib").write_text(text)
-        (out / f"{name}.json").write_text(json.dumps(summary(results[name]), indent=1) + "\n")
-    print(f"wrote {len(names)} fragments to {out} in {time.time() - began:.0f} s", flush=True)
+    characterise(kit, corner, names, Path(args.out), args.workers or os.cpu_count())
     return 0
 
 
 def merge(args) -> int:
-    names = [line.split("#")[0].strip() for line in Path(args.cells_file).read_text().splitlines()]
-    names = [name for name in names if name]
-    skipped = gates.left_out(gates.read_pending(args.pending), args.kit, args.corner)
+    names = read_cell_list(Path(args.cells_file))
+    skipped = pending.left_out(pending.read_pending(args.pending), args.kit, args.corner)
     paths = []
     for name in names:
         fresh, committed = Path(args.fresh) / f"{name}.lib", Path(args.committed) / f"{name}.lib"
@@ -144,16 +65,31 @@ def merge(args) -> int:
         elif committed.is_file():
             paths.append(committed)
         else:
-            raise liberty.MergeError(f"{args.cells_file}: no fragment of {name} in {args.fresh} or {args.committed}")
+            raise MergeError(f"{args.cells_file}: no fragment of {name} in {args.fresh} or {args.committed}")
+    text = writer.library_text(merge_fragments(paths))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(liberty.merge(paths))
+    Path(args.out).write_text(text)
     print(f"merged {len(paths)} fragments into {args.out}")
     return 0
 
 
-def check_gates(args) -> int:
-    rows = gates.read_pending(args.pending)
-    found = gates.accuracy_rows(rows, set(args.kits.split(",")))
+def built(args) -> int:
+    """Prints each kit and corner of the spec that no pending row leaves out."""
+    spec = read_spec(args.spec)
+    rows = pending.read_pending(args.pending)
+    for kit in spec.kits:
+        corners = [corner.name for corner in kit.corners if not pending.corner_left_out(rows, kit.name, corner.name)]
+        if args.kits and corners:
+            print(kit.name)
+        elif not args.kits:
+            for corner in corners:
+                print(kit.name, corner)
+    return 0
+
+
+def gates(args) -> int:
+    rows = pending.read_pending(args.pending)
+    found = pending.accuracy_rows(rows, set(args.kits.split(",")))
     for row in found:
         print(f"{args.pending}:{row.line}: an accuracy check stands on the pending list: "
               f"{row.name}:{row.check}:{row.item}")
@@ -163,7 +99,7 @@ def check_gates(args) -> int:
 
 def write_report(args) -> int:
     fragments = Path(args.fragments) / args.kit / args.corner / "cells"
-    text = report.corner_report(args.kit, args.corner, fragments, Path(args.signoff_report), args.made_by)
+    text = report.corner_report(args.kit, args.corner, fragments, Path(args.signoff_report))
     out = Path(args.out) / args.kit / f"{args.corner}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -177,38 +113,45 @@ def main(argv=None) -> int:
     common.add_argument("--debug", action="store_true", help="show the traceback of an error")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    char = commands.add_parser("char", parents=[common], help="characterise cells of one kit at one corner")
-    char.add_argument("--spec", default="spec/ivory.toml")
-    char.add_argument("--kit", required=True)
-    char.add_argument("--corner", required=True)
-    char.add_argument("--cells", help="comma-separated cell names (default: the kit's cell list)")
-    char.add_argument("--out", default="build/lib")
-    char.add_argument("--workers", type=int)
-    char.set_defaults(run=characterise)
+    command = commands.add_parser("char", parents=[common], help="characterise cells of one kit at one corner")
+    command.add_argument("--spec", default="spec/ivory.toml")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--cells", help="comma-separated cell names (default: the kit's cell list)")
+    command.add_argument("--out", default="build/lib")
+    command.add_argument("--workers", type=int)
+    command.set_defaults(run=char)
 
-    join = commands.add_parser("merge", parents=[common], help="merge the fragments of one kit and corner")
-    join.add_argument("--cells-file", required=True)
-    join.add_argument("--fresh", required=True)
-    join.add_argument("--committed", required=True)
-    join.add_argument("--out", required=True)
-    join.add_argument("--kit", required=True)
-    join.add_argument("--corner", required=True)
-    join.add_argument("--pending", default="signoff/pending")
-    join.set_defaults(run=merge)
+    command = commands.add_parser("merge", parents=[common], help="merge the fragments of one kit and corner")
+    command.add_argument("--cells-file", required=True)
+    command.add_argument("--fresh", required=True)
+    command.add_argument("--committed", required=True)
+    command.add_argument("--out", required=True)
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=merge)
 
-    gate = commands.add_parser("gates", parents=[common], help="fail when an accuracy check stands on the pending list")
-    gate.add_argument("--pending", default="signoff/pending")
-    gate.add_argument("--kits", default="sky130hd,ihp-sg13g2")
-    gate.set_defaults(run=check_gates)
+    command = commands.add_parser("built", parents=[common],
+                                  help="list the kits and corners of the spec that the pending list leaves in")
+    command.add_argument("--spec", default="spec/ivory.toml")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--kits", action="store_true", help="list the kits only")
+    command.set_defaults(run=built)
 
-    summary_report = commands.add_parser("report", parents=[common], help="write reports/KIT/CORNER.md")
-    summary_report.add_argument("--kit", required=True)
-    summary_report.add_argument("--corner", required=True)
-    summary_report.add_argument("--fragments", default="lib")
-    summary_report.add_argument("--signoff-report", required=True)
-    summary_report.add_argument("--made-by", required=True, help="the command that made the fragments")
-    summary_report.add_argument("--out", default="reports")
-    summary_report.set_defaults(run=write_report)
+    command = commands.add_parser("gates", parents=[common],
+                                  help="fail when an accuracy check stands on the pending list")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--kits", default=",".join(kits.NAMES))
+    command.set_defaults(run=gates)
+
+    command = commands.add_parser("report", parents=[common], help="write reports/KIT/CORNER.md")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--fragments", default="lib")
+    command.add_argument("--signoff-report", required=True)
+    command.add_argument("--out", default="reports")
+    command.set_defaults(run=write_report)
 
     args = parser.parse_args(argv)
     try:

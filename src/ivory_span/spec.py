@@ -3,19 +3,12 @@
 from __future__ import annotations
 
 import math
-import os
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-KITS: dict[str, str] = {
-    "sky130hd": "sky130A/libs.ref/sky130_fd_sc_hd/lib",
-    "ihp-sg13g2": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib",
-}
-
-PROCESSES = ("tt", "ss", "ff")
-DEFAULT_PDK_ROOT = "/opt/pdk"
+from .kits.table import KITS, PROCESSES, pdk_root as default_pdk_root
 
 TOP_KEYS = ("kit",)
 KIT_KEYS = ("name", "cells", "corner")
@@ -63,9 +56,7 @@ class Spec:
 
 
 def liberty_folder(kit: str, pdk_root: Path) -> Path:
-    if kit not in KITS:
-        raise KeyError(f"unknown kit {kit!r}, known kits are {', '.join(KITS)}")
-    return Path(pdk_root) / KITS[kit]
+    return Path(pdk_root) / KITS[kit].liberty_folder
 
 
 def read_cell_list(path: Path) -> tuple[str, ...]:
@@ -96,9 +87,7 @@ def read_cell_list(path: Path) -> tuple[str, ...]:
 def read_spec(path: str | Path, pdk_root: str | Path | None = None) -> Spec:
     shown = str(path)
     path = Path(path).absolute()
-    if pdk_root is None:
-        pdk_root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
-    pdk_root = Path(pdk_root).absolute()
+    pdk_root = default_pdk_root(pdk_root)
 
     try:
         text = path.read_bytes().decode("utf-8")

@@ -1,0 +1,88 @@
+# Characterisation results of one cell, as a Liberty cell group
+
+from dataclasses import dataclass, field
+
+from .. import kits
+from ..liberty import model
+from ..liberty.header import Header
+from . import logic
+from .arc import ArcResult, ArcTables
+
+
+@dataclass
+class CellResult:
+    facts: kits.CellFacts
+    functions: dict[str, str]
+    leakage: dict[logic.Vector, float]          # watts
+    arcs: dict[tuple[str, str], ArcResult] = field(default_factory=dict)   # (output, related_pin)
+
+
+def table_size(tables: ArcTables) -> tuple[int, int]:
+    return len(tables.index_1), len(tables.index_2)
+
+
+def templates(result: CellResult) -> list[model.TableTemplate]:
+    sizes = sorted({table_size(found.default) for found in result.arcs.values()})
+    return [model.delay_template(rows, columns) for rows, columns in sizes]
+
+
+def timing_group(related_pin: str, sense: str, tables: ArcTables, when: str = "",
+                 sdf_cond: str = "") -> model.Timing:
+    template = model.delay_template(*table_size(tables)).name
+    return model.Timing(related_pin, sense, {
+        name: model.Table(template, list(tables.index_1), list(tables.index_2), tables.tables[name])
+        for name in model.TIMING_TABLES}, when=when, sdf_cond=sdf_cond)
+
+
+def cell_group(result: CellResult, header: Header) -> model.Cell:
+    facts = result.facts
+    power, ground = kits.primary_pins(facts.kit)
+    leakages = list(result.leakage.items())
+    mean = sum(watts for _, watts in leakages) / len(leakages)
+    cell = model.Cell(facts.name, facts.area, header.to_leakage_unit(mean))
+    cell.leakage_power = [model.LeakagePower(logic.state_when(list(facts.inputs), vector),
+                                             header.to_leakage_unit(watts)) for vector, watts in leakages]
+    cell.pg_pins = [model.PgPin(pin, pg_type, pin) for pin, pg_type in kits.PG_PINS[facts.kit].items()]
+
+    # Input pins take the largest capacitance of their arcs and the smallest last slew
+    for pin in facts.inputs:
+        arcs = [found for (_, related), found in result.arcs.items() if related == pin]
+        if not arcs:
+            raise ValueError(f"{facts.name}: input {pin} has no arc, so no capacitance was measured")
+        rise = max(found.rise_capacitance for found in arcs)
+        fall = max(found.fall_capacitance for found in arcs)
+        cell.pins.append(model.Pin(pin, "input", power, ground, capacitance=(rise + fall) / 2,
+                                   rise_capacitance=rise, fall_capacitance=fall,
+                                   max_transition=min(found.default.index_1[-1] for found in arcs)))
+
+    # Output pins hold the timing groups, a default one an arc and one a side state of a non_unate arc
+    for output in facts.outputs:
+        arcs = [found for (out, _), found in result.arcs.items() if out == output]
+        pin = model.Pin(output, "output", power, ground, function=result.functions[output])
+        if arcs:
+            pin.max_capacitance = min(found.default.index_2[-1] for found in arcs)
+        for found in arcs:
+            pin.timings.append(timing_group(found.arc.related_pin, found.arc.timing_sense, found.default))
+            for state, tables in found.conditional:
+                pin.timings.append(timing_group(found.arc.related_pin, state.sense, tables,
+                                                state.when, state.sdf_cond))
+        cell.pins.append(pin)
+    return cell
+
+
+def summary(result: CellResult, header: Header) -> dict:
+    arcs = []
+    for (output, related_pin), found in result.arcs.items():
+        worst = found.worst
+        arcs.append({
+            "output": output, "related_pin": related_pin, "timing_sense": found.arc.timing_sense,
+            "side_states": [state.when for state in found.arc.states],
+            "grid": [len(found.default.index_1), len(found.default.index_2)],
+            "rounds": found.rounds, "capped": found.capped,
+            "worst_midpoint": None if worst is None else {
+                "table": worst.table, "slew": worst.point[0], "load": worst.point[1],
+                "error": worst.error, "percent": worst.percent},
+        })
+    return {"cell": result.facts.name, "time_unit": header.time_unit,
+            "capacitive_load_unit": list(header.capacitive_load_unit), "functions": result.functions,
+            "arcs": arcs}

@@ -1,0 +1,94 @@
+# Liberty cell groups of characterisation results
+
+import pytest
+from liberty.parser import parse_liberty
+
+from ivory_span import kits
+from ivory_span.characterise import logic
+from ivory_span.characterise.arc import ArcResult, ArcTables
+from ivory_span.characterise.cell import CellResult, cell_group, templates
+from ivory_span.characterise.library import library_group
+from ivory_span.liberty import writer
+from ivory_span.liberty.header import read_header
+from ivory_span.liberty.merge import merge
+from ivory_span.liberty.model import TIMING_TABLES
+
+CORNER, TEMP, VDD = "typ", 25.0, 1.2
+
+
+@pytest.fixture(scope="module")
+def header():
+    path = kits.kit_files("ihp-sg13g2").liberty_folder / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    return read_header(path)
+
+
+def tables(offset):
+    values = {name: [[offset + 0.01 * n, offset + 0.02 * n], [offset + 0.03 * n, offset + 0.05 * n]]
+              for n, name in enumerate(TIMING_TABLES, start=1)}
+    return ArcTables([0.0186, 0.0966], [0.001, 0.0065], values)
+
+
+def cell_result(name, inputs, rule, area):
+    facts = kits.CellFacts("ihp-sg13g2", name, tuple(inputs) + ("Y", "VDD", "VSS"), tuple(inputs), ("Y",), area)
+    table = {vector: int(bool(rule(*vector))) for vector in logic.vectors(inputs)}
+    leakage = {vector: 1e-11 * (n + 1) for n, vector in enumerate(logic.vectors(inputs))}
+    result = CellResult(facts, {"Y": logic.function(inputs, table, name)}, leakage)
+    for n, arc in enumerate(logic.arcs(inputs, "Y", table, name)):
+        result.arcs[("Y", arc.related_pin)] = ArcResult(arc, tables(0.02 * n), [], 0.0021, 0.0019, 1, None, [])
+    return result
+
+
+INVERTER = ("sg13g2_inv_1", ["A"], lambda a: not a, 5.4432)
+NAND2 = ("sg13g2_nand2_1", ["A", "B"], lambda a, b: not (a and b), 7.2576)
+
+
+def write_fragment(folder, cell, header, temp=TEMP, name=None):
+    result = cell_result(*cell)
+    library = library_group(header, "ihp-sg13g2", CORNER, temp, VDD)
+    library.templates = templates(result)
+    library.cells = [cell_group(result, header)]
+    text = writer.library_text(library)
+    path = folder / f"{name or cell[0]}.lib"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def fragments(tmp_path, header):
+    return [write_fragment(tmp_path, cell, header) for cell in (NAND2, INVERTER)]
+
+
+def test_merged_text_is_liberty(fragments):
+    merged = writer.library_text(merge(fragments))
+    assert merged.count(writer.GENERATED) == 1
+    assert merged.count("lu_table_template (delay_template_2x2)") == 1
+    library = parse_liberty(merged)
+    cells = {str(group.args[0]): group for group in library.get_groups("cell")}
+    print(f"parsed {library.args[0]} with cells {sorted(cells)}")
+    assert str(library.args[0]) == "ivory_ihp_sg13g2_typ"
+    assert sorted(cells) == ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    assert float(library["nom_voltage"]) == VDD
+
+    # Read one table back
+    output = [pin for pin in cells["sg13g2_nand2_1"].get_groups("pin") if str(pin.args[0]) == "Y"][0]
+    timings = output.get_groups("timing")
+    assert len(timings) == 2
+    rise = timings[0].get_groups("cell_rise")[0]
+    assert rise.get_array("values").tolist() == [[0.01, 0.02], [0.03, 0.05]]
+    assert rise.get_array("index_1").tolist() == [[0.0186, 0.0966]]
+
+
+def test_inputs_take_the_largest_capacitance(header):
+    result = cell_result(*NAND2)
+    first, second = result.arcs.values()
+    first.rise_capacitance, second.rise_capacitance = 0.0030, 0.0020
+    first.fall_capacitance, second.fall_capacitance = 0.0010, 0.0040
+    cell = cell_group(result, header)
+    for name in ("A", "B"):
+        pin = cell.pin(name)
+        print(f"{name}: rise {pin.rise_capacitance} fall {pin.fall_capacitance} capacitance {pin.capacitance}")
+    assert (cell.pin("A").rise_capacitance, cell.pin("A").fall_capacitance) == (0.0030, 0.0010)
+    assert (cell.pin("B").rise_capacitance, cell.pin("B").fall_capacitance) == (0.0020, 0.0040)
+    assert cell.pin("B").capacitance == pytest.approx(0.0030)
+    assert cell.pin("Y").max_capacitance == 0.0065
+    assert cell.cell_leakage_power == pytest.approx(header.to_leakage_unit(2.5e-11))

@@ -1,0 +1,188 @@
+# Bilinear interpolation and grid refinement
+
+from fractions import Fraction
+
+import pytest
+
+from ivory_span.characterise.grid import GridError, bilinear, refine
+
+INDEX_1 = [0.1, 0.4, 1.2]
+INDEX_2 = [0.5, 1.0, 3.0, 7.0]
+
+
+def surface(x, y):
+    return 1 + x + 10 * y + 3 * x * y + x * x
+
+
+@pytest.fixture(scope="module")
+def table():
+    return [[surface(x, y) for y in INDEX_2] for x in INDEX_1]
+
+
+def test_bilinear_at_grid_points(table):
+    for i, x in enumerate(INDEX_1):
+        for j, y in enumerate(INDEX_2):
+            assert bilinear(INDEX_1, INDEX_2, table, x, y) == pytest.approx(table[i][j], rel=1e-12)
+
+
+# Bilinear interpolation keeps 1 + x + 10y + 3xy exact and takes x*x linearly across the interval
+@pytest.mark.parametrize("x, y, expected", [
+    (0.2, 1.5, 17.16),      # first interval of index_1, second of index_2
+    (1.0, 6.0, 81.12),      # last interval of both axes
+    (1.6, 0.25, 8.38),      # beyond index_1, below index_2
+    (0.0, 8.0, 80.96),      # below index_1, beyond index_2
+])
+def test_bilinear_between_and_beyond(table, x, y, expected):
+    value = bilinear(INDEX_1, INDEX_2, table, x, y)
+    print(f"bilinear at ({x}, {y}) = {value:.6g}, true value {surface(x, y):.6g}")
+    assert value == pytest.approx(expected, rel=1e-12)
+
+
+def test_bilinear_needs_two_points():
+    with pytest.raises(GridError, match="two points"):
+        bilinear([0.1], INDEX_2, [[1.0, 2.0, 3.0, 4.0]], 0.1, 1.0)
+
+
+def simulator(function, names=("cell_rise",), drop=None):
+    """A stand-in for the simulator that evaluates function(name, x, y) at every point."""
+    calls = []
+
+    def simulate(points):
+        calls.append(list(points))
+        return {point: {name: function(name, *point) for name in names}
+                for point in points if point != drop}
+
+    simulate.calls = calls
+    return simulate
+
+
+def curved(error, reference, axis):
+    """f = a + b*t*t along one axis, whose midpoint on [0, 1] is reference and is missed
+    by exactly b/4 = error."""
+    def function(name, x, y):
+        t = x if axis == "index_1" else y
+        return reference - error + 4 * error * t * t
+    return function
+
+
+def axes(refinement, axis):
+    other = "index_2" if axis == "index_1" else "index_1"
+    return getattr(refinement, axis), getattr(refinement, other)
+
+
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+@pytest.mark.parametrize("error, reference, inserted", [
+    (0.26, 10.0, True),         # 2.6% against 2.5%, the floor 0.001 far below
+    (0.24, 10.0, False),        # 2.4%
+    (0.0011, 0.01, True),       # 1.1 ps against the 1 ps floor, 2.5% being 0.25 ps
+    (0.0009, 0.01, False),      # 0.9 ps
+])
+def test_refine_bound(axis, error, reference, inserted):
+    result = refine([0.0, 1.0], [0.0, 1.0], simulator(curved(error, reference, axis)),
+                    percent=2.5, absolute=0.001)
+    refined, other = axes(result, axis)
+    print(f"{axis} error {error} at {reference}: {refined} after {result.rounds} rounds")
+    assert refined == ([0.0, 0.5, 1.0] if inserted else [0.0, 1.0])
+    assert other == [0.0, 1.0]
+    assert result.rounds == (2 if inserted else 1)
+    assert result.capped == []
+    assert result.table("cell_rise")[0] == [result.values[(0.0, y)]["cell_rise"] for y in result.index_2]
+
+
+def dyadic_level(t):
+    return Fraction(t).denominator.bit_length() - 1
+
+
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+def test_refine_cap(axis):
+    # The value doubles at every finer dyadic level, so each midpoint misses by half its value
+    def function(name, x, y):
+        return 2.0 ** dyadic_level(x if axis == "index_1" else y)
+
+    result = refine([0.0, 1.0], [0.0, 1.0], simulator(function), max_points=13)
+    refined, other = axes(result, axis)
+    print(f"{axis} capped at {len(refined)} points after {result.rounds} rounds")
+    assert len(refined) == 13
+    assert refined == sorted(set(refined))
+    assert other == [0.0, 1.0]
+    assert result.capped == [axis]
+
+
+@pytest.mark.parametrize("dips, kept", [
+    ({0.5: 0.5, 1.5: 0.8}, 1.5),
+    ({0.5: 0.8, 1.5: 0.5}, 0.5),
+])
+def test_refine_inserts_worst_first(dips, kept):
+    # Room is left for one more point, and both midpoints fail (5% and 8%)
+    def function(name, x, y):
+        return 10.0 - dips.get(x, 0.0)
+
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], simulator(function), max_points=4)
+    assert result.index_1 == sorted([0.0, 1.0, 2.0, kept])
+    assert result.capped == ["index_1"]
+
+
+@pytest.mark.parametrize("rise_dip, fall_dip, table, point", [
+    (0.1, 0.2, "cell_fall", (0.0, 2.0)),
+    (0.2, 0.1, "cell_rise", (0.5, 0.0)),
+])
+def test_refine_worst(rise_dip, fall_dip, table, point):
+    # Both errors stay under 2.5%, cell_rise along index_1 and cell_fall along index_2
+    def function(name, x, y):
+        if name == "cell_rise":
+            return 10.0 - (rise_dip if x == 0.5 else 0.0)
+        return 10.0 - (fall_dip if y == 2.0 else 0.0)
+
+    result = refine([0.0, 1.0], [0.0, 4.0], simulator(function, ("cell_rise", "cell_fall")))
+    worst = result.worst
+    print(f"worst midpoint: {worst.table} at {worst.point}, {worst.percent:.3f}%")
+    assert result.rounds == 1
+    assert (worst.table, worst.point) == (table, point)
+    assert worst.error == pytest.approx(0.2)
+    assert worst.reference == pytest.approx(9.8)
+    assert worst.percent == pytest.approx(100 * 0.2 / 9.8)
+
+
+@pytest.mark.parametrize("dips, point", [
+    ({0.5: 0.1, 1.5: 0.2}, (1.5, 0.0)),
+    ({0.5: 0.2, 1.5: 0.1}, (0.5, 0.0)),
+])
+def test_refine_worst_along_one_axis(dips, point):
+    def function(name, x, y):
+        return 10.0 - dips.get(x, 0.0)
+
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], simulator(function))
+    assert result.worst.point == point
+    assert result.worst.error == pytest.approx(0.2)
+
+
+def test_refine_simulates_each_point_once():
+    simulate = simulator(curved(0.26, 10.0, "index_1"))
+    refine([0.0, 1.0], [0.0, 1.0], simulate)
+    points = [point for call in simulate.calls for point in call]
+    assert len(points) == len(set(points))
+
+
+def test_refine_missing_point_fails():
+    with pytest.raises(GridError, match="no values"):
+        refine([0.0, 1.0], [0.0, 1.0], simulator(curved(0.1, 10.0, "index_1"), drop=(0.5, 1.0)))
+
+
+@pytest.mark.parametrize("index_1, index_2", [
+    ([0.0, 1.0, 1.0], [0.0, 1.0]),
+    ([0.0, 1.0], [0.5, 0.5]),
+])
+def test_refine_repeated_index_fails(index_1, index_2):
+    with pytest.raises(GridError, match="twice"):
+        refine(index_1, index_2, simulator(curved(0.1, 10.0, "index_1")))
+
+
+@pytest.mark.parametrize("points, passes", [(13, True), (14, False)])
+def test_refine_starting_grid_limit(points, passes):
+    index = [float(i) for i in range(points)]
+    simulate = simulator(lambda name, x, y: 10.0)
+    if passes:
+        assert refine(index, [0.0, 1.0], simulate).index_1 == index
+    else:
+        with pytest.raises(GridError, match="more than 13"):
+            refine(index, [0.0, 1.0], simulate)

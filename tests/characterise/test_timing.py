@@ -1,0 +1,260 @@
+# Point reduction, ramps, ngspice reports and the default arc
+
+import fnmatch
+import tomllib
+from importlib import resources
+from pathlib import Path
+
+import pytest
+
+from ivory_span import kits
+from ivory_span.characterise import logic, states, timing
+from ivory_span.characterise.arc import default_value, slowest
+from ivory_span.characterise.logic import SideState
+from ivory_span.characterise.setting import Setting
+from ivory_span.characterise.timing import Measured, TimingPoint
+from ivory_span.liberty.header import read_header
+from ivory_span.spice import ngspice
+from ivory_span.spice.ngspice import NgspiceError
+
+CASES = Path(__file__).parents[1] / "cases" / "header"
+VDD = 1.2
+POSITIVE = SideState((("B", 1),), "positive_unate")
+NEGATIVE = SideState((("B", 0),), "negative_unate")
+
+
+@pytest.fixture(scope="module")
+def header():
+    found = read_header(CASES / "derate.lib")
+    assert found.slew_derate_from_library == 0.6
+    assert found.seconds(1.0) == pytest.approx(1e-12)
+    assert found.farads(1.0) == pytest.approx(1e-15)
+    assert (found.slew_lower_threshold_pct_rise, found.slew_upper_threshold_pct_rise) == (10.0, 90.0)
+    assert (found.slew_lower_threshold_pct_fall, found.slew_upper_threshold_pct_fall) == (10.0, 90.0)
+    return found
+
+
+@pytest.fixture(scope="module")
+def setting(header):
+    return Setting(kits.kit_files("ihp-sg13g2"), "typ", "tt", 25.0, VDD, header)
+
+
+def report_for(state, **changes):
+    """A report whose output reached both rails, with unequal delays and transitions."""
+    rise_first = state.sense == "positive_unate"
+    report = {"window": 2e-9, "delay1": 20e-12, "transition1": 30e-12, "delay2": 45e-12,
+              "transition2": 66e-12, "settled1": VDD if rise_first else 0.0,
+              "settled2": 0.0 if rise_first else VDD, "charge1": -2.4e-15, "charge2": 3.6e-15}
+    report.update(changes)
+    return report
+
+
+def point_for(state):
+    return TimingPoint(50.0, 5.0, state)
+
+
+@pytest.mark.parametrize("state, rise, fall", [
+    (POSITIVE, (20.0, 50.0), (45.0, 110.0)),
+    (NEGATIVE, (45.0, 110.0), (20.0, 50.0)),
+])
+def test_reduce_point(setting, state, rise, fall):
+    measured = timing.reduce_point(report_for(state), point_for(state), setting)
+    print(f"{state.sense}: {measured}")
+
+    # Transitions are the measured times divided by the derate of 0.6
+    assert (measured.tables["cell_rise"], measured.tables["rise_transition"]) == pytest.approx(rise)
+    assert (measured.tables["cell_fall"], measured.tables["fall_transition"]) == pytest.approx(fall)
+
+    # The input rises first whatever the sense, so charge1 gives the rise capacitance
+    assert measured.rise_capacitance == pytest.approx(2.0)
+    assert measured.fall_capacitance == pytest.approx(3.0)
+    assert measured.window == 2e-9
+
+
+@pytest.mark.parametrize("state", [POSITIVE, NEGATIVE], ids=["positive", "negative"])
+@pytest.mark.parametrize("name", ["settled1", "settled2"])
+@pytest.mark.parametrize("fraction, kept", [(0.004, True), (0.006, False)])
+def test_reduce_point_settling(setting, state, name, fraction, kept):
+    # Move the output off its rail towards the other one
+    rail = report_for(state)[name]
+    value = rail - fraction * VDD if rail else fraction * VDD
+    measured = timing.reduce_point(report_for(state, **{name: value}), point_for(state), setting)
+    assert (measured is not None) == kept
+
+
+def test_reduce_point_wrong_rail(setting):
+    report = report_for(POSITIVE, settled1=0.0, settled2=VDD)
+    assert timing.reduce_point(report, point_for(POSITIVE), setting) is None
+
+
+@pytest.mark.parametrize("name", ["delay1", "transition2", "settled1", "charge2", "window"])
+def test_reduce_point_failed_measurement(setting, name):
+    assert timing.reduce_point(report_for(NEGATIVE, **{name: None}), point_for(NEGATIVE), setting) is None
+
+
+def test_ramp_seconds(header, tmp_path):
+    for edge in ("rise", "fall"):
+        assert timing.ramp_seconds(header, 50.0, edge) == pytest.approx(50e-12 * 0.6 * 100 / 80)
+
+    # Give the fall edge its own thresholds, 30% to 90%
+    text = (CASES / "derate.lib").read_text()
+    old = "slew_lower_threshold_pct_fall : 10;"
+    assert old in text
+    variant = tmp_path / "derate_fall.lib"
+    variant.write_text(text.replace(old, "slew_lower_threshold_pct_fall : 30;"))
+    uneven = read_header(variant)
+    assert timing.ramp_seconds(uneven, 50.0, "rise") == pytest.approx(50e-12 * 0.6 * 100 / 80)
+    assert timing.ramp_seconds(uneven, 50.0, "fall") == pytest.approx(50e-12 * 0.6 * 100 / 60)
+
+
+NAMES = ["window", "delay1", "transition1"]
+
+
+def read(*lines):
+    return ngspice.read_reports("\n".join(lines), "point", NAMES, "nand2 A->Y")
+
+
+def test_read_reports():
+    output = read("Circuit: * ivory-span transition deck",
+                  "delay1              =  1.500000e-11",
+                  "vector 0 out_Y=1.2",
+                  '"point 0 window=2e-09 delay1=1.5E-11 transition1=2e-11"',
+                  "point 1 window=4e-09 delay1= transition1=3e-11")
+    assert output == {0: {"window": 2e-9, "delay1": 1.5e-11, "transition1": 2e-11},
+                      1: {"window": 4e-9, "delay1": None, "transition1": 3e-11}}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("point 0 window=2e-09 delay1=abc transition1=2e-11", "unparsed value 'abc'"),
+    ("point 0 window=2e-09 delay1=1e-11 transition1=2e-11 charge9=1", "unparsed token 'charge9=1'"),
+    ("point 0 window=2e-09 delay1=1e-11 transition1", "unparsed token 'transition1'"),
+    ("point 0 window=2e-09 delay1=1e-11", r"lacks \['transition1'\]"),
+    ("point 0 window=2e-09 delay1=nan transition1=2e-11", "not finite"),
+    ("point 0 window=2e-09 delay1=1e-11 transition1=-inf", "not finite"),
+])
+def test_read_reports_garbled_fails(line, message):
+    with pytest.raises(NgspiceError, match=message):
+        read(line)
+
+
+def test_read_reports_repeated_point_fails():
+    line = "point 3 window=2e-09 delay1=1e-11 transition1=2e-11"
+    with pytest.raises(NgspiceError, match="point 3 reported twice"):
+        read(line, line)
+
+
+def measured(cell_rise, rise_transition, cell_fall, fall_transition):
+    tables = {"cell_rise": cell_rise, "cell_fall": cell_fall, "rise_transition": rise_transition,
+              "fall_transition": fall_transition}
+    return Measured(tables, 2.0, 2.1, 2e-9)
+
+
+SLOW_RISE = SideState((("A1", 0), ("A2", 0)), "negative_unate")
+SLOW_FALL = SideState((("A1", 0), ("A2", 1)), "negative_unate")
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_default_takes_slowest_state(order):
+    # Each slower state has the smaller transition, so a mixed pick would show
+    states = [(SLOW_RISE, measured(40.0, 9.0, 20.0, 15.0)), (SLOW_FALL, measured(30.0, 12.0, 50.0, 7.0))]
+    per_state = dict(states if order == "listed" else states[::-1])
+    assert slowest(per_state, "cell_rise") == SLOW_RISE
+    assert slowest(per_state, "cell_fall") == SLOW_FALL
+    assert default_value(per_state, "cell_rise") == 40.0
+    assert default_value(per_state, "rise_transition") == 9.0
+    assert default_value(per_state, "cell_fall") == 50.0
+    assert default_value(per_state, "fall_transition") == 7.0
+
+
+def test_slowest_tie_and_empty():
+    per_state = {SLOW_FALL: measured(40.0, 9.0, 20.0, 15.0), SLOW_RISE: measured(40.0, 12.0, 20.0, 7.0)}
+    assert slowest(per_state, "cell_rise") == SLOW_FALL
+    with pytest.raises(ValueError, match="no side state"):
+        slowest({}, "cell_rise")
+
+
+def nand2_setup():
+    facts = kits.CellFacts("ihp-sg13g2", "sg13g2_nand2_1", ("A", "B", "Y", "VDD", "VSS"),
+                           ("A", "B"), ("Y",), 7.2576)
+    table = {vector: int(not (vector[0] and vector[1])) for vector in logic.vectors(["A", "B"])}
+    return facts, logic.arcs(["A", "B"], "Y", table)[0]
+
+
+def test_timing_deck_fills_every_field(setting):
+    facts, arc = nand2_setup()
+    points = [TimingPoint(50.0, 5.0, arc.states[0]), TimingPoint(100.0, 10.0, arc.states[0], 4e-9)]
+    deck = timing.timing_deck(setting, facts, arc, points)
+    assert "@" not in deck
+    assert "xdut A B Y VDD VSS sg13g2_nand2_1" in deck
+    assert "alter vside_B dc = 1.2" in deck
+
+    # Ramps are 0-100% times, so 50 ps at a 0.6 derate over 10-90% is 37.5 ps
+    assert "alterparam ramp_rise = 3.75e-11" in deck
+    assert "alterparam load = 5e-15" in deck
+    assert "alterparam ramp_fall = 7.5e-11" in deck
+    assert "set win = 4e-09" in deck
+    assert deck.count("meas tran delay1 ") == 2
+
+
+def test_states_deck_fills_every_field(setting):
+    facts, _ = nand2_setup()
+    deck = states.states_deck(setting, facts)
+    assert "@" not in deck
+    assert deck.count("\nop\n") == 4
+    assert "alter vA dc = 1.2\nalter vB dc = 0\n" in deck
+
+
+def test_every_deck_template_is_package_data():
+    project = tomllib.loads((Path(__file__).parents[2] / "pyproject.toml").read_text())
+    patterns = project["tool"]["setuptools"]["package-data"]["ivory_span"]
+    names = [item.name for item in resources.files("ivory_span.spice.decks").iterdir() if item.is_file()]
+    assert names
+    unshipped = [name for name in names if not any(fnmatch.fnmatch(f"spice/decks/{name}", p) for p in patterns)]
+    assert unshipped == []
+
+
+def test_echo_line_is_rendered_from_the_names(setting):
+    facts, arc = nand2_setup()
+    deck = timing.timing_deck(setting, facts, arc, [TimingPoint(50.0, 5.0, arc.states[0])])
+    echo = [line for line in deck.splitlines() if line.startswith('echo "point 0 ')]
+    assert len(echo) == 1
+    names = [token.partition("=")[0] for token in echo[0].strip('"').split()[3:]]
+    print(echo[0])
+    assert names == list(timing.REPORTED)
+
+    # Every name but the window is a measurement of the same name
+    for name in timing.REPORTED:
+        if name != "window":
+            assert f"meas tran {name} " in deck
+
+
+def test_reports_read_every_reported_name():
+    values = {name: str(index + 1) + "e-12" for index, name in enumerate(timing.REPORTED)}
+    line = "point 0 " + " ".join(f"{name}={value}" for name, value in values.items())
+    reports = timing.read_points(line, 1, "nand2 A->Y")
+    assert reports[0] == {name: float(value) for name, value in values.items()}
+    with pytest.raises(NgspiceError, match="1 of 2 points"):
+        timing.read_points(line, 2, "nand2 A->Y")
+
+
+@pytest.mark.parametrize("span, expected", [(0.0, 2e-9), (0.66e-9, 2e-9), (0.67e-9, 2.01e-9), (1e-9, 3e-9)])
+def test_window_rule(span, expected):
+    assert timing.window(span) == pytest.approx(expected)
+
+    # The deck's expression is the same rule
+    expression = timing.window_expression("span").replace("span", repr(span))
+    assert eval(expression, {"max": max}) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("used, spans, expected", [
+    (2e-9, (0.1e-9, 0.2e-9), 4e-9),           # twice the window used
+    (2e-9, (1.5e-9, 0.5e-9), 4.5e-9),         # the rule on the slower edge
+    (2e-9, (0.5e-9, 1.5e-9), 4.5e-9),         # the same, edges swapped
+    (None, (None, None), 4e-9),               # nothing measured, twice the least window
+])
+def test_rerun_window(used, spans, expected):
+    report = {"window": used}
+    for edge, span in zip((1, 2), spans):
+        report[f"delay{edge}"] = None if span is None else span / 3
+        report[f"transition{edge}"] = None if span is None else 2 * span / 3
+    assert timing.rerun_window(report) == pytest.approx(expected)

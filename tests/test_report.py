@@ -1,0 +1,79 @@
+# Corner reports
+
+import json
+from pathlib import Path
+
+import pytest
+
+from ivory_span import report
+from ivory_span.report import ReportError
+
+CORNER = "typ_1p20V_25C"
+
+
+def arc(related_pin, capped=(), error=0.00123, percent=47.92, table="/cell_fall"):
+    return {"output": "Y", "related_pin": related_pin, "timing_sense": "negative_unate", "side_states": [""],
+            "grid": [13 if capped else 9, 10], "rounds": 3, "capped": list(capped),
+            "worst_midpoint": {"table": table, "slew": 0.5, "load": 0.01, "error": error, "percent": percent}}
+
+
+def write_case(tmp_path: Path, arcs: list[dict], time_unit: str = "1ns") -> tuple[Path, Path]:
+    fragments = tmp_path / "cells"
+    fragments.mkdir()
+    summary = {"cell": "sg13g2_nand2_1", "time_unit": time_unit, "capacitive_load_unit": [1, "pf"],
+               "functions": {"Y": "!A | !B"}, "arcs": arcs}
+    (fragments / "sg13g2_nand2_1.json").write_text(json.dumps(summary))
+    signoff = tmp_path / "report.json"
+    signoff.write_text(json.dumps({"verdict": "OPEN", "checks": {"reference": {"items": [
+        {"name": f"{CORNER}/median", "text": "2.5 % (at most 25)", "status": "pass"}]}}}))
+    return fragments, signoff
+
+
+def test_rule_and_error_in_picoseconds(tmp_path):
+    text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, [arc("A"), arc("B")]))
+    print(text)
+    assert "by more than 2.5% and by more than 1 ps" in text
+    assert "up to 13 points an axis" in text
+    assert "No arc reached the 13-point limit." in text
+    assert "| sg13g2_nand2_1 | A to Y | negative_unate | 1 | 9 x 10 | 3 | 47.92% (1.23 ps) | /cell_fall |" in text
+    assert "`make reports`" in text
+
+
+def test_error_follows_the_time_unit(tmp_path):
+    """A table in ps holds 1.23 for 1.23 ps, where a ns table holds 0.00123."""
+    text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, [arc("A", error=1.23)], "1ps"))
+    assert "47.92% (1.23 ps)" in text
+
+
+def test_every_capped_arc_has_a_sentence(tmp_path):
+    arcs = [arc("A", capped=["index_1"]), arc("B"), arc("C", capped=["index_1", "index_2"], percent=3.1)]
+    text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, arcs))
+    assert ("sg13g2_nand2_1 A to Y reached the 13-point limit on index_1 with a midpoint still off by "
+            "47.92% (1.23 ps) in /cell_fall") in text
+    assert "sg13g2_nand2_1 C to Y reached the 13-point limit on index_1 and index_2" in text
+    assert "B to Y reached" not in text
+    assert "13 x 10 (capped)" in text
+
+
+@pytest.mark.parametrize("damage", ["no time_unit", "garbled", "bad unit"])
+def test_a_damaged_summary_fails(tmp_path, damage):
+    fragments, signoff = write_case(tmp_path, [arc("A")], "1furlong" if damage == "bad unit" else "1ns")
+    path = fragments / "sg13g2_nand2_1.json"
+    if damage == "no time_unit":
+        summary = json.loads(path.read_text())
+        del summary["time_unit"]
+        path.write_text(json.dumps(summary))
+    elif damage == "garbled":
+        path.write_text(path.read_text()[:40])
+    with pytest.raises(ReportError, match="sg13g2_nand2_1.json"):
+        report.corner_report("ihp-sg13g2", CORNER, fragments, signoff)
+
+
+def test_no_summaries_or_signoff_report_fails(tmp_path):
+    fragments, signoff = write_case(tmp_path, [arc("A")])
+    with pytest.raises(ReportError, match="no cell summaries"):
+        report.corner_report("ihp-sg13g2", CORNER, tmp_path / "absent", signoff)
+    with pytest.raises(ReportError, match="no signoff report"):
+        report.corner_report("ihp-sg13g2", CORNER, fragments, tmp_path / "absent.json")
+    with pytest.raises(ReportError, match="0 reference items"):
+        report.corner_report("ihp-sg13g2", "nocorner", fragments, signoff)
