@@ -167,8 +167,8 @@ These faults were found on commit e7a4488 by running the project as a new user w
 CI step times
 -------------
 
-Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 0495fdc
-(the two nominal corners, 269 tests and one listed miss).
+Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit fe9bb98
+(the two nominal corners, 381 tests and one listed miss).
 
 .. list-table::
    :header-rows: 1
@@ -178,16 +178,19 @@ Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clon
      - measured (s)
    * - install
      - 5
-     - 23
+     - 27
    * - unit tests
      - 3
-     - 80
+     - 86
    * - CI sample at the nominal corners
      - 14
-     - 165
+     - 190
+   * - rebuilt fragments against the committed ones, byte for byte
+     - 
+     - 0
    * - merge
      - 
-     - 1
+     - 2
    * - signoff, both kits
      - 10
-     - 11
+     - 14
