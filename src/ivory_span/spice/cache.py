@@ -113,4 +113,3 @@ def run_job(job: Job, cache: Path, runs: Path, read: Callable[[str], object] = u
     store_entry(entry, output)
     shutil.rmtree(folder, ignore_errors=True)
     return result
-
