@@ -15,6 +15,10 @@ export IVORY_RUNS ?= $(CURDIR)/build/runs
 # Kits and corners of the spec that signoff/pending does not leave out, one "KIT CORNER" a line
 BUILT = $(PY) -m ivory_span built --spec $(SPEC)
 
+# Run a command for every built kit and corner, as $$kit and $$corner, and stop at the first failure.
+# Its input is /dev/null, so that it cannot read the list it is given.
+for_each_corner = $(BUILT) | while read -r kit corner; do $(1) </dev/null || exit 1; done
+
 # CI sample: the inverter and the NAND at each built corner, the kit's xor at its nominal corner
 SAMPLE_sky130hd := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__xor2_1
 SAMPLE_ihp-sg13g2 := sg13g2_inv_1,sg13g2_nand2_1,sg13g2_xnor2_1
@@ -31,18 +35,14 @@ $(VENV)/.installed: pyproject.toml
 
 # full characterisation into the committed fragments
 lib: setup
-	$(BUILT) | while read -r kit corner; do \
-	  $(PY) -m ivory_span char --spec $(SPEC) --kit $$kit --corner $$corner --out lib \
-	    --workers $(WORKERS) </dev/null || exit 1; \
-	done
+	$(call for_each_corner,$(PY) -m ivory_span char --spec $(SPEC) --kit $$kit --corner $$corner \
+	  --out lib --workers $(WORKERS))
 	$(MAKE) merge FRESH=lib
 
 # CI sample, afresh into build/lib
 sample: setup
 	rm -rf build/lib
-	$(BUILT) | while read -r kit corner; do \
-	  $(MAKE) --no-print-directory sample-corner KIT=$$kit CORNER=$$corner </dev/null || exit 1; \
-	done
+	$(call for_each_corner,$(MAKE) --no-print-directory sample-corner KIT=$$kit CORNER=$$corner)
 
 sample-corner:
 	$(if $(SAMPLE_$(KIT)),,$(error no CI sample for kit $(KIT)))
@@ -60,11 +60,9 @@ rebuilt:
 # one library a kit and corner, from the fresh fragments where there are any
 FRESH ?= build/lib
 merge: setup
-	$(BUILT) | while read -r kit corner; do \
-	  $(PY) -m ivory_span merge --kit $$kit --corner $$corner --cells-file cells/$$kit.txt \
-	    --fresh $(FRESH)/$$kit/$$corner/cells --committed lib/$$kit/$$corner/cells \
-	    --out build/lib/$$kit/$$corner/ivory_$${kit}_$$corner.lib </dev/null || exit 1; \
-	done
+	$(call for_each_corner,$(PY) -m ivory_span merge --kit $$kit --corner $$corner --cells-file cells/$$kit.txt \
+	  --fresh $(FRESH)/$$kit/$$corner/cells --committed lib/$$kit/$$corner/cells \
+	  --out build/lib/$$kit/$$corner/ivory_$${kit}_$$corner.lib)
 
 # reports/KIT/CORNER.md from the committed fragments and a signoff run on their libraries, which
 # needs the CI sample rebuilt for its rebuilt check
@@ -72,10 +70,8 @@ reports: sample
 	$(MAKE) rebuilt
 	$(MAKE) merge
 	$(MAKE) signoff
-	$(BUILT) | while read -r kit corner; do \
-	  $(PY) -m ivory_span report --kit $$kit --corner $$corner --fragments lib \
-	    --signoff-report build/signoff/$$kit/report.json --out reports </dev/null || exit 1; \
-	done
+	$(call for_each_corner,$(PY) -m ivory_span report --kit $$kit --corner $$corner --fragments lib \
+	  --signoff-report build/signoff/$$kit/report.json --out reports)
 
 unit: setup
 	$(VENV)/bin/pytest -q tests

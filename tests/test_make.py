@@ -101,3 +101,23 @@ def test_rebuilt_differing_or_missing_fragment_fails(tmp_path, built, committed)
 
 def test_rebuilt_without_fragments_fails(tmp_path):
     assert make_rebuilt(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("failing", ["first", "second"])
+def test_a_failing_corner_fails_merge(tmp_path, failing):
+    """A stand-in python lists two corners and fails the merge of one of them."""
+    python = tmp_path / "python"
+    python.write_text('#!/bin/sh\ncase "$*" in\n'
+                      '  *" built "*) printf "sky130hd first\\nihp-sg13g2 second\\n";;\n'
+                      f'  *"--corner {failing} "*) echo "merge of {failing} fails"; exit 2;;\n'
+                      '  *) echo "merged $*";;\nesac\n')
+    python.chmod(0o755)
+    command = ["make", "-f", str(ROOT / "Makefile"), "-o", "setup", "merge", f"PY={python}"]
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode != 0
+    assert f"merge of {failing} fails" in result.stdout
+
+    # Stop at the first failure, so the second corner is never merged after the first fails
+    merged = [line for line in result.stdout.splitlines() if line.startswith("merged ")]
+    assert [line.split("--corner ")[1].split()[0] for line in merged] == ([] if failing == "first" else ["first"])

@@ -258,3 +258,10 @@ def test_rerun_window(used, spans, expected):
         report[f"delay{edge}"] = None if span is None else span / 3
         report[f"transition{edge}"] = None if span is None else 2 * span / 3
     assert timing.rerun_window(report) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [((40.0, 9.0), (20.0, 15.0), 49.0), ((20.0, 15.0), (40.0, 9.0), 49.0)],
+                         ids=["rise longer", "fall longer"])
+def test_span_takes_the_longer_edge(rise, fall, expected):
+    tables = {"cell_rise": rise[0], "rise_transition": rise[1], "cell_fall": fall[0], "fall_transition": fall[1]}
+    assert timing.span(tables) == expected

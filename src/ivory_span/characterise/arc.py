@@ -75,10 +75,8 @@ def refine_arc(setting: Setting, facts: kits.CellFacts, arc: Arc, start: TableGr
             return None
         nearest = min(above, key=lambda known: (known[0] - point[0]) / max(known[0], 1e-30)
                       + (known[1] - point[1]) / max(known[1], 1e-30))
-        spans = [max(m.tables["cell_rise"] + m.tables["rise_transition"],
-                     m.tables["cell_fall"] + m.tables["fall_transition"])
-                 for m in measured[nearest].values()]
-        return timing.window(header.seconds(max(spans)))
+        longest = max(timing.span(one.tables) for one in measured[nearest].values())
+        return timing.window(header.seconds(longest))
 
     def simulate(points: list[grid.Point]) -> dict[grid.Point, dict[str, float]]:
         ordered = sorted(points)

@@ -48,6 +48,11 @@ def table_names(edge: str) -> tuple[str, str]:
     return f"cell_{edge}", f"{edge}_transition"
 
 
+def span(tables: dict[str, float]) -> float:
+    """The longer delay plus transition of the two output edges, in the library's time unit."""
+    return max(sum(tables[name] for name in table_names(edge)) for edge in ("rise", "fall"))
+
+
 @dataclass(frozen=True)
 class TimingPoint:
     slew: float          # index_1, in the library's time unit
