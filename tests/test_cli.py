@@ -185,3 +185,14 @@ def test_built_on_a_garbled_pending_list_fails(tmp_path):
     result = ivory(tmp_path, "built", "--spec", str(SPEC), "--pending", str(pending))
     assert result.returncode == 2 and result.stdout == ""
     assert result.stderr.splitlines() == [f"ivory-span built: {pending}:1: unparsed row 'not a row'"]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--cell", "sg13g2_nand2_1", "--repeats", "0"], "--repeats 0: must be at least 1"),
+    (["--cell", "nokit_inv_1"], "--cell nokit_inv_1: not in the cell list of ihp-sg13g2"),
+])
+def test_speed_usage(tmp_path, arguments, message):
+    result = ivory(tmp_path, "speed", "--spec", str(SPEC), *IHP, *arguments, "--runs", "runs")
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == [f"ivory-span speed: {message}"]
+    assert_nothing_made(tmp_path)

@@ -9,6 +9,7 @@ from . import kits, pending, report
 from .characterise.grid import GridError
 from .characterise.logic import LogicError
 from .characterise.run import characterise
+from .characterise.speed import SpeedError, first_round
 from .liberty import writer
 from .liberty.header import HeaderError
 from .liberty.merge import MergeError, merge as merge_fragments
@@ -25,7 +26,7 @@ class UsageError(ValueError):
 # Bad input ends with status 2, a failed run with status 1
 INPUT_ERRORS = (UsageError, SpecError, kits.KitError, HeaderError, pending.PendingError, MergeError,
                 LibertyError, GridError, LoadError, report.ReportError)
-RUN_ERRORS = (NgspiceError, LogicError)
+RUN_ERRORS = (NgspiceError, LogicError, SpeedError)
 
 
 def kit_and_corner(spec_path: str, kit_name: str, corner_name: str):
@@ -49,6 +50,22 @@ def char(args) -> int:
     if args.workers is not None and args.workers < 1:
         raise UsageError(f"--workers {args.workers}: must be at least 1")
     characterise(kit, corner, names, Path(args.out), args.workers or os.cpu_count())
+    return 0
+
+
+def speed(args) -> int:
+    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
+    if args.cell not in kit.cells:
+        raise UsageError(f"--cell {args.cell}: not in the cell list of {kit.name}")
+    if args.repeats < 1:
+        raise UsageError(f"--repeats {args.repeats}: must be at least 1")
+    label, found, single, double = first_round(kit, corner, args.cell, args.repeats, Path(args.runs))
+    print(f"{label}: first round of {found.points} points, {found.transients} transients a deck, "
+          f"the same points twice in a second deck")
+    print(f"  CPU s of {args.repeats} runs: {' '.join(f'{cpu:.2f}' for cpu in single)} alone, "
+          f"{' '.join(f'{cpu:.2f}' for cpu in double)} twice (medians {found.single:.2f} and {found.double:.2f})")
+    print(f"  transient analysis {found.transient:.2f} CPU s, {100 * found.share:.1f}% of the deck; "
+          f"the rest {found.load:.2f} CPU s; {found.per_transient:.4f} CPU s a transient")
     return 0
 
 
@@ -121,6 +138,16 @@ def main(argv=None) -> int:
     command.add_argument("--out", default="build/lib")
     command.add_argument("--workers", type=int)
     command.set_defaults(run=char)
+
+    command = commands.add_parser("speed", parents=[common],
+                                  help="measure the share of ngspice CPU spent in transient analysis")
+    command.add_argument("--spec", default="spec/ivory.toml")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--cell", required=True)
+    command.add_argument("--repeats", type=int, default=3)
+    command.add_argument("--runs", default="build/runs")
+    command.set_defaults(run=speed)
 
     command = commands.add_parser("merge", parents=[common], help="merge the fragments of one kit and corner")
     command.add_argument("--cells-file", required=True)

@@ -4,7 +4,7 @@ from fractions import Fraction
 
 import pytest
 
-from ivory_span.characterise.grid import GridError, bilinear, refine
+from ivory_span.characterise.grid import GridError, Refiner, bilinear, refine
 
 INDEX_1 = [0.1, 0.4, 1.2]
 INDEX_2 = [0.5, 1.0, 3.0, 7.0]
@@ -186,3 +186,36 @@ def test_refine_starting_grid_limit(points, passes):
     else:
         with pytest.raises(GridError, match="more than 13"):
             refine(index, [0.0, 1.0], simulate)
+
+
+def test_refiner_rounds_equal_refine():
+    function = curved(0.26, 10.0, "index_1")
+    whole = refine([0.0, 1.0], [0.0, 1.0], simulator(function))
+
+    def values(point):
+        return {"cell_rise": function("cell_rise", *point)}
+
+    refiner = Refiner([0.0, 1.0], [0.0, 1.0])
+    first = refiner.wanted()
+    assert len(first) == 4 + 2 + 2       # the grid and the midpoint of each interval, each axis
+    while refiner.result is None:
+        refiner.take({point: values(point) for point in refiner.wanted()})
+    assert refiner.wanted() == []
+    assert (refiner.result.index_1, refiner.result.index_2, refiner.result.rounds) == \
+        (whole.index_1, whole.index_2, whole.rounds)
+    with pytest.raises(GridError, match="already ended"):
+        refiner.take({})
+
+
+def test_refiner_round_without_a_point_fails():
+    function = curved(0.1, 10.0, "index_1")
+
+    def values(point):
+        return {"cell_rise": function("cell_rise", *point)}
+
+    refiner = Refiner([0.0, 1.0], [0.0, 1.0])
+    results = {point: values(point) for point in refiner.wanted()}
+    del results[(0.5, 1.0)]
+    with pytest.raises(GridError, match=r"no values at \[\(0.5, 1.0\)\]"):
+        refiner.take(results)
+    assert refiner.rounds == 0

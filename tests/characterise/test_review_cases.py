@@ -26,61 +26,48 @@ def inverter(kit_name: str, corner_name: str):
     return kit, corner, setting, facts, arc
 
 
-def test_window_from_a_lighter_neighbour_matches_a_long_window(tmp_path):
+def test_a_short_first_window_is_rejected_then_measured(tmp_path):
+    """R16: a first window too short for the point. The deck rejects that attempt,
+    measures the next one with twice the window in the same process, and the reader
+    accepts the point; its value agrees with a window ten times as long."""
     _, corner, setting, facts, arc = inverter("sky130hd", "ss_n40C_1v28")
     units, vdd, state = setting.header, setting.vdd, arc.states[0]
     slew = header.read_grids(corner.header, facts.name)[(arc.output, arc.related_pin)].index_1[0]
-    heavy = units.to_cap_unit(60e-15)
+    heavy = 60e-15
+    point = timing.TimingPoint(slew, units.to_cap_unit(heavy))
 
-    # The neighbour gets a long window of its own, so only the heavy point can be short of its rail.
-    points = [timing.TimingPoint(slew, heavy / 2.25, state, 10 * timing.MIN_WINDOW),
-              timing.TimingPoint(slew, heavy, state)]
-
-    # run the first attempt alone
-    print(f"\nrunning the first attempt of {facts.name} at {corner.name}", flush=True)
-    deck = timing.timing_deck(setting, facts, arc, points)
-    output = ngspice.run(deck, tmp_path / "first", setting.files.spiceinit_text(), setting.files.env(), "first")
-    reports = ngspice.read_reports(output, "point", list(timing.REPORTED), "first")
-    edges = timing.output_edges(state)
-    rails = [vdd if edge == "rise" else 0.0 for edge in edges]
-    print(f"{facts.name} at {corner.name} ({vdd} V), slew {units.seconds(slew) * 1e9:g} ns, "
-          f"edges {edges[0]} then {edges[1]}")
-    for index, point in enumerate(points):
-        report = reports[index]
-        print(f"  point {index} at {units.farads(point.load) * 1e15:.2f} fF, "
-              f"window {report['window'] * 1e9:.4f} ns, "
-              f"settled1 {report['settled1']:.5f} V (rail {rails[0]:.2f} V), "
-              f"settled2 {report['settled2']:.5f} V (rail {rails[1]:.2f} V), "
-              f"delay1 {report['delay1'] * 1e12:.2f} ps, delay2 {report['delay2'] * 1e12:.2f} ps")
-    assert timing.reduce_point(reports[0], points[0], setting) is not None, "the neighbour itself did not settle"
-
-    # check the settle verdict of the heavy point
-    first = reports[1]
-    unsettled = not all(timing.settled(first[f"settled{edge}"], rails[edge - 1], vdd) for edge in (1, 2))
-    before, end = (abs(first[f"settled{edge}"] - rails[edge - 1]) / vdd * 100 for edge in (1, 2))
-    print(f"  point 1 is short of its rail by {before:.3f}% of the supply before the second edge and "
-          f"{end:.3f}% at the end, against {timing.SETTLE_FRACTION * 100:.1f}%, so it counts as "
-          f"{'unsettled' if unsettled else 'settled'}")
-    if unsettled:
-        assert timing.reduce_point(first, points[1], setting) is None
+    # A seed at the same load whose span gives a first window of 7 ns, where the
+    # output needs about 12 ns to come within 0.5% of its rail after the second edge
+    short = timing.Seed(heavy, 7e-9 / timing.WINDOW_FACTOR)
+    print(f"\nrunning {facts.name} at {corner.name} with a 7 ns first window", flush=True)
+    deck = timing.timing_deck(setting, facts, arc, state, [point], short)
+    output = ngspice.run(deck, tmp_path / "short", setting.files.spiceinit_text(), setting.files.env(), "short",
+                         ngspice.watchdog(timing.ATTEMPTS)).output
+    attempts = ngspice.read_lines(output, "attempt", list(timing.ATTEMPTED), "short")
+    for _, attempt in attempts:
+        print(f"  attempt: window {attempt['window'] * 1e9:g} ns, settled1 {attempt['settled1']:.5f} V, "
+              f"settled2 {attempt['settled2']:.5f} V")
+    assert [attempt["window"] for _, attempt in attempts] == pytest.approx([7e-9, 14e-9])
+    assert not timing.attempt_settled(attempts[0][1], state, vdd)
+    assert timing.attempt_settled(attempts[1][1], state, vdd)
+    assert "meas tran delay1" not in output.split("attempt 0 ")[1].split("\n", 1)[0]
+    accepted = timing.read_points(output, 1, state, setting, "short")
+    assert accepted.attempts == 2
+    assert accepted.points[0].window == pytest.approx(14e-9)
 
     # compare the accepted value with a long window
-    print("running timing.measure at the short and the long window", flush=True)
-    accepted = timing.measure(setting, facts, arc, points, tmp_path / "cache_short", tmp_path / "runs_short")[1]
-    long_point = timing.TimingPoint(slew, heavy, state, 10 * first["window"])
-    reference = timing.measure(setting, facts, arc, [long_point], tmp_path / "cache_long", tmp_path / "runs_long")[0]
-    second_edge = "cell_rise" if edges[1] == "rise" else "cell_fall"
-    first_delay2 = units.to_time_unit(first["delay2"])
-    print(f"  first attempt {second_edge} {units.seconds(first_delay2) * 1e12:.2f} ps is "
-          f"{(1 - first_delay2 / reference.tables[second_edge]) * 100:.2f}% short of the long window")
-    print(f"  accepted window {accepted.window * 1e9:.4f} ns, long window {reference.window * 1e9:.4f} ns")
+    long = timing.Seed(heavy, 10 * 14e-9 / timing.WINDOW_FACTOR)
+    reference = timing.measure(setting, facts, arc, state, [point], long, tmp_path / "cache", tmp_path / "runs")
+    assert reference.value.attempts == 1
+    ours, theirs = accepted.points[0], reference.value.points[0]
+    print(f"  accepted window {ours.window * 1e9:.4f} ns, long window {theirs.window * 1e9:.4f} ns")
     for name in TABLES:
-        ours, long = accepted.tables[name], reference.tables[name]
-        bound = max(units.to_time_unit(0.1e-12), 1e-3 * abs(long))
-        print(f"  {name}: accepted {units.seconds(ours) * 1e12:.3f} ps, "
-              f"long window {units.seconds(long) * 1e12:.3f} ps, "
-              f"difference {units.seconds(ours - long) * 1e12:+.4f} ps, bound {units.seconds(bound) * 1e12:.4f} ps")
-        assert abs(ours - long) <= bound, f"{name} {ours} differs from the long-window {long}"
+        bound = max(units.to_time_unit(0.1e-12), 1e-3 * abs(theirs.tables[name]))
+        print(f"  {name}: accepted {units.seconds(ours.tables[name]) * 1e12:.3f} ps, "
+              f"long window {units.seconds(theirs.tables[name]) * 1e12:.3f} ps, "
+              f"difference {units.seconds(ours.tables[name] - theirs.tables[name]) * 1e12:+.4f} ps, "
+              f"bound {units.seconds(bound) * 1e12:.4f} ps")
+        assert abs(ours.tables[name] - theirs.tables[name]) <= bound, name
 
 
 REDUCED = [
@@ -95,9 +82,10 @@ REDUCED = [
 def test_last_output_transition_lies_on_the_slew_axis(kit_name, corner_name, tmp_path):
     kit, corner, setting, facts, arc = inverter(kit_name, corner_name)
     own = header.read_grids(corner.header, facts.name)[(arc.output, arc.related_pin)]
-    point = timing.TimingPoint(own.index_1[-1], own.index_2[-1], arc.states[0])
+    point = timing.TimingPoint(own.index_1[-1], own.index_2[-1])
     print(f"\nrunning {facts.name} at {corner.name}", flush=True)
-    measured = timing.measure(setting, facts, arc, [point], tmp_path / "cache", tmp_path / "runs")[0]
+    measured = timing.measure(setting, facts, arc, arc.states[0], [point], None,
+                              tmp_path / "cache", tmp_path / "runs").value.points[0]
 
     # find the last slew index of every receiving arc
     receivers = [name for name in kit.cells if name.endswith(RECEIVERS)]

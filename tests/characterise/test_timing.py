@@ -15,6 +15,7 @@ from ivory_span.characterise.setting import Setting
 from ivory_span.characterise.timing import Measured, TimingPoint
 from ivory_span.liberty.header import read_header
 from ivory_span.spice import ngspice
+from ivory_span.spice.deck import PLACEHOLDER
 from ivory_span.spice.ngspice import NgspiceError
 
 CASES = Path(__file__).parents[1] / "cases" / "header"
@@ -49,16 +50,12 @@ def report_for(state, **changes):
     return report
 
 
-def point_for(state):
-    return TimingPoint(50.0, 5.0, state)
-
-
 @pytest.mark.parametrize("state, rise, fall", [
     (POSITIVE, (20.0, 50.0), (45.0, 110.0)),
     (NEGATIVE, (45.0, 110.0), (20.0, 50.0)),
 ])
 def test_reduce_point(setting, state, rise, fall):
-    measured = timing.reduce_point(report_for(state), point_for(state), setting)
+    measured = timing.reduce_point(report_for(state), state, setting)
     print(f"{state.sense}: {measured}")
 
     # Transitions are the measured times divided by the derate of 0.6
@@ -70,6 +67,9 @@ def test_reduce_point(setting, state, rise, fall):
     assert measured.fall_capacitance == pytest.approx(3.0)
     assert measured.window == 2e-9
 
+    # The span for the next seed is in seconds, the transition not derated: 45 + 66 ps
+    assert measured.span == pytest.approx(111e-12)
+
 
 @pytest.mark.parametrize("state", [POSITIVE, NEGATIVE], ids=["positive", "negative"])
 @pytest.mark.parametrize("name", ["settled1", "settled2"])
@@ -78,18 +78,18 @@ def test_reduce_point_settling(setting, state, name, fraction, kept):
     # Move the output off its rail towards the other one
     rail = report_for(state)[name]
     value = rail - fraction * VDD if rail else fraction * VDD
-    measured = timing.reduce_point(report_for(state, **{name: value}), point_for(state), setting)
+    measured = timing.reduce_point(report_for(state, **{name: value}), state, setting)
     assert (measured is not None) == kept
 
 
 def test_reduce_point_wrong_rail(setting):
     report = report_for(POSITIVE, settled1=0.0, settled2=VDD)
-    assert timing.reduce_point(report, point_for(POSITIVE), setting) is None
+    assert timing.reduce_point(report, POSITIVE, setting) is None
 
 
 @pytest.mark.parametrize("name", ["delay1", "transition2", "settled1", "charge2", "window"])
 def test_reduce_point_failed_measurement(setting, name):
-    assert timing.reduce_point(report_for(NEGATIVE, **{name: None}), point_for(NEGATIVE), setting) is None
+    assert timing.reduce_point(report_for(NEGATIVE, **{name: None}), NEGATIVE, setting) is None
 
 
 def test_ramp_seconds(header, tmp_path):
@@ -146,7 +146,7 @@ def test_read_reports_repeated_point_fails():
 def measured(cell_rise, rise_transition, cell_fall, fall_transition):
     tables = {"cell_rise": cell_rise, "cell_fall": cell_fall, "rise_transition": rise_transition,
               "fall_transition": fall_transition}
-    return Measured(tables, 2.0, 2.1, 2e-9)
+    return Measured(tables, 2.0, 2.1, 2e-9, 1e-10)
 
 
 SLOW_RISE = SideState((("A1", 0), ("A2", 0)), "negative_unate")
@@ -182,18 +182,33 @@ def nand2_setup():
 
 def test_timing_deck_fills_every_field(setting):
     facts, arc = nand2_setup()
-    points = [TimingPoint(50.0, 5.0, arc.states[0]), TimingPoint(100.0, 10.0, arc.states[0], 4e-9)]
-    deck = timing.timing_deck(setting, facts, arc, points)
-    assert "@" not in deck
+    points = [TimingPoint(50.0, 5.0), TimingPoint(100.0, 10.0)]
+    deck = timing.timing_deck(setting, facts, arc, arc.states[0], points, timing.Seed(20e-15, 0.5e-9))
+    assert not PLACEHOLDER.search(deck)
+    assert "alter @vswitch[pwl] = pwl_corners" in deck
     assert "xdut A B Y VDD VSS sg13g2_nand2_1" in deck
-    assert "alter vside_B dc = 1.2" in deck
+    assert "vside_B B 0 1.2" in deck
 
     # Ramps are 0-100% times, so 50 ps at a 0.6 derate over 10-90% is 37.5 ps
-    assert "alterparam ramp_rise = 3.75e-11" in deck
-    assert "alterparam load = 5e-15" in deck
-    assert "alterparam ramp_fall = 7.5e-11" in deck
-    assert "set win = 4e-09" in deck
+    assert "let pwl_corners[4] = 1e-10 + 3.75e-11" in deck
+    assert "let t_fall_end = t_edge2 + 7.5e-11" in deck
+    assert "alter cload c = 5e-15" in deck
+    assert "alter cload c = 1e-14" in deck
+    assert "let big_load = 2e-14\nlet big_span = 5e-10\n" in deck
+    assert "repeat 4\n" in deck
     assert deck.count("meas tran delay1 ") == 2
+
+    # The loop alters and never resets or rebuilds the netlist
+    commands = [line.split()[0] for line in deck.splitlines() if line.strip()]
+    assert "reset" not in commands and "alterparam" not in commands
+
+
+def test_timing_deck_without_a_seed_or_points(setting):
+    facts, arc = nand2_setup()
+    deck = timing.timing_deck(setting, facts, arc, arc.states[0], [TimingPoint(50.0, 5.0)])
+    assert "let big_load = 0\nlet big_span = 0\n" in deck
+    with pytest.raises(ValueError, match="needs a point"):
+        timing.timing_deck(setting, facts, arc, arc.states[0], [])
 
 
 def test_states_deck_fills_every_field(setting):
@@ -213,14 +228,14 @@ def test_every_deck_template_is_package_data():
     assert unshipped == []
 
 
-def test_echo_line_is_rendered_from_the_names(setting):
+def test_echo_lines_are_rendered_from_the_names(setting):
     facts, arc = nand2_setup()
-    deck = timing.timing_deck(setting, facts, arc, [TimingPoint(50.0, 5.0, arc.states[0])])
-    echo = [line for line in deck.splitlines() if line.startswith('echo "point 0 ')]
-    assert len(echo) == 1
-    names = [token.partition("=")[0] for token in echo[0].strip('"').split()[3:]]
-    print(echo[0])
-    assert names == list(timing.REPORTED)
+    deck = timing.timing_deck(setting, facts, arc, arc.states[0], [TimingPoint(50.0, 5.0)])
+    for kind, names in (("point", timing.REPORTED), ("attempt", timing.ATTEMPTED)):
+        echo = [line.strip() for line in deck.splitlines() if line.strip().startswith(f'echo "{kind} 0 ')]
+        assert len(echo) == 1
+        print(echo[0])
+        assert [token.partition("=")[0] for token in echo[0].strip('"').split()[3:]] == list(names)
 
     # Every name but the window is a measurement of the same name
     for name in timing.REPORTED:
@@ -228,36 +243,69 @@ def test_echo_line_is_rendered_from_the_names(setting):
             assert f"meas tran {name} " in deck
 
 
-def test_reports_read_every_reported_name():
-    values = {name: str(index + 1) + "e-12" for index, name in enumerate(timing.REPORTED)}
-    line = "point 0 " + " ".join(f"{name}={value}" for name, value in values.items())
-    reports = timing.read_points(line, 1, "nand2 A->Y")
-    assert reports[0] == {name: float(value) for name, value in values.items()}
-    with pytest.raises(NgspiceError, match="1 of 2 points"):
-        timing.read_points(line, 2, "nand2 A->Y")
+def attempt_line(index, window, settled1, settled2):
+    return f"attempt {index} window={window} settled1={settled1} settled2={settled2}"
 
 
-@pytest.mark.parametrize("span, expected", [(0.0, 2e-9), (0.66e-9, 2e-9), (0.67e-9, 2.01e-9), (1e-9, 3e-9)])
-def test_window_rule(span, expected):
-    assert timing.window(span) == pytest.approx(expected)
-
-    # The deck's expression is the same rule
-    expression = timing.window_expression("span").replace("span", repr(span))
-    assert eval(expression, {"max": max}) == pytest.approx(expected)
+def point_line(index, **changes):
+    values = dict(report_for(NEGATIVE), **changes)
+    return f"point {index} " + " ".join(f"{name}={'' if values[name] is None else values[name]}"
+                                        for name in timing.REPORTED)
 
 
-@pytest.mark.parametrize("used, spans, expected", [
-    (2e-9, (0.1e-9, 0.2e-9), 4e-9),           # twice the window used
-    (2e-9, (1.5e-9, 0.5e-9), 4.5e-9),         # the rule on the slower edge
-    (2e-9, (0.5e-9, 1.5e-9), 4.5e-9),         # the same, edges swapped
-    (None, (None, None), 4e-9),               # nothing measured, twice the least window
+# NEGATIVE: the output falls to 0 after the first edge and rises to VDD after the second
+SHORT = attempt_line(0, 2e-09, 0.0, 1.1)
+SETTLED = attempt_line(0, 4e-09, 0.0, VDD)
+
+
+def read_deck(setting, *lines, count=1):
+    return timing.read_points("\n".join(lines), count, NEGATIVE, setting, "nand2 A->Y")
+
+
+def test_read_points_takes_the_attempt_after_a_short_one(setting):
+    deck = read_deck(setting, SHORT, "meas tran delay2 failed!", SETTLED, point_line(0, window=4e-09))
+    assert deck.attempts == 2
+    assert deck.points[0].window == 4e-09
+    assert deck.points[0].tables["cell_fall"] == pytest.approx(20.0)
+
+
+def test_read_points_keeps_the_order_of_points(setting):
+    lines = [attempt_line(1, 2e-09, 0.0, VDD), point_line(1, window=2e-09, delay1=30e-12),
+             attempt_line(0, 2e-09, 0.0, VDD), point_line(0, window=2e-09, delay1=10e-12)]
+    deck = read_deck(setting, *lines, count=2)
+    assert [point.tables["cell_fall"] for point in deck.points] == pytest.approx([10.0, 30.0])
+    assert deck.attempts == 2
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([SHORT] * 4, r"did not settle after 4 windows, the last 2e-09 s"),
+    ([SHORT] * 3, "stopped after 3 of 4 attempts"),
+    ([SHORT] * 4 + [SETTLED, point_line(0, window=4e-09)], "ran 5 attempts, more than 4"),
+    ([SETTLED], "its last attempt settled but printed no measurements"),
+    ([SETTLED, SETTLED, point_line(0, window=4e-09)], "attempt 1 settled but was not measured"),
+    ([SETTLED, point_line(0, window=2e-09)], "do not repeat its last attempt"),
+    ([SETTLED, point_line(0, window=4e-09, delay1=None)], "measurement delay1 failed"),
+    ([point_line(0, window=4e-09)], "point 0 was never run"),
+    ([SETTLED, point_line(0, window=4e-09), attempt_line(1, 2e-09, 0.0, VDD)], "point 1 reported, but the deck has 1"),
+    (["attempt 0 window=2e-09 settled1=0.0"], r"lacks \['settled2'\]"),
+    (["attempt 0 window=2e-09 settled1=x settled2=1.2"], "unparsed value 'x'"),
+], ids=["unsettled", "stopped", "too many", "unmeasured", "settled rejected", "other window",
+        "failed measurement", "never run", "stray point", "short attempt line", "garbled attempt line"])
+def test_read_points_faults(setting, lines, message):
+    with pytest.raises(NgspiceError, match=message):
+        read_deck(setting, *lines)
+
+
+@pytest.mark.parametrize("seed, load, expected", [
+    (None, 1e-12, 2e-9),                                  # nothing run yet: the least window
+    (timing.Seed(10e-15, 0.2e-9), 10e-15, 2e-9),          # 0.6 ns, below the least window
+    (timing.Seed(10e-15, 0.67e-9), 10e-15, 2.01e-9),      # just past the least window
+    (timing.Seed(10e-15, 1e-9), 20e-15, 6e-9),            # twice the load, twice the window
+    (timing.Seed(20e-15, 1e-9), 10e-15, 2e-9),            # half the load, down to the least window
+    (timing.Seed(20e-15, 2e-9), 10e-15, 3e-9),            # half the load, half the window
 ])
-def test_rerun_window(used, spans, expected):
-    report = {"window": used}
-    for edge, span in zip((1, 2), spans):
-        report[f"delay{edge}"] = None if span is None else span / 3
-        report[f"transition{edge}"] = None if span is None else 2 * span / 3
-    assert timing.rerun_window(report) == pytest.approx(expected)
+def test_first_window(seed, load, expected):
+    assert timing.first_window(seed, load) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("rise, fall, expected", [((40.0, 9.0), (20.0, 15.0), 49.0), ((20.0, 15.0), (40.0, 9.0), 49.0)],

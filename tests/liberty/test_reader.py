@@ -19,8 +19,8 @@ CELL = "cell sg13g2_inv_1"
 PIN = f"{CELL} pin Y"
 TIMING = f"{PIN} timing 1"
 TABLE = f"{TIMING} cell_rise"
-THIRD_ROW = ('            "0.0318221, 0.0436915, 0.0521957, 0.0679622, 0.0992083, 0.142402, 0.213597, '
-             '0.332632, 0.530862, 0.861162", \\\n')
+THIRD_ROW = ('            "0.0318169, 0.0436915, 0.0521957, 0.0679622, 0.0992083, 0.142402, 0.213597, '
+             '0.332637, 0.53089, 0.861227", \\\n')
 TABLE_INDEX_1 = '          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");\n'
 TABLE_INDEX_2 = '          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");\n'
 
@@ -113,7 +113,7 @@ BROKEN = {
     # Syntax
     "colon missing": (lambda text: edited(text, "area : 5.4432;", "area 5.4432;"),
                       f"{CELL}: Liberty syntax error at line 37"),
-    "cut off in a table": (lambda text: text[:text.index("0.0318221")], f"{TABLE}: Liberty syntax error"),
+    "cut off in a table": (lambda text: text[:text.index("0.0318169")], f"{TABLE}: Liberty syntax error"),
     "last brace missing": (lambda text: text[:-2], f"{LIBRARY}: Liberty syntax error"),
     "second library": (lambda text: text + "library (x) {\n}\n", "library: Liberty syntax error"),
 
@@ -182,8 +182,8 @@ BROKEN = {
     # Table shape
     "one row fewer": (lambda text: without(text, re.escape(THIRD_ROW)), f"{TABLE}: 8 rows, index_1 has 9"),
     "one row more": (lambda text: edited(text, THIRD_ROW, THIRD_ROW * 2), f"{TABLE}: 10 rows, index_1 has 9"),
-    "one value fewer": (lambda text: edited(text, ", 0.844264", ""), f"{TABLE}: row 1 has 9 values, index_2 has 10"),
-    "one value more": (lambda text: edited(text, ", 0.844264", ", 0.844264, 1"),
+    "one value fewer": (lambda text: edited(text, ", 0.844276", ""), f"{TABLE}: row 1 has 9 values, index_2 has 10"),
+    "one value more": (lambda text: edited(text, ", 0.844276", ", 0.844276, 1"),
                        f"{TABLE}: row 1 has 11 values, index_2 has 10"),
     "index_1 one point short of the template": (
         lambda text: edited(text, TABLE_INDEX_1, TABLE_INDEX_1.replace("0.0186, ", "")),

@@ -147,10 +147,13 @@ class StandIn(list):
     """Takes the place of ngspice.run and records its run folders."""
     output = OUTPUT
 
-    def __call__(self, deck, folder, spiceinit, env, label):
+    cpu = 1.5
+
+    def __call__(self, deck, folder, spiceinit, env, label, limit):
         assert folder.is_dir()
+        assert limit == ngspice.watchdog(1)
         self.append(folder)
-        return self.output
+        return ngspice.Run(self.output, self.cpu)
 
 
 @pytest.fixture
@@ -195,7 +198,9 @@ def test_entry_is_used_and_damage_is_simulated_again(tmp_path, simulator, capsys
     cache, runs = tmp_path / "cache", tmp_path / "runs"
     first = spice_cache.run_job(job, cache, runs, read_forty)
     assert len(simulator) == 1 and entry.is_file()
-    assert spice_cache.run_job(job, cache, runs, read_forty) == first
+    assert (first.cpu, first.cached) == (1.5, False)
+    again = spice_cache.run_job(job, cache, runs, read_forty)
+    assert (again.value, again.cpu, again.cached) == (first.value, 0.0, True)
     assert len(simulator) == 1, "a sound entry was simulated again"
 
     # Cut the entry in half, then fill it with random bytes
@@ -213,7 +218,7 @@ def test_entry_is_used_and_damage_is_simulated_again(tmp_path, simulator, capsys
 def test_entry_that_parses_incompletely_is_simulated_again(tmp_path, simulator, capsys):
     job, entry = job_and_entry(tmp_path)
     spice_cache.store_entry(entry, OUTPUT.split("point 20")[0])
-    assert len(spice_cache.run_job(job, tmp_path / "cache", tmp_path / "runs", read_forty)) == 40
+    assert len(spice_cache.run_job(job, tmp_path / "cache", tmp_path / "runs", read_forty).value) == 40
     assert "20 of 40 points reported" in capsys.readouterr().err
     assert len(simulator) == 1
     assert spice_cache.load_entry(entry) == OUTPUT

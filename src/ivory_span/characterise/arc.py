@@ -62,49 +62,71 @@ def default_value(per_state: dict[SideState, Measured], name: str) -> float:
     return per_state[state].tables[name]
 
 
-def refine_arc(setting: Setting, facts: kits.CellFacts, arc: Arc, start: TableGrid,
-               cache_folder=None, runs=None) -> ArcResult:
-    measured: dict[grid.Point, dict[SideState, Measured]] = {}
-    header = setting.header
-    absolute = header.to_time_unit(REFINE_PICOSECONDS * 1e-12)
+@dataclass(frozen=True)
+class DeckRequest:
+    """One deck of a refinement round: the new points of one side state."""
+    state: SideState
+    points: list[TimingPoint]
+    seed: timing.Seed | None
 
-    # Size a point's window from the nearest point already run at a larger slew and load
-    def window(point: grid.Point) -> float | None:
-        above = [known for known in measured if known[0] >= point[0] and known[1] >= point[1]]
-        if not above:
+
+class ArcRefinement:
+    """Refines one arc's grid a round at a time, a deck a side state each round."""
+
+    def __init__(self, setting: Setting, facts: kits.CellFacts, arc: Arc, start: TableGrid):
+        self.setting, self.facts, self.arc = setting, facts, arc
+        absolute = setting.header.to_time_unit(REFINE_PICOSECONDS * 1e-12)
+        self.refiner = grid.Refiner(list(start.index_1), list(start.index_2), REFINE_PERCENT, absolute, MAX_POINTS)
+        self.measured: dict[grid.Point, dict[SideState, Measured]] = {}
+
+    @property
+    def done(self) -> bool:
+        return self.refiner.result is not None
+
+    def seed(self, state: SideState) -> timing.Seed | None:
+        """The largest load of this side state run in an earlier round, with its longest span."""
+        known = [(point, per_state[state]) for point, per_state in self.measured.items()]
+        if not known:
             return None
-        nearest = min(above, key=lambda known: (known[0] - point[0]) / max(known[0], 1e-30)
-                      + (known[1] - point[1]) / max(known[1], 1e-30))
-        longest = max(timing.span(one.tables) for one in measured[nearest].values())
-        return timing.window(header.seconds(longest))
+        largest = max(point[1] for point, _ in known)
+        span = max(measured.span for point, measured in known if point[1] == largest)
+        return timing.Seed(self.setting.header.farads(largest), span)
 
-    def simulate(points: list[grid.Point]) -> dict[grid.Point, dict[str, float]]:
-        ordered = sorted(points)
-        batch = [TimingPoint(slew, load, state, window((slew, load)))
-                 for state in arc.states for slew, load in ordered]
-        results = timing.measure(setting, facts, arc, batch, cache_folder, runs)
-        for point, result in zip(batch, results):
-            measured.setdefault((point.slew, point.load), {})[point.state] = result
-        return {point: point_values(measured[point]) for point in ordered}
+    def requests(self) -> list[DeckRequest]:
+        points = [TimingPoint(slew, load) for slew, load in sorted(self.refiner.wanted())]
+        if not points:
+            return []
+        return [DeckRequest(state, points, self.seed(state)) for state in self.arc.states]
 
-    refinement = grid.refine(list(start.index_1), list(start.index_2), simulate,
-                             REFINE_PERCENT, absolute, MAX_POINTS)
-    index_1, index_2 = refinement.index_1, refinement.index_2
+    def take(self, decks: list[list[Measured]]) -> None:
+        """Takes the measured points of each request of this round, in the same order."""
+        wanted = sorted(self.refiner.wanted())
+        for state, measured in zip(self.arc.states, decks, strict=True):
+            for point, result in zip(wanted, measured, strict=True):
+                self.measured.setdefault(point, {})[state] = result
+        self.refiner.take({point: point_values(self.measured[point]) for point in wanted})
 
-    def tables_of(pick) -> ArcTables:
-        return ArcTables(index_1, index_2, {
-            name: [[pick(measured[(x, y)], name) for y in index_2] for x in index_1] for name in TIMING_TABLES})
+    def result(self) -> ArcResult:
+        refinement = self.refiner.result
+        if refinement is None:
+            raise ValueError("the refinement has not ended")
+        index_1, index_2 = refinement.index_1, refinement.index_2
+        measured = self.measured
 
-    default = tables_of(default_value)
-    conditional = []
-    if arc.timing_sense == "non_unate":
-        for state in arc.states:
-            conditional.append((state, tables_of(lambda per_state, name, s=state: per_state[s].tables[name])))
+        def tables_of(pick) -> ArcTables:
+            return ArcTables(index_1, index_2, {
+                name: [[pick(measured[(x, y)], name) for y in index_2] for x in index_1] for name in TIMING_TABLES})
 
-    # Pin capacitance at the first grid point, with the first sensitising side state
-    reference = measured[(index_1[0], index_2[0])][arc.states[0]]
-    return ArcResult(arc, default, conditional, reference.rise_capacitance, reference.fall_capacitance,
-                     refinement.rounds, refinement.worst, refinement.capped)
+        default = tables_of(default_value)
+        conditional = []
+        if self.arc.timing_sense == "non_unate":
+            for state in self.arc.states:
+                conditional.append((state, tables_of(lambda per_state, name, s=state: per_state[s].tables[name])))
+
+        # Pin capacitance at the first grid point, with the first sensitising side state
+        reference = measured[(index_1[0], index_2[0])][self.arc.states[0]]
+        return ArcResult(self.arc, default, conditional, reference.rise_capacitance, reference.fall_capacitance,
+                         refinement.rounds, refinement.worst, refinement.capped)
 
 
 def check_capacitance(result: ArcResult, label: str) -> None:

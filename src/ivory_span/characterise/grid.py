@@ -85,44 +85,68 @@ def judge(axis_values, other_values, make_point, values, percent, absolute):
     return failing, worst, worst_ratio
 
 
-def refine(index_1, index_2, simulate: Callable[[list[Point]], dict[Point, Values]],
-           percent: float = 2.5, absolute: float = 0.001, max_points: int = 13) -> Refinement:
-    """Simulates every grid point and the midpoint of every interval in each axis.
-    A midpoint whose linear estimate from its interval misses the simulation by more
-    than the bound becomes a grid point, worst first, until an axis holds max_points."""
-    axis_1, axis_2 = sorted(index_1), sorted(index_2)
-    if len(set(axis_1)) != len(axis_1) or len(set(axis_2)) != len(axis_2):
-        raise GridError("an index holds a value twice")
-    if len(axis_1) > max_points or len(axis_2) > max_points:
-        raise GridError(f"the starting grid has more than {max_points} points an axis")
-    values: dict[Point, Values] = {}
-    rounds = 0
-    while True:
-        rounds += 1
-        wanted = [(x, y) for x in axis_1 for y in axis_2]
-        wanted += [(middle, y) for _, _, middle in midpoints(axis_1) for y in axis_2]
-        wanted += [(x, middle) for x in axis_1 for _, _, middle in midpoints(axis_2)]
-        missing = list(dict.fromkeys(point for point in wanted if point not in values))
-        if missing:
-            results = simulate(missing)
-            absent = [point for point in missing if point not in results]
-            if absent:
-                raise GridError(f"the simulation returned no values at {absent[:3]}")
-            values.update(results)
+class Refiner:
+    """Refines one grid a round at a time: wanted() names the points to simulate
+    next, and take() judges them. Every grid point and the midpoint of every interval
+    in each axis is simulated. A midpoint whose linear estimate from its interval
+    misses the simulation by more than the bound becomes a grid point, worst first,
+    until an axis holds max_points."""
 
-        failing_1, worst_1, ratio_1 = judge(axis_1, axis_2, lambda m, o: (m, o), values, percent, absolute)
-        failing_2, worst_2, ratio_2 = judge(axis_2, axis_1, lambda m, o: (o, m), values, percent, absolute)
+    def __init__(self, index_1, index_2, percent: float = 2.5, absolute: float = 0.001, max_points: int = 13):
+        self.axis_1, self.axis_2 = sorted(index_1), sorted(index_2)
+        if len(set(self.axis_1)) != len(self.axis_1) or len(set(self.axis_2)) != len(self.axis_2):
+            raise GridError("an index holds a value twice")
+        if len(self.axis_1) > max_points or len(self.axis_2) > max_points:
+            raise GridError(f"the starting grid has more than {max_points} points an axis")
+        self.percent, self.absolute, self.max_points = percent, absolute, max_points
+        self.values: dict[Point, Values] = {}
+        self.rounds = 0
+        self.result: Refinement | None = None
+
+    def wanted(self) -> list[Point]:
+        """The points of this round not simulated yet; empty once refinement has ended."""
+        if self.result is not None:
+            return []
+        axis_1, axis_2 = self.axis_1, self.axis_2
+        points = [(x, y) for x in axis_1 for y in axis_2]
+        points += [(middle, y) for _, _, middle in midpoints(axis_1) for y in axis_2]
+        points += [(x, middle) for x in axis_1 for _, _, middle in midpoints(axis_2)]
+        return list(dict.fromkeys(point for point in points if point not in self.values))
+
+    def take(self, results: dict[Point, Values]) -> None:
+        """Judges a round from the values of the points that wanted() named."""
+        if self.result is not None:
+            raise GridError("refinement has already ended")
+        absent = [point for point in self.wanted() if point not in results]
+        if absent:
+            raise GridError(f"the simulation returned no values at {absent[:3]}")
+        self.rounds += 1
+        self.values.update(results)
+        axis_1, axis_2, values = self.axis_1, self.axis_2, self.values
+        failing_1, worst_1, ratio_1 = judge(axis_1, axis_2, lambda m, o: (m, o), values,
+                                            self.percent, self.absolute)
+        failing_2, worst_2, ratio_2 = judge(axis_2, axis_1, lambda m, o: (o, m), values,
+                                            self.percent, self.absolute)
         worst = worst_1 if ratio_1 >= ratio_2 else worst_2
 
         capped = []
         added = False
         for axis, failing, label in ((axis_1, failing_1, "index_1"), (axis_2, failing_2, "index_2")):
             for middle in sorted(failing, key=failing.get, reverse=True):
-                if len(axis) >= max_points:
+                if len(axis) >= self.max_points:
                     capped.append(label)
                     break
                 axis.append(middle)
                 added = True
             axis.sort()
         if not added:
-            return Refinement(axis_1, axis_2, values, worst, rounds, capped)
+            self.result = Refinement(axis_1, axis_2, values, worst, self.rounds, capped)
+
+
+def refine(index_1, index_2, simulate: Callable[[list[Point]], dict[Point, Values]],
+           percent: float = 2.5, absolute: float = 0.001, max_points: int = 13) -> Refinement:
+    """Runs a Refiner to its end with simulate, one call a round."""
+    refiner = Refiner(index_1, index_2, percent, absolute, max_points)
+    while refiner.result is None:
+        refiner.take(simulate(refiner.wanted()))
+    return refiner.result

@@ -2,6 +2,7 @@
 
 import json
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from joblib import Parallel, delayed
@@ -11,20 +12,67 @@ from ..liberty import writer
 from ..liberty.header import HeaderError, read_grids
 from ..spice import cache
 from ..spec import Corner, Kit
-from . import logic
-from .arc import check_capacitance, refine_arc
+from . import logic, timing
+from .arc import ArcRefinement, ArcResult, check_capacitance
 from .cell import CellResult, cell_group, summary, templates
 from .library import library_group
-from .setting import setting_of
+from .setting import Setting, setting_of
 from .states import run_states, states_deck
 
 
-def refine(setting, facts, arc, start, cache_folder, runs):
-    result = refine_arc(setting, facts, arc, start, cache_folder, runs)
-    check_capacitance(result, setting.label(facts.name, arc.related_pin))
-    print(f"  {facts.name} {arc.related_pin}->{arc.output}: "
-          f"{len(result.default.index_1)}x{len(result.default.index_2)} after {result.rounds} rounds", flush=True)
-    return result
+@dataclass
+class Usage:
+    """What the ngspice runs of a characterisation cost."""
+    decks: int = 0
+    cached: int = 0
+    points: int = 0
+    transients: int = 0
+    cpu: float = 0.0
+
+    def add(self, outcome: cache.Outcome, points: int = 0, transients: int = 0) -> None:
+        self.decks += 1
+        self.cached += outcome.cached
+        self.points += points
+        self.transients += transients
+        self.cpu += outcome.cpu
+
+
+def refine_arcs(setting: Setting, refinements: list[ArcRefinement], workers: int, cache_folder: Path,
+                runs: Path, usage: Usage) -> list[ArcResult]:
+    """Refines every arc a round at a time. A round's decks, a side state of an arc
+    each, go to the pool together, the longest first."""
+    with Parallel(n_jobs=workers, backend="loky") as parallel:
+        while True:
+            requests = [(refinement, request) for refinement in refinements if not refinement.done
+                        for request in refinement.requests()]
+            if not requests:
+                break
+            order = sorted(range(len(requests)), key=lambda index: -len(requests[index][1].points))
+            outcomes = dict(zip(order, parallel(
+                delayed(timing.measure)(setting, requests[index][0].facts, requests[index][0].arc,
+                                        requests[index][1].state, requests[index][1].points,
+                                        requests[index][1].seed, cache_folder, runs) for index in order)))
+            taken: dict[ArcRefinement, list] = {}
+            for index, (refinement, request) in enumerate(requests):
+                outcome = outcomes[index]
+                usage.add(outcome, len(request.points), outcome.value.attempts)
+                taken.setdefault(refinement, []).append(outcome.value.points)
+            for refinement, decks in taken.items():
+                refinement.take(decks)
+    results = []
+    for refinement in refinements:
+        result = refinement.result()
+        facts, arc = refinement.facts, refinement.arc
+        check_capacitance(result, setting.label(facts.name, arc.related_pin))
+        print(f"  {facts.name} {arc.related_pin}->{arc.output}: "
+              f"{len(result.default.index_1)}x{len(result.default.index_2)} after {result.rounds} rounds", flush=True)
+        results.append(result)
+    return results
+
+
+def table_points(result: ArcResult) -> int:
+    """The points of an arc that reach its tables, a side state each."""
+    return len(result.default.index_1) * len(result.default.index_2) * len(result.arc.states)
 
 
 def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers: int) -> list[Path]:
@@ -42,11 +90,16 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
           f"on {workers} workers", flush=True)
 
     # Find functions, arcs and leakage
-    states = Parallel(n_jobs=workers, backend="loky")(
+    usage = Usage()
+    began = time.time()
+    outcomes = Parallel(n_jobs=workers, backend="loky")(
         delayed(run_states)(setting, facts[name], cache_folder, runs) for name in names)
+    for outcome in outcomes:
+        usage.add(outcome)
     results = {}
     tasks = []
-    for name, found in zip(names, states):
+    for name, outcome in zip(names, outcomes):
+        found = outcome.value
         outputs = facts[name].outputs
         inputs = list(facts[name].inputs)
         functions = {output: logic.function(inputs, found.tables[output], name) for output in outputs}
@@ -61,11 +114,14 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
         print(f"  {name}: {functions}", flush=True)
 
     # Refine every arc's grid
-    began = time.time()
-    refined = Parallel(n_jobs=workers, backend="loky")(
-        delayed(refine)(setting, facts[name], arc, start, cache_folder, runs) for name, arc, start in tasks)
+    refinements = [ArcRefinement(setting, facts[name], arc, start) for name, arc, start in tasks]
+    refined = refine_arcs(setting, refinements, workers, cache_folder, runs, usage)
     for (name, arc, _), found in zip(tasks, refined):
         results[name].arcs[(arc.output, arc.related_pin)] = found
+    tabled = sum(table_points(found) for found in refined)
+    print(f"ngspice: {usage.decks} decks ({usage.cached} from the cache), {usage.points} points in "
+          f"{usage.transients} transients, {tabled} table points, {usage.cpu:.1f} CPU s, "
+          f"{usage.cpu / tabled:.4f} CPU s a table point, {time.time() - began:.1f} s", flush=True)
 
     # Write a fragment and a summary a cell
     folder.mkdir(parents=True, exist_ok=True)

@@ -21,8 +21,8 @@ class Setting:
     def label(self, cell: str, arc: str = "") -> str:
         return f"{self.files.name} {self.corner_name} {cell}{' ' + arc if arc else ''}"
 
-    def job(self, deck: str, label: str) -> Job:
-        return Job(deck, self.files.spiceinit_text(), tuple(sorted(self.files.env().items())), label)
+    def job(self, deck: str, label: str, analyses: int = 1) -> Job:
+        return Job(deck, self.files.spiceinit_text(), tuple(sorted(self.files.env().items())), label, analyses)
 
 
 def setting_of(kit: Kit, corner: Corner) -> Setting:

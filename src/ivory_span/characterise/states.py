@@ -61,6 +61,7 @@ def read_states(output: str, setting: Setting, cell: kits.CellFacts) -> States:
     return States(tables, leakage)
 
 
-def run_states(setting: Setting, cell: kits.CellFacts, cache_folder: Path, runs: Path) -> States:
-    job = setting.job(states_deck(setting, cell), setting.label(cell.name, "states"))
+def run_states(setting: Setting, cell: kits.CellFacts, cache_folder: Path, runs: Path) -> cache.Outcome:
+    """The outcome's value is the cell's States."""
+    job = setting.job(states_deck(setting, cell), setting.label(cell.name, "states"), 2 ** len(cell.inputs))
     return cache.run_job(job, cache_folder, runs, partial(read_states, setting=setting, cell=cell))

@@ -12,9 +12,9 @@ from ..spice.ngspice import NgspiceError
 from .logic import Arc, SideState
 from .setting import Setting, deck_head
 
-# Each point's echo line, and the ngspice value printed for each name
+# The echo line of an accepted point and of every attempt, and the ngspice value printed for each name
 REPORTED = {
-    "window": "$win",
+    "window": "$&const.win",
     "delay1": "$&delay1",
     "transition1": "$&transition1",
     "delay2": "$&delay2",
@@ -24,23 +24,26 @@ REPORTED = {
     "charge1": "$&charge1",
     "charge2": "$&charge2",
 }
-REPORT = " ".join(f"{name}={value}" for name, value in REPORTED.items())
+ATTEMPTED = {name: REPORTED[name] for name in ("window", "settled1", "settled2")}
+
+
+def report_text(names: dict[str, str]) -> str:
+    return " ".join(f"{name}={value}" for name, value in names.items())
+
 
 SETTLE_FRACTION = 0.005
-RERUNS = 3
+ATTEMPTS = 4            # the first window and three doublings, all in one process
 START_TIME = 1e-10
 WINDOW_FACTOR = 3
 MIN_WINDOW = 2e-9
 
 
-def window(span: float) -> float:
-    """The simulation window after each edge, from a delay plus transition."""
-    return max(WINDOW_FACTOR * span, MIN_WINDOW)
-
-
-def window_expression(span: str) -> str:
-    """The same rule, for the deck to size the next point from this one."""
-    return f"max({WINDOW_FACTOR} * {span}, {number(MIN_WINDOW)})"
+def first_window(seed: "Seed | None", load: float) -> float:
+    """The first window of a point at load (farads): the window rule on the delay plus
+    transition at the largest load already run, scaled by the load ratio."""
+    if seed is None:
+        return MIN_WINDOW
+    return max(MIN_WINDOW, WINDOW_FACTOR * seed.span * load / seed.load)
 
 
 def table_names(edge: str) -> tuple[str, str]:
@@ -57,8 +60,14 @@ def span(tables: dict[str, float]) -> float:
 class TimingPoint:
     slew: float          # index_1, in the library's time unit
     load: float          # index_2, in the library's capacitance unit
-    state: SideState
-    window: float | None = None   # seconds; None takes the window from the previous point
+
+
+@dataclass(frozen=True)
+class Seed:
+    """The largest load already run (farads) and the longer measured delay plus
+    transition there (seconds, unscaled by the derate)."""
+    load: float
+    span: float
 
 
 @dataclass(frozen=True)
@@ -68,6 +77,14 @@ class Measured:
     rise_capacitance: float
     fall_capacitance: float
     window: float
+    span: float                   # seconds, as the deck measured it, for the next seed
+
+
+@dataclass(frozen=True)
+class Deck:
+    """The points of one deck in the order asked for, and the transient analyses run."""
+    points: list[Measured]
+    attempts: int
 
 
 def ramp_seconds(header: Header, slew: float, edge: str) -> float:
@@ -88,109 +105,142 @@ def thresholds(header: Header, vdd: float, edge: str) -> tuple[float, float, flo
     return (delay, lower, upper) if edge == "rise" else (delay, upper, lower)
 
 
-def timing_deck(setting: Setting, cell: kits.CellFacts, arc: Arc, points: list[TimingPoint]) -> str:
+def rails(state: SideState, vdd: float) -> tuple[float, float]:
+    """The rail that the output reaches after each input edge."""
+    return tuple(vdd if edge == "rise" else 0.0 for edge in output_edges(state))
+
+
+def timing_deck(setting: Setting, cell: kits.CellFacts, arc: Arc, state: SideState,
+                points: list[TimingPoint], seed: Seed | None = None) -> str:
+    """One deck a side state, its points run in the order given."""
     header, vdd = setting.header, setting.vdd
+    if not points:
+        raise ValueError("a timing deck needs a point")
     fields = deck_head(setting, cell)
     side_pins = [pin for pin in cell.inputs if pin != arc.related_pin]
+    levels = dict(state.levels)
+    edge1, edge2 = output_edges(state)
+    level1, from1, to1 = thresholds(header, vdd, edge1)
+    level2, from2, to2 = thresholds(header, vdd, edge2)
+    rail1, rail2 = rails(state, vdd)
     point_template = template("transition_point.ctl")
     blocks = []
     for index, point in enumerate(points):
-        edge1, edge2 = output_edges(point.state)
-        level1, from1, to1 = thresholds(header, vdd, edge1)
-        level2, from2, to2 = thresholds(header, vdd, edge2)
-        levels = dict(point.state.levels)
         blocks.append(render(
             point_template, index=index, pin=arc.related_pin, output=arc.output,
-            side_states="\n".join(f"alter vside_{pin} dc = {number(vdd * levels[pin])}" for pin in side_pins),
             ramp_rise=number(ramp_seconds(header, point.slew, "rise")),
             ramp_fall=number(ramp_seconds(header, point.slew, "fall")),
             load=number(header.farads(point.load)),
-            window="" if point.window is None else f"set win = {number(point.window)}",
-            t_start=number(START_TIME),
+            t_start=number(START_TIME), attempts=ATTEMPTS,
+            min_window=number(MIN_WINDOW), window_factor=WINDOW_FACTOR,
+            rail1=number(rail1), rail2=number(rail2), tolerance=number(SETTLE_FRACTION * vdd),
             input_rise_v=number(header.input_threshold_pct_rise * vdd / 100.0),
             input_fall_v=number(header.input_threshold_pct_fall * vdd / 100.0),
             output1_v=number(level1), slew1_from_v=number(from1), slew1_to_v=number(to1), edge1=edge1,
             output2_v=number(level2), slew2_from_v=number(from2), slew2_to_v=number(to2), edge2=edge2,
-            report=REPORT, min_window=number(MIN_WINDOW),
-            next_window=window_expression("max(delay1 + transition1, delay2 + transition2)")))
-    side_inputs = [f"vside_{pin} {pin} 0 0" for pin in side_pins]
-    return render(template("transition.sp"), pin=arc.related_pin, output=arc.output,
-                  t_start=number(START_TIME), side_inputs="\n".join(side_inputs),
-                  first_window=number(MIN_WINDOW), points="\n".join(blocks), **fields)
+            report=report_text(REPORTED), attempt_report=report_text(ATTEMPTED)))
+    side_inputs = [f"vside_{pin} {pin} 0 {number(vdd * levels[pin])}" for pin in side_pins]
+    return render(template("transition.sp"), pin=arc.related_pin, output=arc.output, state=state.when or "none",
+                  t_start=number(START_TIME), ramp_end=number(2 * START_TIME),
+                  fall_start=number(3 * START_TIME), fall_end=number(4 * START_TIME),
+                  side_inputs="\n".join(side_inputs), first_load=number(header.farads(points[0].load)),
+                  seed_load=number(seed.load) if seed else "0", seed_span=number(seed.span) if seed else "0",
+                  points="\n".join(blocks), **fields)
 
 
 def settled(value: float, rail: float, vdd: float) -> bool:
     return abs(value - rail) <= SETTLE_FRACTION * vdd
 
 
-def reduce_point(report: dict[str, float | None], point: TimingPoint, setting: Setting) -> Measured | None:
-    """Turns one point's report into table values, or None where a measurement
+def attempt_settled(report: dict[str, float | None], state: SideState, vdd: float) -> bool:
+    """Whether the output was at its rail before the second edge and at the end."""
+    rail1, rail2 = rails(state, vdd)
+    return (report["settled1"] is not None and report["settled2"] is not None
+            and settled(report["settled1"], rail1, vdd) and settled(report["settled2"], rail2, vdd))
+
+
+def reduce_point(report: dict[str, float | None], state: SideState, setting: Setting) -> Measured | None:
+    """Turns an accepted point's report into table values, or None where a measurement
     failed or the output had not settled to its rail before the next edge."""
     if any(value is None for value in report.values()):
         return None
-    header, vdd = setting.header, setting.vdd
-    edge1, edge2 = output_edges(point.state)
-    rail1 = vdd if edge1 == "rise" else 0.0
-    rail2 = vdd if edge2 == "rise" else 0.0
-    if not (settled(report["settled1"], rail1, vdd) and settled(report["settled2"], rail2, vdd)):
+    if not attempt_settled(report, state, setting.vdd):
         return None
 
     # Name each edge's delay and transition by the output edge
+    header = setting.header
     tables = {}
     derate = header.slew_derate_from_library
-    for edge, number_ in ((edge1, 1), (edge2, 2)):
+    for edge, number_ in zip(output_edges(state), (1, 2)):
         delay, transition = table_names(edge)
         tables[delay] = header.to_time_unit(report[f"delay{number_}"])
         tables[transition] = header.to_time_unit(report[f"transition{number_}"] / derate)
     return Measured(
         tables={name: tables[name] for name in TIMING_TABLES},
-        rise_capacitance=header.to_cap_unit(-report["charge1"] / vdd),
-        fall_capacitance=header.to_cap_unit(report["charge2"] / vdd),
-        window=report["window"])
+        rise_capacitance=header.to_cap_unit(-report["charge1"] / setting.vdd),
+        fall_capacitance=header.to_cap_unit(report["charge2"] / setting.vdd),
+        window=report["window"],
+        span=max(report["delay1"] + report["transition1"], report["delay2"] + report["transition2"]))
 
 
-def rerun_window(report: dict[str, float | None]) -> float:
-    """Twice the window used, or the window rule on the point's own delay plus
-    transition where it measured them and that is longer."""
-    used = report["window"] if report["window"] is not None else MIN_WINDOW
-    spans = [report[f"delay{edge}"] + report[f"transition{edge}"] for edge in (1, 2)
-             if report[f"delay{edge}"] is not None and report[f"transition{edge}"] is not None]
-    return max([2 * used] + [window(span) for span in spans])
+def read_points(output: str, count: int, state: SideState, setting: Setting, label: str) -> Deck:
+    """Reads a deck's attempts and accepted points. Every point must end in one accepted
+    attempt after at most ATTEMPTS, each rejected one short of its rail."""
+    attempts: dict[int, list[dict[str, float | None]]] = {}
+    for index, report in ngspice.read_lines(output, "attempt", list(ATTEMPTED), label):
+        attempts.setdefault(index, []).append(report)
+    accepted = ngspice.read_reports(output, "point", list(REPORTED), label)
+    strays = sorted((set(attempts) | set(accepted)) - set(range(count)))
+    if strays:
+        raise NgspiceError(f"{label}: point {strays[0]} reported, but the deck has {count} points")
+    points = []
+    for index in range(count):
+        tried = attempts.get(index, [])
+        where = f"{label}: point {index}"
+        if not tried:
+            raise NgspiceError(f"{where} was never run")
+        if len(tried) > ATTEMPTS:
+            raise NgspiceError(f"{where} ran {len(tried)} attempts, more than {ATTEMPTS}")
+        for number_, attempt in enumerate(tried[:-1], start=1):
+            if attempt_settled(attempt, state, setting.vdd):
+                raise NgspiceError(f"{where}: attempt {number_} settled but was not measured")
+        last = tried[-1]
+        if index not in accepted:
+            if attempt_settled(last, state, setting.vdd):
+                raise NgspiceError(f"{where}: its last attempt settled but printed no measurements")
+            if len(tried) < ATTEMPTS:
+                raise NgspiceError(f"{where} stopped after {len(tried)} of {ATTEMPTS} attempts")
+            raise NgspiceError(f"{where} did not settle after {ATTEMPTS} windows, the last "
+                               f"{last['window']:g} s (settled1 {last['settled1']}, settled2 {last['settled2']})")
+        report = accepted[index]
+        if any(report[name] != last[name] for name in ATTEMPTED):
+            raise NgspiceError(f"{where}: its measurements do not repeat its last attempt")
+        measured = reduce_point(report, state, setting)
+        if measured is None:
+            failed = sorted(name for name, value in report.items() if value is None)
+            raise NgspiceError(f"{where}: measurement {', '.join(failed) or 'settling'} failed")
+        points.append(measured)
+    return Deck(points, sum(len(tried) for tried in attempts.values()))
 
 
-def read_points(output: str, count: int, label: str) -> dict[int, dict[str, float | None]]:
-    reports = ngspice.read_reports(output, "point", list(REPORTED), label)
-    if sorted(reports) != list(range(count)):
-        raise NgspiceError(f"{label}: {len(reports)} of {count} points reported")
-    return reports
+def deck_order(points: list[TimingPoint]) -> list[int]:
+    """The positions of the points in the order a deck runs them: a slew at a time,
+    lightest load first."""
+    return sorted(range(len(points)), key=lambda index: (points[index].slew, points[index].load))
 
 
-def measure(setting: Setting, cell: kits.CellFacts, arc: Arc, points: list[TimingPoint],
-            cache_folder=None, runs=None) -> list[Measured]:
-    """Runs the points in one deck. A point that fails or has not settled is run
-    again with a longer window, at most RERUNS times, and fails the arc after that."""
-    label = setting.label(cell.name, f"{arc.related_pin}->{arc.output}")
+def measure(setting: Setting, cell: kits.CellFacts, arc: Arc, state: SideState, points: list[TimingPoint],
+            seed: Seed | None = None, cache_folder=None, runs=None) -> cache.Outcome:
+    """Runs the points of one side state in one deck, a slew at a time from the lightest
+    load, so each first window is sized from a load already run. The outcome's value
+    is a Deck whose points are in the order given."""
+    label = setting.label(cell.name, f"{arc.related_pin}->{arc.output} {state.when or 'no side input'}")
+    order = deck_order(points)
+    ordered = [points[index] for index in order]
+    job = setting.job(timing_deck(setting, cell, arc, state, ordered, seed), label, len(points))
+    outcome = cache.run_job(job, cache_folder or cache.default_cache(), runs or cache.default_runs(),
+                            partial(read_points, count=len(points), state=state, setting=setting, label=label))
     results: list[Measured | None] = [None] * len(points)
-    pending = list(range(len(points)))
-    windows: dict[int, float] = {}
-    for attempt in range(1 + RERUNS):
-        batch = [points[i] if attempt == 0 else
-                 TimingPoint(points[i].slew, points[i].load, points[i].state, windows[i]) for i in pending]
-        job = setting.job(timing_deck(setting, cell, arc, batch), label)
-        reports = cache.run_job(job, cache_folder or cache.default_cache(), runs or cache.default_runs(),
-                                partial(read_points, count=len(batch), label=label))
-        still = []
-        for position, index in enumerate(pending):
-            report = reports[position]
-            windows[index] = rerun_window(report)
-            results[index] = reduce_point(report, batch[position], setting)
-            if results[index] is None:
-                still.append(index)
-        pending = still
-        if not pending:
-            break
-    if pending:
-        point = points[pending[0]]
-        raise NgspiceError(f"{label}: {len(pending)} points failed or did not settle after {RERUNS} longer windows, "
-                           f"first at slew {point.slew} load {point.load} side state '{point.state.when}'")
-    return results
+    for position, index in enumerate(order):
+        results[index] = outcome.value.points[position]
+    return cache.Outcome(Deck(results, outcome.value.attempts), outcome.cpu, outcome.cached)

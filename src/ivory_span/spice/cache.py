@@ -26,6 +26,14 @@ class Job:
     spiceinit: str
     env: tuple[tuple[str, str], ...]
     label: str
+    analyses: int = 1      # sizes the watchdog; not part of the key
+
+
+@dataclass(frozen=True)
+class Outcome:
+    value: object
+    cpu: float             # ngspice CPU seconds; zero where the cache held the output
+    cached: bool = False
 
 
 def default_cache() -> Path:
@@ -89,14 +97,14 @@ def unchanged(output: str):
     return output
 
 
-def run_job(job: Job, cache: Path, runs: Path, read: Callable[[str], object] = unchanged):
+def run_job(job: Job, cache: Path, runs: Path, read: Callable[[str], object] = unchanged) -> Outcome:
     """Returns read(output) of the job, from the cache where an entry holds a
     complete output. A fresh output is cached only after read accepts it."""
     key = cache_key(job)
     entry = cache / key[:2] / f"{key}.out"
     if entry.is_file():
         try:
-            return read(load_entry(entry))
+            return Outcome(read(load_entry(entry)), 0.0, True)
         except (EntryError, ngspice.NgspiceError) as error:
             print(f"{entry}: damaged cache entry ({error}), removed and simulated again",
                   file=sys.stderr, flush=True)
@@ -106,10 +114,11 @@ def run_job(job: Job, cache: Path, runs: Path, read: Callable[[str], object] = u
     runs.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{key[:16]}-", dir=runs))
     try:
-        output = ngspice.run(job.deck, folder, job.spiceinit, dict(job.env), job.label)
-        result = read(output)
+        ran = ngspice.run(job.deck, folder, job.spiceinit, dict(job.env), job.label,
+                          ngspice.watchdog(job.analyses))
+        result = read(ran.output)
     except ngspice.NgspiceError as error:
         raise ngspice.NgspiceError(f"{error} (run folder {folder})") from None
-    store_entry(entry, output)
+    store_entry(entry, ran.output)
     shutil.rmtree(folder, ignore_errors=True)
-    return result
+    return Outcome(result, ran.cpu)

@@ -2,12 +2,22 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-REPORT_LINE = re.compile(r"^(point|vector) (\d+) (.*)$")
+REPORT_LINE = re.compile(r"^(point|attempt|vector) (\d+) (.*)$")
+
+# The watchdog of a run, many times its expected length. The speed runs of the README
+# loaded the sky130 models in 2.95 CPU s and ran a transient of a21oi in 0.04 CPU s;
+# design review R17 measured 5.3 s and 0.073 s on another machine. The watchdog
+# stops a stalled ngspice; no result depends on it.
+LOAD_SECONDS = 6.0
+TRANSIENT_SECONDS = 0.1
+WATCHDOG_FACTOR = 20
 LOADED_BY_SPINIT = re.compile(r"^\s*(codemodel|osdi)\s+(\S+)", re.I)
 
 
@@ -57,7 +67,19 @@ def environment(env: dict[str, str]) -> dict[str, str]:
     return variables
 
 
-def run(deck: str, folder: Path, spiceinit: str, env: dict[str, str], label: str) -> str:
+def watchdog(analyses: int) -> float:
+    """Seconds after which a run of this many analyses counts as stalled."""
+    return WATCHDOG_FACTOR * (LOAD_SECONDS + TRANSIENT_SECONDS * analyses)
+
+
+@dataclass(frozen=True)
+class Run:
+    output: str
+    cpu: float      # user and system seconds of the ngspice process
+
+
+def run(deck: str, folder: Path, spiceinit: str, env: dict[str, str], label: str, limit: float) -> Run:
+    """Runs the deck in folder, and fails when ngspice is still running after limit seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit)
@@ -67,8 +89,16 @@ def run(deck: str, folder: Path, spiceinit: str, env: dict[str, str], label: str
     run_env = environment(env)
     run_env.update({"HOME": str(folder), "OMP_NUM_THREADS": "1"})
 
-    result = subprocess.run([str(binary()), "-b", "deck.sp"], cwd=folder, env=run_env, capture_output=True,
-                            encoding="utf-8", errors="replace", check=False)
+    # The children's usage grows by this run only, because a worker runs one deck at a time
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run([str(binary()), "-b", "deck.sp"], cwd=folder, env=run_env, capture_output=True,
+                                encoding="utf-8", errors="replace", check=False, timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"{label}: ngspice was still running after its watchdog of {limit:g} s "
+                           f"and was stopped") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
     if result.returncode != 0:
@@ -77,7 +107,7 @@ def run(deck: str, folder: Path, spiceinit: str, env: dict[str, str], label: str
              if re.search(r"\b(fatal|aborted|cannot open|could not find|unknown subckt)\b", line, re.I)]
     if fatal:
         raise NgspiceError(f"{label}: {fatal[0].strip()}")
-    return output
+    return Run(output, cpu)
 
 
 def last_error(output: str) -> str:
@@ -88,10 +118,10 @@ def last_error(output: str) -> str:
     return lines[-1] if lines else "no output"
 
 
-def read_reports(output: str, kind: str, names: list[str], label: str) -> dict[int, dict[str, float | None]]:
-    """Reads 'point N name=value ...' lines. A value that ngspice left empty is a failed
-    measurement (None); anything else that is not a finite number is an error."""
-    reports: dict[int, dict[str, float | None]] = {}
+def read_lines(output: str, kind: str, names: list[str], label: str) -> list[tuple[int, dict[str, float | None]]]:
+    """Reads 'KIND N name=value ...' lines in their order. A value that ngspice left empty
+    is a failed measurement (None); anything else that is not a finite number is an error."""
+    lines = []
     for line in output.splitlines():
         match = REPORT_LINE.match(line.strip().strip('"'))
         if not match or match.group(1) != kind:
@@ -105,6 +135,14 @@ def read_reports(output: str, kind: str, names: list[str], label: str) -> dict[i
             values[name] = parse_value(text, line, label)
         if set(values) != set(names):
             raise NgspiceError(f"{label}: line {line.strip()!r} lacks {sorted(set(names) - set(values))}")
+        lines.append((index, values))
+    return lines
+
+
+def read_reports(output: str, kind: str, names: list[str], label: str) -> dict[int, dict[str, float | None]]:
+    """Reads 'KIND N name=value ...' lines, each N once."""
+    reports: dict[int, dict[str, float | None]] = {}
+    for index, values in read_lines(output, kind, names, label):
         if index in reports:
             raise NgspiceError(f"{label}: {kind} {index} reported twice")
         reports[index] = values

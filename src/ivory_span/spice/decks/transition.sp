@@ -1,29 +1,45 @@
-* ivory-span transition deck: @cell@ at @corner@, input @pin@ to output @output@
+* ivory-span transition deck: @cell@ at @corner@, input @pin@ to output @output@, side state @state@
 @models@
 .include "@netlist@"
 .temp @temp@
 
-* A tight reltol keeps measured times from moving with the window. The step is a 500th of the
-* window, so a 95 ns window still moves a delay by about 1.5 ps.
+* A tight reltol keeps measured times from moving with the window. The step is a 500th of a
+* point's first simulated time, so a longer first window still moves a delay: sky130 inv_1 at
+* ss_n40C_1v28 and 60 fF gave a cell_rise 2.64 ps longer with a first window of 140 ns than
+* with one of 7 ns, accepted at 14 ns (tests/characterise/test_review_cases.py).
 .option reltol=1e-6
-
-.param vdd=@vdd@
-.param t_start=@t_start@
-.param ramp_rise=1e-10 ramp_fall=1e-10 load=1e-15 win=@first_window@
 
 * supplies
 @supplies@
 
-* switching input, rising then falling, and side inputs
-vswitch @pin@ 0 pwl(0 0 {t_start} 0 {t_start+ramp_rise} {vdd} {t_start+ramp_rise+win} {vdd} {t_start+ramp_rise+win+ramp_fall} 0)
+* switching input, rising then falling, and side inputs at the side state. The control
+* loop alters the load and the ramp's corners at every point and never resets.
+vswitch @pin@ 0 pwl(0 0 @t_start@ 0 @ramp_end@ @vdd@ @fall_start@ @vdd@ @fall_end@ 0)
 @side_inputs@
 
 xdut @connections@ @cell@
-cload @output@ 0 {load}
+cload @output@ 0 @first_load@
 
 .control
 set num_threads=1
-set win = @first_window@
+
+* Vectors made here live in the const plot, which destroy all keeps; after a tran
+* they are named with const., because a plain name would find a node first. The
+* largest load already run and the longer delay plus transition measured there
+* size the first window of a point. The ramp's corners are set as a vector, so
+* they keep full precision.
+let big_load = @seed_load@
+let big_span = @seed_span@
+let load_now = 0
+let win = 0
+let t_edge2 = 0
+let t_fall_end = 0
+let t_stop = 0
+let t_step = 0
+let pwl_corners = vector(10) * 0
+let pwl_corners[2] = @t_start@
+let pwl_corners[5] = @vdd@
+let pwl_corners[7] = @vdd@
 @points@
 quit
 .endc

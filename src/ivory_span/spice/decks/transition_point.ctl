@@ -1,27 +1,48 @@
 * point @index@
-alterparam ramp_rise = @ramp_rise@
-alterparam ramp_fall = @ramp_fall@
-alterparam load = @load@
-@window@
-alterparam win = $win
-reset
-@side_states@
-let t_edge2 = @t_start@ + @ramp_rise@ + $win
-let t_stop = t_edge2 + @ramp_fall@ + $win
-let t_step = t_stop / 500
-tran $&t_step $&t_stop
-let t_before2 = t_edge2 - 1e-4 * $win
-meas tran delay1 trig v(@pin@) val=@input_rise_v@ rise=1 targ v(@output@) val=@output1_v@ @edge1@=1
-meas tran transition1 trig v(@output@) val=@slew1_from_v@ @edge1@=1 targ v(@output@) val=@slew1_to_v@ @edge1@=1
-meas tran delay2 trig v(@pin@) val=@input_fall_v@ fall=1 targ v(@output@) val=@output2_v@ @edge2@=1
-meas tran transition2 trig v(@output@) val=@slew2_from_v@ @edge2@=1 targ v(@output@) val=@slew2_to_v@ @edge2@=1
-meas tran settled1 find v(@output@) at=$&t_before2
-let t_end = t_stop * 0.9999
-meas tran settled2 find v(@output@) at=$&t_end
-meas tran charge1 integ i(vswitch) from=@t_start@ to=$&t_before2
-meas tran charge2 integ i(vswitch) from=$&t_edge2 to=$&t_stop
-echo "point @index@ @report@"
-let next_window = @min_window@
-let next_window = @next_window@
-set win = "$&next_window"
-destroy all
+alter cload c = @load@
+let load_now = @load@
+let win = @min_window@
+if big_load > 0
+  let win = max(@min_window@, @window_factor@ * big_span * load_now / big_load)
+end
+let pwl_corners[4] = @t_start@ + @ramp_rise@
+let t_step = (pwl_corners[4] + 2 * win + @ramp_fall@) / 500
+
+* Each attempt runs the point with twice the window of the one before, at the step
+* of the first; only an attempt whose output reached its rail before the second
+* edge and at the end is measured.
+repeat @attempts@
+  let t_edge2 = pwl_corners[4] + win
+  let t_fall_end = t_edge2 + @ramp_fall@
+  let t_stop = t_fall_end + win
+  let pwl_corners[6] = t_edge2
+  let pwl_corners[8] = t_fall_end
+  alter @vswitch[pwl] = pwl_corners
+  tran $&t_step $&t_stop
+  let t_before2 = const.t_edge2 - 1e-4 * const.win
+  meas tran settled1 find v(@output@) at=$&t_before2
+  let t_end = const.t_stop * 0.9999
+  meas tran settled2 find v(@output@) at=$&t_end
+  echo "attempt @index@ @attempt_report@"
+  if abs(settled1 - @rail1@) <= @tolerance@ & abs(settled2 - @rail2@) <= @tolerance@
+    meas tran delay1 trig v(@pin@) val=@input_rise_v@ rise=1 targ v(@output@) val=@output1_v@ @edge1@=1
+    meas tran transition1 trig v(@output@) val=@slew1_from_v@ @edge1@=1 targ v(@output@) val=@slew1_to_v@ @edge1@=1
+    meas tran delay2 trig v(@pin@) val=@input_fall_v@ fall=1 targ v(@output@) val=@output2_v@ @edge2@=1
+    meas tran transition2 trig v(@output@) val=@slew2_from_v@ @edge2@=1 targ v(@output@) val=@slew2_to_v@ @edge2@=1
+    meas tran charge1 integ i(vswitch) from=@t_start@ to=$&t_before2
+    meas tran charge2 integ i(vswitch) from=$&const.t_edge2 to=$&const.t_stop
+    echo "point @index@ @report@"
+    let span_now = max(delay1 + transition1, delay2 + transition2)
+    if const.load_now > const.big_load
+      let const.big_load = const.load_now
+      let const.big_span = span_now
+    end
+    if const.load_now = const.big_load
+      let const.big_span = max(const.big_span, span_now)
+    end
+    destroy all
+    break
+  end
+  destroy all
+  let win = 2 * win
+end
