@@ -82,6 +82,46 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - ``tests/characterise/test_runs.py`` bounds the growth of peak resident memory from a 10-point to a 250-point
        sg13g2 deck to 30 MB. ``pytest -s tests/test_runs.py -k memory`` (now ``tests/characterise/test_runs.py``) at commit abcf98f measured
        17.9 MB at 10 points and 18.7 MB at 250 points.
+   * - R13
+     - An order-11 ``s_xfer`` block stalled ngspice for minutes without an error.
+     - serious
+     - Every ngspice run has a watchdog, 20 times (6 s plus 0.1 s an analysis), and a run that reaches it
+       is stopped and fails. Playback by real modal sections is not built yet.
+     - ``tests/spice/test_ngspice.py`` stops a stand-in ngspice that sleeps past a 1 s watchdog with an
+       error naming the deck, and passes one that ends within its limit. The playback test is not built
+       yet (pending row ``playback``).
+   * - R14
+     - vvp without ``-ginterconnect`` drops every INTERCONNECT, prints "SDF ERROR" and exits 0.
+     - serious
+     - Compile with ``-gspecify -ginterconnect``, write full triples, and fail on any ``SDF ERROR``,
+       ``SDF WARNING``, ``Error`` or ``Warning`` line.
+     - Not built yet (pending row ``icarus``).
+   * - R15
+     - OpenSTA ignores ``set_input_transition`` once an SDF is read.
+     - serious
+     - One SDF a kit, corner and primary-input slew.
+     - Not built yet (pending rows ``sdf`` and ``paths``).
+   * - R16
+     - A window that cuts off an edge makes ngspice print "meas tran ... failed!", and a retried point
+       prints its measurements twice, so a reader that treats a failed measurement as an error rejects
+       every deck with a retry.
+     - minor
+     - An attempt settles by ``meas ... find ... at=``, which cannot fail, prints an ``attempt`` echo
+       line, and only the accepted attempt is measured and prints a ``point`` line. The reader requires
+       one accepted attempt a point after at most four, every earlier one short of its rail.
+     - ``tests/characterise/test_review_cases.py`` (a 7 ns first window rejected, 14 ns accepted, the
+       reader accepts the point, case 1 below). ``tests/characterise/test_timing.py`` fails the reader on
+       a point that never settled, stopped early, ran five attempts, settled without measurements, was
+       measured after a settled attempt, repeats another window, has a failed measurement, was never run
+       or lies outside the deck, and on a short or garbled attempt line.
+   * - R17
+     - Without ``reset``, the first round of one sky130 side state is 65% transient CPU at best, so 80%
+       was out of reach.
+     - minor
+     - The aim is at least 65% of the CPU in transients at tt on sky130, with at least 3 of 4 cores
+       busy.
+     - The speed figures in the README, with their run. The sky130 share is below the aim (see there).
+
 
 Cases from the second review
 ----------------------------
@@ -96,13 +136,13 @@ Cases from the second review
    * - 1
      - A point counted as measured before its output had settled.
      - The output must be within 0.5% of the supply of its rail just before the second edge and at the
-       end of the window, or the point is run again with a longer window (at most three times) and then
-       fails. ``tests/characterise/test_review_cases.py`` runs the case on sky130 inv_1 at ss_n40C_1v28 (0.01 ns,
-       60 fF after a 26.7 fF neighbour). The window taken from the neighbour was 9.5 ns, because it
-       follows the slower edge, and the output was 0.174% short of its rail at the end, so the case
-       did not arise there. The accepted values agree with a run at ten times the window within 0.1%.
-       Where a window was too short (sg13g2 inv_1 at 0.90 V with 2 ns, 11% short of the rail), the
-       point was rejected and rerun. The supply current check belongs to internal power, which is not
+       end of the window. Otherwise the deck runs the point again in the same process with twice the
+       window, at most four attempts in all, and the point then fails (R16 below).
+       ``tests/characterise/test_review_cases.py`` runs sky130 inv_1 at ss_n40C_1v28 (0.01 ns, 60 fF)
+       with a first window of 7 ns: the output was 1.2316 V before the end, 48 mV short of its 1.28 V
+       rail against a bound of 6.4 mV, so that attempt was rejected, and the second at 14 ns was
+       accepted. Its values agree with a run whose first window is 140 ns within 0.1% (cell_rise
+       2983.53 ps against 2986.17 ps). The supply current check belongs to internal power, which is not
        built yet.
    * - 2
      - The libraries stated no load or slew limit, and reduced-supply tables kept the nominal slew range.

@@ -12,7 +12,8 @@ from pathlib import Path
 REPORT_LINE = re.compile(r"^(point|attempt|vector) (\d+) (.*)$")
 
 # The watchdog of a run, many times its expected length. The speed runs of the README
-# loaded the sky130 models in 2.95 CPU s and ran a transient of a21oi in 0.04 CPU s;
+# spent 2.99 CPU s of a sky130 deck outside its transients, mostly loading the
+# models, and 0.039 CPU s a transient of a21oi;
 # design review R17 measured 5.3 s and 0.073 s on another machine. The watchdog
 # stops a stalled ngspice; no result depends on it.
 LOAD_SECONDS = 6.0

@@ -38,6 +38,47 @@ entry that does not match it or does not parse completely is reported by name, r
 again. Every run has a folder of its own in `build/runs` (`IVORY_RUNS`), which is kept when the run
 fails.
 
+## How the decks run
+
+A deck holds the points of one side state of one arc in one refinement round, and every round's
+decks of every arc go to one pool together, the longest first. Between points the deck's `.control`
+loop alters the load and the corners of the input ramp and never calls `reset`. A point whose output
+has not come within 0.5% of its rail before the second edge and at the end is run again in the same
+process with twice the window, four attempts at most, and then fails the arc. A point's first window
+is three times the delay plus transition at the largest load already run, scaled by the load ratio
+(at least 2 ns). Every ngspice run has a watchdog of 20 times (6 s plus 0.1 s an analysis), and a run
+that reaches it fails. `char` prints what its runs cost: decks, points, transients, table points and
+ngspice CPU seconds.
+
+## Speed
+
+These figures come from runs of commit 66d4f5b on this project's machine (8 cores, ngspice 45) from an
+empty cache. A table point is a point of an arc's final grid for one side state, so the cost of the
+refinement midpoints that never reach a table is in the figure.
+
+| figure | sky130hd tt_025C_1v80 | ihp-sg13g2 typ_1p20V_25C |
+|---|---|---|
+| CPU s a table point, one cell | 0.173 (a21oi_2: 114.9 CPU s, 666 table points, 43 s) | 0.127 (a21oi_1: 53.6 CPU s, 422 table points, 20 s) |
+| CPU s a table point, every cell | 0.188 (481.0 CPU s, 2562 table points) | 0.168 (287.6 CPU s, 1715 table points) |
+| share of a deck's ngspice CPU in transient analysis | 63.4% (5.19 of 8.18 CPU s) | 96.9% (5.89 of 6.08 CPU s) |
+
+- One cell: `taskset -c 0-3 python -m ivory_span char --kit KIT --corner CORNER --cells CELL --workers 4`,
+  with `IVORY_CACHE` an empty folder. The figure is the ngspice CPU that `char` prints.
+- Every cell: `taskset -c 0-3 make lib WORKERS=4` with an empty cache. It ran 211.6 s and used
+  786.1 CPU s, an average of 3.71 of 4 cores busy. It wrote fragments byte-identical to the committed
+  ones.
+- Share: `python -m ivory_span speed --kit KIT --corner CORNER --cell CELL --repeats 5` on one core,
+  with sky130_fd_sc_hd__a21oi_2 and sg13g2_a21oi_1, while `make lib` ran on four other cores. It runs
+  the first refinement round of the A1 arc's first side state (133 points: 49 grid points and 84 midpoints) in one deck, and the same points twice
+  in another, five times each. The second pass costs only transients, so the difference of the median
+  CPU seconds is the transient CPU of the first deck.
+
+The aim of design review R17 is at least 65% in transient analysis at tt on sky130 and at least 3 of
+4 cores busy. The cores are met. The share is not: 63.4%. Everything in a sky130 deck but its
+transients, mostly loading the models, costs 2.99 CPU s here and a transient 0.039 CPU s, so 133
+points spend 5.19 CPU s in transients. In sg13g2 the rest is 0.19 CPU s. The missed aim stands in
+`signoff/pending` as `ivory-span:build:transient_share`.
+
 ## Tools and packages
 
 `signoff` is a tool that the project needs. It is the project's sign-off, and only a last line of
@@ -68,14 +109,14 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 
 | module | what you find there |
 |---|---|
-| `cli.py` | the command line (`char`, `merge`, `built`, `gates`, `report`), which parses arguments and maps errors to exit statuses |
+| `cli.py` | the command line (`char`, `speed`, `merge`, `built`, `gates`, `report`), which parses arguments and maps errors to exit statuses |
 | `spec.py` | the spec file reader, which names the file, line and key of every error |
 | `pending.py` | the pending list reader and the accuracy gates |
 | `report.py` | the corner reports |
 | `kits/` | the one kit table (paths under the PDK root, pg pins, processes, Liberty folder) and the readers of the kit's SPICE netlist, Verilog and LEF |
 | `spice/` | running ngspice and reading its output, the reader of model files and `.spiceinit`, the cache and run folders, and the deck templates in `spice/decks/` |
 | `liberty/` | the Liberty model (library, cell, pin, timing group, table), the kit header reader, the writer, the fragment reader and merge |
-| `characterise/` | truth tables and arcs, DC states and leakage, the timing measurement and its window rule, grid refinement, and the phases that fill the Liberty model |
+| `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, grid refinement a round at a time, the pool of decks, the speed measurement, and the phases that fill the Liberty model |
 
 Characterisation fills a Liberty model for each cell and the writer prints it, so the merge and every
 later writer read the model and never the characterisation results.
