@@ -1,6 +1,7 @@
 # Corner reports
 
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -77,3 +78,35 @@ def test_no_summaries_or_signoff_report_fails(tmp_path):
         report.corner_report("ihp-sg13g2", CORNER, fragments, tmp_path / "absent.json")
     with pytest.raises(ReportError, match="0 reference items"):
         report.corner_report("ihp-sg13g2", "nocorner", fragments, signoff)
+
+
+def git(folder: Path, *arguments: str) -> None:
+    subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@example.invalid", *arguments],
+                   cwd=folder, check=True, capture_output=True)
+
+
+def test_commit_leaves_out_the_reports_being_written(tmp_path, monkeypatch):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "a.md").write_text("old\n")
+    (tmp_path / "lib.txt").write_text("old\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "first")
+    monkeypatch.chdir(tmp_path)
+    assert "uncommitted" not in report.commit(Path("reports"))
+
+    # A report written earlier in the same run
+    (tmp_path / "reports" / "a.md").write_text("new\n")
+    assert "uncommitted" not in report.commit(Path("reports"))
+    assert report.commit().endswith(" with uncommitted changes")
+
+    # A changed input
+    (tmp_path / "lib.txt").write_text("new\n")
+    assert report.commit(Path("reports")).endswith(" with uncommitted changes")
+
+
+def test_commit_outside_a_repository_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    with pytest.raises(ReportError, match="git rev-parse failed"):
+        report.commit(Path("reports"))

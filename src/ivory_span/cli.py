@@ -116,7 +116,7 @@ def gates(args) -> int:
 
 def write_report(args) -> int:
     fragments = Path(args.fragments) / args.kit / args.corner / "cells"
-    text = report.corner_report(args.kit, args.corner, fragments, Path(args.signoff_report))
+    text = report.corner_report(args.kit, args.corner, fragments, Path(args.signoff_report), Path(args.out))
     out = Path(args.out) / args.kit / f"{args.corner}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
