@@ -207,8 +207,8 @@ These faults were found on commit e7a4488 by running the project as a new user w
 CI step times
 -------------
 
-Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit fe9bb98
-(the two nominal corners, 381 tests and one listed miss).
+Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 491e249
+(the two nominal corners, 426 tests and one listed miss).
 
 .. list-table::
    :header-rows: 1
@@ -218,13 +218,13 @@ Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clon
      - measured (s)
    * - install
      - 5
-     - 27
+     - 24
    * - unit tests
      - 3
-     - 86
+     - 78
    * - CI sample at the nominal corners
      - 14
-     - 190
+     - 108
    * - rebuilt fragments against the committed ones, byte for byte
      - 
      - 0
@@ -233,4 +233,4 @@ Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clon
      - 2
    * - signoff, both kits
      - 10
-     - 14
+     - 11
