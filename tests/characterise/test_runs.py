@@ -142,8 +142,15 @@ def test_a_deck_alters_load_and_ramp_at_every_point(tmp_path):
         assert len(set(values)) == len(values), f"{name} repeats a value: {values}"
 
 
+def rule_window(seed: timing.Seed, load: float) -> float:
+    """The first window by hand: three times the delay plus transition at the largest
+    load already run, scaled by the load ratio, and at least 2 ns."""
+    return max(timing.MIN_WINDOW, timing.WINDOW_FACTOR * seed.span * load / seed.load)
+
+
 def test_first_windows_follow_the_largest_load_already_run(tmp_path):
-    """The deck's own window sizing against the rule computed here from its reports."""
+    """The deck's own window sizing against the rule computed here from its reports.
+    Some points stay at the least window and some pass it."""
     setting, facts, arc = inverter_points("sky130hd")
     state = arc.states[0]
     points = [timing.TimingPoint(slew, load) for load in (0.0005, 0.01, 0.05) for slew in (0.01, 1.5)]
@@ -152,10 +159,12 @@ def test_first_windows_follow_the_largest_load_already_run(tmp_path):
     attempts = ngspice.read_lines(output, "attempt", list(timing.ATTEMPTED), "sizing")
     accepted = timing.read_points(output, len(points), state, setting, "sizing")
     largest = seed
+    firsts = []
     for index, point in enumerate(points):
         first = next(report for number, report in attempts if number == index)
+        firsts.append(first["window"])
         farads = setting.header.farads(point.load)
-        expected = timing.first_window(largest, farads)
+        expected = rule_window(largest, farads)
         print(f"point {index}: first window {first['window']:g} s, rule {expected:g} s")
         assert first["window"] == pytest.approx(expected, rel=1e-5)
         span = accepted.points[index].span
@@ -163,6 +172,7 @@ def test_first_windows_follow_the_largest_load_already_run(tmp_path):
             largest = timing.Seed(farads, span)
         elif farads == largest.load:
             largest = timing.Seed(farads, max(largest.span, span))
+    assert min(firsts) == timing.MIN_WINDOW and max(firsts) > timing.MIN_WINDOW
 
 
 def test_memory_of_a_250_point_deck_is_bounded(tmp_path):

@@ -294,22 +294,3 @@ def test_read_points_keeps_the_order_of_points(setting):
 def test_read_points_faults(setting, lines, message):
     with pytest.raises(NgspiceError, match=message):
         read_deck(setting, *lines)
-
-
-@pytest.mark.parametrize("seed, load, expected", [
-    (None, 1e-12, 2e-9),                                  # nothing run yet: the least window
-    (timing.Seed(10e-15, 0.2e-9), 10e-15, 2e-9),          # 0.6 ns, below the least window
-    (timing.Seed(10e-15, 0.67e-9), 10e-15, 2.01e-9),      # just past the least window
-    (timing.Seed(10e-15, 1e-9), 20e-15, 6e-9),            # twice the load, twice the window
-    (timing.Seed(20e-15, 1e-9), 10e-15, 2e-9),            # half the load, down to the least window
-    (timing.Seed(20e-15, 2e-9), 10e-15, 3e-9),            # half the load, half the window
-])
-def test_first_window(seed, load, expected):
-    assert timing.first_window(seed, load) == pytest.approx(expected)
-
-
-@pytest.mark.parametrize("rise, fall, expected", [((40.0, 9.0), (20.0, 15.0), 49.0), ((20.0, 15.0), (40.0, 9.0), 49.0)],
-                         ids=["rise longer", "fall longer"])
-def test_span_takes_the_longer_edge(rise, fall, expected):
-    tables = {"cell_rise": rise[0], "rise_transition": rise[1], "cell_fall": fall[0], "fall_transition": fall[1]}
-    assert timing.span(tables) == expected

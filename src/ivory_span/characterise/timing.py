@@ -38,22 +38,9 @@ WINDOW_FACTOR = 3
 MIN_WINDOW = 2e-9
 
 
-def first_window(seed: "Seed | None", load: float) -> float:
-    """The first window of a point at load (farads): the window rule on the delay plus
-    transition at the largest load already run, scaled by the load ratio."""
-    if seed is None:
-        return MIN_WINDOW
-    return max(MIN_WINDOW, WINDOW_FACTOR * seed.span * load / seed.load)
-
-
 def table_names(edge: str) -> tuple[str, str]:
     """The delay and transition tables of an output edge."""
     return f"cell_{edge}", f"{edge}_transition"
-
-
-def span(tables: dict[str, float]) -> float:
-    """The longer delay plus transition of the two output edges, in the library's time unit."""
-    return max(sum(tables[name] for name in table_names(edge)) for edge in ("rise", "fall"))
 
 
 @dataclass(frozen=True)

@@ -10,6 +10,7 @@ from functools import lru_cache
 from pathlib import Path
 
 REPORT_LINE = re.compile(r"^(point|attempt|vector) (\d+) (.*)$")
+LOADED_BY_SPINIT = re.compile(r"^\s*(codemodel|osdi)\s+(\S+)", re.I)
 
 # The watchdog of a run, many times its expected length. The speed runs of the README
 # spent 2.99 CPU s of a sky130 deck outside its transients, mostly loading the
@@ -19,7 +20,6 @@ REPORT_LINE = re.compile(r"^(point|attempt|vector) (\d+) (.*)$")
 LOAD_SECONDS = 6.0
 TRANSIENT_SECONDS = 0.1
 WATCHDOG_FACTOR = 20
-LOADED_BY_SPINIT = re.compile(r"^\s*(codemodel|osdi)\s+(\S+)", re.I)
 
 
 class NgspiceError(RuntimeError):
