@@ -27,9 +27,10 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - COND IOPATHs before a default IOPATH are overwritten in OpenSTA.
      - serious
      - The default IOPATH is to be written first.
-     - Not built yet (pending row ``sdf``). The Liberty side exists: the conditional arcs of xor2_1 and
-       xnor2_1 carry ``when`` and ``sdf_cond`` and the default arc holds the slowest side state
-       (``tests/characterise/test_timing.py``, signoff's arcs check).
+     - Not built yet (pending row ``sdf``). The Liberty side exists: every arc with several side states
+       has a conditional arc a state with ``when`` and ``sdf_cond``, and the default arc holds the
+       greatest value of each table over the states (``tests/characterise/test_default_arcs.py``,
+       signoff's arcs check).
    * - R4
      - Truncated numerators leave a remainder under exact long division.
      - serious
@@ -121,6 +122,38 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - The aim is at least 65% of the CPU in transients at tt on sky130, with at least 3 of 4 cores
        busy.
      - The speed figures in the README, with their run. The sky130 share is below the aim (see there).
+   * - R18
+     - With the greatest transition on the default arc, OpenSTA still carries the default edge's slew
+       under ``set_case_analysis``, so a tied xor2_1 path sees 47.2 ps where its state gives 28.6 ps.
+     - serious
+     - Timed paths are to disable the default arc and the other states' arcs as edge objects, and the
+       design's SDF is to be written from the conditional arc that the design's constants select.
+     - Not built yet (pending row ``paths``).
+   * - R19
+     - The data input of mux2i_1 had two sensitising states and only a default arc, so nothing could
+       select the state.
+     - serious
+     - Every arc with several sensitising states, unate ones included, has a conditional arc a state
+       with ``when`` and ``sdf_cond`` beside its default arc.
+     - ``tests/characterise/test_default_arcs.py`` finds the arcs of every committed fragment from its
+       ``function`` and requires one default arc and one ``when`` arc a side state (it failed on the
+       a21oi and mux cells of both kits before the change). The timed path that ties the state of a
+       mux on both sides is not built yet (pending row ``paths``).
+   * - R20
+     - A default ``internal_power`` group holding the greatest value would inflate OpenSTA's
+       ``report_power``, which averages every group of a related pin.
+     - serious
+     - The default ``internal_power`` group is to hold the mean over the side states.
+     - Not built yet (pending row ``internal_power``).
+   * - R21
+     - Judging only the maxima lets the faster state's conditional tables miss between points.
+     - serious
+     - Refinement judges every written table at every midpoint: each side state's own tables and the
+       default arc's maxima.
+     - ``tests/characterise/test_arc.py`` refines an arc whose two states are each linear in slew and
+       cross at the midpoint, where only the maxima miss, and the midpoint becomes a grid point. The
+       off-grid draw of conditional and default tables at each corner is not built yet (pending row
+       ``heldout``).
 
 
 Cases from the second review
@@ -159,7 +192,9 @@ Cases from the second review
 Faults found by running the project
 -----------------------------------
 
-These faults were found on commit e7a4488 by running the project as a new user would.
+F1 to F4 were found on commit e7a4488 by running the project as a new user would, and F5 on
+commit 58a7deb by running its committed libraries against ngspice runs written apart from the
+project's decks, at points on and between the grid lines.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +238,28 @@ These faults were found on commit e7a4488 by running the project as a new user w
        cell that the kit lacks, a garbled spec line, a missing fragment, a missing or garbled pending list,
        a missing signoff report and a stand-in ngspice that fails in a pool worker. A missing file that is
        not an input, such as a run's log, still ends in a traceback.
+   * - F5
+     - A default arc took, at every point, the delay and the transition of the side state with the
+       greatest delay. Its transition tables jumped where two states' delays cross and understated the
+       transition of the other state. sg13g2_mux2_1 A0 to X (typ_1p20V_25C, 1.57386 ns, 30.886 fF)
+       interpolated a fall_transition of 135.134 ps against 143.013 ps for ``!A1&!S`` (-5.5%), and
+       sky130_fd_sc_hd__mux2i_1 A0 to Y (tt_025C_1v80, 1.5 ns, 1.136 fF) gave 166.703 ps against
+       208.555 ps for ``A1&!S`` (-20.1%). The fall_transition of sg13g2_a21oi_1 B1 to Y at 2.5074 ns
+       fell from 312.036 ps to 289.742 ps as the load rose from 1 fF to 3.8 fF.
+     - Every delay and transition table of a default arc holds the greatest value of that table over
+       the side states, and every arc with several side states has a conditional arc a state (R19).
+       ``tests/characterise/test_timing.py`` picks the greatest value with unequal values in both
+       orders, a tie, a missing state (which fails) and a delay and a transition from different
+       states. ``tests/characterise/test_default_arcs.py`` runs every side state of both mux cases at
+       their points and compares the interpolated default tables with the greatest value within 5% or
+       2 ps (now +0.3% and 0.0%), and requires that no default transition table of a committed fragment
+       falls by more than 0.5% or 0.1 ps as the load rises. These three failed on the fragments of
+       58a7deb and pass on those rebuilt by ``make lib``. ``tests/characterise/test_second_simulation.py``
+       checks the falling output of the default and conditional tables of mux2i_1 at one grid point
+       against a deck written apart from the template, within 1% or 0.5 ps (the state of the greatest
+       delay has a fall_transition 24% below the greatest there). Its rising output is a listed miss,
+       because the template's second edge starts before the rise stops depending on the time since the
+       fall (pending row ``second_edge_settling``).
 
 CI step times
 -------------

@@ -85,3 +85,37 @@ def test_usage_adds_cpu_and_counts_cached_decks():
     usage.add(Outcome(None, 4.5), points=10, transients=12)
     usage.add(Outcome(None, 0.0, True), points=10, transients=10)
     assert (usage.decks, usage.cached, usage.points, usage.transients, usage.cpu) == (2, 1, 20, 22, 4.5)
+
+
+def test_every_side_state_of_a_unate_arc_gets_a_conditional_arc(setting):
+    facts, arc = a21oi_b1_arc()
+    assert arc.timing_sense == "negative_unate"
+    refinement = ArcRefinement(setting, facts, arc, TableGrid((10.0, 100.0), (1.0, 8.0)))
+    requests = refinement.requests()
+    refinement.take([[measured(5.0 + number, 1e-10) for point in request.points]
+                     for number, request in enumerate(requests)])
+    result = refinement.result()
+    assert [state for state, _ in result.conditional] == list(arc.states)
+    assert result.conditional[1][1].tables["cell_rise"] == [[6.0, 6.0], [6.0, 6.0]]
+    assert result.default.tables["cell_rise"] == [[7.0, 7.0], [7.0, 7.0]]
+
+
+def crossing(point, rising: bool):
+    """A delay linear in slew, rising or falling, so two states cross at 55."""
+    slew = point.slew
+    delay = slew if rising else 110.0 - slew
+    tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": 1.0, "fall_transition": 1.0}
+    return Measured(tables, 2.0, 2.1, 2e-9, 1e-10)
+
+
+def test_refinement_judges_the_maxima_where_two_states_cross(setting):
+    # Each state is linear in slew, so only the maxima miss at the midpoint 55
+    facts, arc = a21oi_b1_arc()
+    refinement = ArcRefinement(setting, facts, arc, TableGrid((10.0, 100.0), (1.0, 8.0)))
+    while not refinement.done:
+        refinement.take([[crossing(point, number == 0) for point in request.points]
+                         for number, request in enumerate(refinement.requests())])
+    result = refinement.result()
+    assert 55.0 in result.default.index_1
+    print(f"\nslew axis after refinement: {result.default.index_1}")
+    assert result.default.tables["cell_rise"][result.default.index_1.index(55.0)] == [55.0, 55.0]

@@ -9,7 +9,7 @@ import pytest
 
 from ivory_span import kits
 from ivory_span.characterise import logic, states, timing
-from ivory_span.characterise.arc import default_value, slowest
+from ivory_span.characterise.arc import ArcError, greatest, point_values
 from ivory_span.characterise.logic import SideState
 from ivory_span.characterise.setting import Setting
 from ivory_span.characterise.timing import Measured, TimingPoint
@@ -154,23 +154,42 @@ SLOW_FALL = SideState((("A1", 0), ("A2", 1)), "negative_unate")
 
 
 @pytest.mark.parametrize("order", ["listed", "reversed"])
-def test_default_takes_slowest_state(order):
-    # Each slower state has the smaller transition, so a mixed pick would show
+def test_default_takes_the_greatest_of_each_table(order):
+    # The state of the greater delay has the smaller transition on both edges
     states = [(SLOW_RISE, measured(40.0, 9.0, 20.0, 15.0)), (SLOW_FALL, measured(30.0, 12.0, 50.0, 7.0))]
     per_state = dict(states if order == "listed" else states[::-1])
-    assert slowest(per_state, "cell_rise") == SLOW_RISE
-    assert slowest(per_state, "cell_fall") == SLOW_FALL
-    assert default_value(per_state, "cell_rise") == 40.0
-    assert default_value(per_state, "rise_transition") == 9.0
-    assert default_value(per_state, "cell_fall") == 50.0
-    assert default_value(per_state, "fall_transition") == 7.0
+    arc_states = tuple(state for state, _ in (states if order == "listed" else states[::-1]))
+    assert greatest(per_state, arc_states, "cell_rise") == 40.0
+    assert greatest(per_state, arc_states, "rise_transition") == 12.0
+    assert greatest(per_state, arc_states, "cell_fall") == 50.0
+    assert greatest(per_state, arc_states, "fall_transition") == 15.0
 
 
-def test_slowest_tie_and_empty():
+def test_default_tie_takes_the_common_value():
     per_state = {SLOW_FALL: measured(40.0, 9.0, 20.0, 15.0), SLOW_RISE: measured(40.0, 12.0, 20.0, 7.0)}
-    assert slowest(per_state, "cell_rise") == SLOW_FALL
-    with pytest.raises(ValueError, match="no side state"):
-        slowest({}, "cell_rise")
+    assert greatest(per_state, (SLOW_RISE, SLOW_FALL), "cell_rise") == 40.0
+    assert greatest(per_state, (SLOW_FALL, SLOW_RISE), "cell_fall") == 20.0
+
+
+def test_default_with_a_missing_state_fails():
+    per_state = {SLOW_RISE: measured(40.0, 9.0, 20.0, 15.0)}
+    with pytest.raises(ArcError, match="A1&A2"):
+        greatest(per_state, (SLOW_RISE, SLOW_FALL), "rise_transition")
+    with pytest.raises(ArcError, match="no side state"):
+        greatest(per_state, (), "cell_rise")
+
+
+def test_point_values_hold_each_state_and_the_maxima():
+    per_state = {SLOW_RISE: measured(40.0, 9.0, 20.0, 15.0), SLOW_FALL: measured(30.0, 12.0, 50.0, 7.0)}
+    values = point_values(per_state, (SLOW_RISE, SLOW_FALL))
+    assert values["!A1&!A2/rise_transition"] == 9.0
+    assert values["!A1&A2/rise_transition"] == 12.0
+    assert values["default/cell_rise"] == 40.0
+    assert values["default/rise_transition"] == 12.0
+    assert values["default/fall_transition"] == 15.0
+    assert len(values) == 12
+    with pytest.raises(ArcError, match="A1&A2"):
+        point_values({SLOW_RISE: per_state[SLOW_RISE]}, (SLOW_RISE, SLOW_FALL))
 
 
 def nand2_setup():

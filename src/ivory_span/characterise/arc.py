@@ -9,7 +9,7 @@ from ..spice.ngspice import NgspiceError
 from . import grid, timing
 from .logic import Arc, SideState
 from .setting import Setting
-from .timing import Measured, TimingPoint, table_names
+from .timing import Measured, TimingPoint
 
 REFINE_PERCENT = 2.5
 REFINE_PICOSECONDS = 1.0
@@ -36,30 +36,28 @@ class ArcResult:
     capped: list[str]
 
 
-def slowest(per_state: dict[SideState, Measured], delay: str) -> SideState:
-    """The side state whose delay is largest, first listed on a tie."""
-    best = None
-    for state, measured in per_state.items():
-        if best is None or measured.tables[delay] > per_state[best].tables[delay]:
-            best = state
-    if best is None:
-        raise ValueError("no side state to choose from")
-    return best
+class ArcError(ValueError):
+    pass
 
 
-def point_values(per_state: dict[SideState, Measured]) -> dict[str, float]:
-    values = {}
-    for state, measured in per_state.items():
-        for name in TIMING_TABLES:
-            values[f"{state.when}/{name}"] = measured.tables[name]
-    return values
+def greatest(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> float:
+    """The greatest value of one table over the side states of an arc. A default arc
+    holds it at every point, so its delay and its transition can come from different
+    states."""
+    if not states:
+        raise ArcError("no side state to choose from")
+    missing = [state.when or "(no side input)" for state in states if state not in per_state]
+    if missing:
+        raise ArcError(f"no {name} measured for side state {', '.join(missing)}")
+    return max(per_state[state].tables[name] for state in states)
 
 
-def default_value(per_state: dict[SideState, Measured], name: str) -> float:
-    """A default arc holds the slowest side state: its delay and that state's transition."""
-    edge = "rise" if "rise" in name else "fall"
-    state = slowest(per_state, table_names(edge)[0])
-    return per_state[state].tables[name]
+def point_values(per_state: dict[SideState, Measured], states: tuple[SideState, ...]) -> dict[str, float]:
+    """Every value written at one point: each side state's own tables and the
+    default arc's maxima, so that refinement judges them all."""
+    maxima = {f"default/{name}": greatest(per_state, states, name) for name in TIMING_TABLES}
+    values = {f"{state.when}/{name}": per_state[state].tables[name] for state in states for name in TIMING_TABLES}
+    return values | maxima
 
 
 @dataclass(frozen=True)
@@ -104,7 +102,7 @@ class ArcRefinement:
         for state, measured in zip(self.arc.states, decks, strict=True):
             for point, result in zip(wanted, measured, strict=True):
                 self.measured.setdefault(point, {})[state] = result
-        self.refiner.take({point: point_values(self.measured[point]) for point in wanted})
+        self.refiner.take({point: point_values(self.measured[point], self.arc.states) for point in wanted})
 
     def result(self) -> ArcResult:
         refinement = self.refiner.result
@@ -117,10 +115,12 @@ class ArcRefinement:
             return ArcTables(index_1, index_2, {
                 name: [[pick(measured[(x, y)], name) for y in index_2] for x in index_1] for name in TIMING_TABLES})
 
-        default = tables_of(default_value)
+        # A default arc, and a conditional arc a side state where there are several
+        states = self.arc.states
+        default = tables_of(lambda per_state, name: greatest(per_state, states, name))
         conditional = []
-        if self.arc.timing_sense == "non_unate":
-            for state in self.arc.states:
+        if len(states) > 1:
+            for state in states:
                 conditional.append((state, tables_of(lambda per_state, name, s=state: per_state[s].tables[name])))
 
         # Pin capacitance at the first grid point, with the first sensitising side state

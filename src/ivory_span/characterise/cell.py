@@ -55,7 +55,7 @@ def cell_group(result: CellResult, header: Header) -> model.Cell:
                                    rise_capacitance=rise, fall_capacitance=fall,
                                    max_transition=min(found.default.index_1[-1] for found in arcs)))
 
-    # Output pins hold the timing groups, a default one an arc and one a side state of a non_unate arc
+    # Output pins hold the timing groups, a default one an arc and one a side state of an arc with several
     for output in facts.outputs:
         arcs = [found for (out, _), found in result.arcs.items() if out == output]
         pin = model.Pin(output, "output", power, ground, function=result.functions[output])

@@ -38,6 +38,23 @@ entry that does not match it or does not parse completely is reported by name, r
 again. Every run has a folder of its own in `build/runs` (`IVORY_RUNS`), which is kept when the run
 fails.
 
+## Arcs and side states
+
+The function of each output comes from a DC deck that visits every input vector, and the arcs follow
+from the truth table. A side state is a level of the other inputs under which the related pin switches
+the output. An arc with one side state is written as one `timing` group. An arc with several (either
+input of an xor, the select and the data inputs of a mux, B1 of a21oi) is written as one conditional
+group a side state, with `when` and `sdf_cond`, and a default group without `when`, so case analysis
+and SDF `COND` can select a state.
+
+Every delay and transition table of the default group holds, at every point, the greatest value of
+that table over the arc's side states. The delay and the transition can therefore come from different
+states, and a timer that reads no `when` sees both the slowest delay and the slowest transition. At
+sky130_fd_sc_hd__mux2i_1 A0 to Y (tt_025C_1v80, 1.5 ns, 1.136 fF) the greatest cell_fall comes from
+`!A1&!S` and the greatest fall_transition from `A1&!S` (`tests/characterise/test_default_arcs.py`).
+Refinement judges every table that is written, each side state's own and the default group's maxima,
+so a bend where two states cross gets grid points like any other.
+
 ## How the decks run
 
 A deck holds the points of one side state of one arc in one refinement round, and every round's
