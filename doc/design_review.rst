@@ -264,8 +264,8 @@ project's decks, at points on and between the grid lines.
 CI step times
 -------------
 
-Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 491e249
-(the two nominal corners, 426 tests and one listed miss).
+Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit a5747b1
+(the two nominal corners, 459 tests and two listed misses).
 
 .. list-table::
    :header-rows: 1
@@ -275,19 +275,19 @@ Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clon
      - measured (s)
    * - install
      - 5
-     - 24
+     - 34
    * - unit tests
      - 3
-     - 78
+     - 92
    * - CI sample at the nominal corners
      - 14
-     - 108
+     - 129
    * - rebuilt fragments against the committed ones, byte for byte
      - 
      - 0
    * - merge
      - 
-     - 2
+     - 3
    * - signoff, both kits
      - 10
-     - 11
+     - 15
