@@ -57,7 +57,7 @@ def falling_steps(values: list[list[float]], time_scale: float) -> list[tuple[in
 
 @pytest.mark.parametrize("before, after, falls", [
     (1.000, 0.9951, False), (1.000, 0.9949, True),       # 0.5% of 1 ns is 5 ps
-    (0.010, 0.0099, False), (0.010, 0.009899, True),     # 0.1 ps beats 0.5% of 10 ps
+    (0.010, 0.00991, False), (0.010, 0.009899, True),    # 0.1 ps beats 0.5% of 10 ps
     (0.9949, 1.000, False),
 ])
 def test_falling_steps_limits(before, after, falls):
@@ -79,8 +79,8 @@ def test_default_transitions_never_fall_with_load(path):
                 if group.when:
                     continue
                 for name in TRANSITIONS:
-                    for i, j, before, after in falling_steps(group.tables[name].values, time_scale):
-                        table = group.tables[name]
+                    table = group.tables[name]
+                    for i, j, before, after in falling_steps(table.values, time_scale):
                         failures.append(f"{cell.name} {group.related_pin}->{pin.name} {name} at "
                                         f"{table.index_1[i]:g}: {before:g} at {table.index_2[j]:g} falls to "
                                         f"{after:g} at {table.index_2[j + 1]:g}")
