@@ -20,8 +20,12 @@ BUILT = $(PY) -m ivory_span built --spec $(SPEC)
 for_each_corner = $(BUILT) | while read -r kit corner; do $(1) </dev/null || exit 1; done
 
 # CI sample: the inverter and the NAND at each built corner, the kit's xor at its nominal corner
-SAMPLE_sky130hd := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__xor2_1
-SAMPLE_ihp-sg13g2 := sg13g2_inv_1,sg13g2_nand2_1,sg13g2_xnor2_1
+SAMPLE_sky130hd := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1
+SAMPLE_ihp-sg13g2 := sg13g2_inv_1,sg13g2_nand2_1
+XOR_sky130hd := tt_025C_1v80 sky130_fd_sc_hd__xor2_1
+XOR_ihp-sg13g2 := typ_1p20V_25C sg13g2_xnor2_1
+sample_cells = $(SAMPLE_$(KIT))$(if $(filter $(CORNER),$(firstword $(XOR_$(KIT)))),$(comma)$(lastword $(XOR_$(KIT))))
+comma := ,
 
 .PHONY: setup lib sample sample-corner rebuilt merge reports unit signoff pending check clean
 
@@ -46,7 +50,7 @@ sample: setup
 
 sample-corner:
 	$(if $(SAMPLE_$(KIT)),,$(error no CI sample for kit $(KIT)))
-	$(PY) -m ivory_span char --spec $(SPEC) --kit $(KIT) --corner $(CORNER) --cells $(SAMPLE_$(KIT)) \
+	$(PY) -m ivory_span char --spec $(SPEC) --kit $(KIT) --corner $(CORNER) --cells $(sample_cells) \
 	  --out build/lib --workers $(WORKERS)
 
 # every fragment of the CI sample must equal its committed one byte for byte
@@ -98,7 +102,7 @@ check:
 	tools/step merge $(MAKE) merge
 	tools/step signoff $(MAKE) signoff
 	$(MAKE) pending
-	$(PY) -m ivory_span gates --pending signoff/pending
+	$(PY) -m ivory_span gates --pending signoff/pending --fragments lib --fragments build/lib
 	@echo "step times (s):"; cat build/steps.txt
 
 clean:

@@ -12,10 +12,14 @@ from ivory_span.report import ReportError
 CORNER = "typ_1p20V_25C"
 
 
-def arc(related_pin, capped=(), error=0.00123, percent=47.92, table="/cell_fall"):
+def arc(related_pin, capped=(), error=0.00123, percent=47.92, table="/cell_fall", written=True):
+    worst = {"table": "default/cell_rise", "slew": 0.7, "load": 0.1, "simulated": 0.2,
+             "interpolated": 0.2031, "percent": 1.55, "ratio": 0.31}
     return {"output": "Y", "related_pin": related_pin, "timing_sense": "negative_unate", "side_states": [""],
             "grid": [13 if capped else 9, 10], "rounds": 3, "capped": list(capped),
-            "worst_midpoint": {"table": table, "slew": 0.5, "load": 0.01, "error": error, "percent": percent}}
+            "worst_midpoint": {"table": table, "slew": 0.5, "load": 0.01, "error": error, "percent": percent},
+            "heldout": {"percent": 5.0, "picoseconds": 2.0, "points": [[0.7, 0.1]], "errors": [worst],
+                        "worst": worst, "written": written}}
 
 
 def write_case(tmp_path: Path, arcs: list[dict], time_unit: str = "1ns") -> tuple[Path, Path]:
@@ -26,7 +30,8 @@ def write_case(tmp_path: Path, arcs: list[dict], time_unit: str = "1ns") -> tupl
     (fragments / "sg13g2_nand2_1.json").write_text(json.dumps(summary))
     signoff = tmp_path / "report.json"
     signoff.write_text(json.dumps({"verdict": "OPEN", "checks": {"reference": {"items": [
-        {"name": f"{CORNER}/median", "text": "2.5 % (at most 25)", "status": "pass"}]}}}))
+        {"name": f"{CORNER}/median", "text": "2.5 % (at most 25)", "status": "pass"}], "notes": [
+        "corner typ_0p90V_25C was not compared: the kit ships none of its cells at tt, 0.9 V, 25 C"]}}}))
     return fragments, signoff
 
 
@@ -36,7 +41,10 @@ def test_rule_and_error_in_picoseconds(tmp_path):
     assert "by more than 2.5% and by more than 1 ps" in text
     assert "up to 13 points an axis" in text
     assert "No arc reached the 13-point limit." in text
-    assert "| sg13g2_nand2_1 | A to Y | negative_unate | 1 | 9 x 10 | 3 | 47.92% (1.23 ps) | /cell_fall |" in text
+    assert ("| sg13g2_nand2_1 | A to Y | negative_unate | 1 | 9 x 10 | 3 | 47.92% (1.23 ps) | /cell_fall | "
+            "1.55% (3.10 ps) in default/cell_rise |") in text
+    assert "Every arc is within the bound" in text
+    assert "Signoff's reference check gives 2.5 % (at most 25) (pass)." in text
     assert "`make reports`" in text
 
 
@@ -76,7 +84,7 @@ def test_no_summaries_or_signoff_report_fails(tmp_path):
         report.corner_report("ihp-sg13g2", CORNER, tmp_path / "absent", signoff)
     with pytest.raises(ReportError, match="no signoff report"):
         report.corner_report("ihp-sg13g2", CORNER, fragments, tmp_path / "absent.json")
-    with pytest.raises(ReportError, match="0 reference items"):
+    with pytest.raises(ReportError, match="0 reference items and 0 notes"):
         report.corner_report("ihp-sg13g2", "nocorner", fragments, signoff)
 
 
@@ -110,3 +118,28 @@ def test_commit_outside_a_repository_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
     with pytest.raises(ReportError, match="git rev-parse failed"):
         report.commit(Path("reports"))
+
+
+def test_an_arc_left_out_is_named_with_its_error(tmp_path):
+    text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, [arc("A"), arc("B", written=False)]))
+    assert ("sg13g2_nand2_1 B to Y missed by 1.55% (3.10 ps) in default/cell_rise, so it is left out of the "
+            "library.") in text
+    assert "A to Y missed" not in text
+    assert "Every arc is within the bound" not in text
+
+
+def test_a_corner_without_kit_tables_gives_signoff_note(tmp_path):
+    text = report.corner_report("ihp-sg13g2", "typ_0p90V_25C", *write_case(tmp_path, [arc("A")]))
+    assert ("Signoff's reference check has no figure here: corner typ_0p90V_25C was not compared: the kit "
+            "ships none of its cells at tt, 0.9 V, 25 C.") in text
+
+
+@pytest.mark.parametrize("damage", ["no heldout", "no worst"])
+def test_a_summary_without_heldout_points_fails(tmp_path, damage):
+    record = arc("A")
+    if damage == "no heldout":
+        del record["heldout"]
+    else:
+        del record["heldout"]["worst"]
+    with pytest.raises(ReportError, match="sg13g2_nand2_1.json"):
+        report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, [record]))

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import kits, pending, report
 from .characterise.grid import GridError
+from .characterise.heldout import HeldOutError
 from .characterise.logic import LogicError
 from .characterise.run import characterise
 from .characterise.speed import SpeedError, first_round
@@ -26,7 +27,7 @@ class UsageError(ValueError):
 # Bad input ends with status 2, a failed run with status 1
 INPUT_ERRORS = (UsageError, SpecError, kits.KitError, HeaderError, pending.PendingError, MergeError,
                 LibertyError, GridError, LoadError, report.ReportError)
-RUN_ERRORS = (NgspiceError, LogicError, SpeedError)
+RUN_ERRORS = (NgspiceError, LogicError, SpeedError, HeldOutError)
 
 
 def kit_and_corner(spec_path: str, kit_name: str, corner_name: str):
@@ -111,7 +112,18 @@ def gates(args) -> int:
         print(f"{args.pending}:{row.line}: an accuracy check stands on the pending list: "
               f"{row.name}:{row.check}:{row.item}")
     print(f"{len(rows)} pending rows, {len(found)} of them accuracy checks")
-    return 1 if found else 0
+    folders = [Path(folder) for folder in args.fragments]
+    missing = [str(folder) for folder in folders if not folder.is_dir()]
+    if missing:
+        raise UsageError(f"--fragments: no folder {', '.join(missing)}")
+    arcs, findings = pending.heldout_findings(rows, folders)
+    for finding in findings:
+        print(finding)
+    print(f"{arcs} arcs of the cell summaries in {', '.join(args.fragments)}, {len(findings)} held-out findings")
+    if folders and not arcs:
+        print("no arc to judge: the held-out gate cannot pass on nothing")
+        return 1
+    return 1 if found or findings else 0
 
 
 def write_report(args) -> int:
@@ -170,6 +182,8 @@ def main(argv=None) -> int:
                                   help="fail when an accuracy check stands on the pending list")
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--kits", default=",".join(kits.NAMES))
+    command.add_argument("--fragments", action="append", default=[],
+                         help="a folder of KIT/CORNER/cells/CELL.json summaries whose held-out records are judged")
     command.set_defaults(run=gates)
 
     command = commands.add_parser("report", parents=[common], help="write reports/KIT/CORNER.md")

@@ -1,5 +1,6 @@
 # Pending list and the accuracy gates
 
+import json
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -64,3 +65,48 @@ def left_out(rows: list[Row], kit: str, corner: str) -> set[str]:
         if row.name == kit and row.check == "liberty" and len(parts) == 3 and parts[1:] == [corner, "present"]:
             cells.add(parts[0])
     return cells
+
+
+ARC_ROW = ("ivory-span", "arc")
+
+
+def arc_key(kit: str, corner: str, cell: str, related_pin: str, output: str) -> str:
+    return f"{kit}/{corner}/{cell}/{related_pin}->{output}"
+
+
+def heldout_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[str]]:
+    """Checks the held-out record of every arc of the cell summaries under each
+    fragments folder (KIT/CORNER/cells/CELL.json). A written arc must be within the
+    bound, and an arc left out must be past it and stand on the list as
+    ivory-span:arc:KIT/CORNER/CELL/PIN->OUTPUT, whose rows must all name such an arc.
+    Returns the count of arcs read and the findings."""
+    findings, left_out, count = [], set(), 0
+    for folder in fragments:
+        for path in sorted(Path(folder).glob("*/*/cells/*.json")):
+            kit, corner = path.parts[-4], path.parts[-3]
+            try:
+                summary = json.loads(path.read_text())
+                cell = summary["cell"]
+                for arc in summary["arcs"]:
+                    key = arc_key(kit, corner, cell, arc["related_pin"], arc["output"])
+                    record = arc.get("heldout")
+                    count += 1
+                    if record is None:
+                        findings.append(f"{path}: {key} has no held-out points")
+                        continue
+                    ratio, written = float(record["worst"]["ratio"]), record["written"]
+                    if written and not ratio <= 1.0:
+                        findings.append(f"{path}: {key} is in the library with a held-out error "
+                                        f"{ratio:.3g} times the bound")
+                    if not written:
+                        left_out.add(key)
+                        if ratio <= 1.0:
+                            findings.append(f"{path}: {key} is left out with a held-out error within the bound")
+            except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
+                raise PendingError(f"{path}: garbled cell summary ({error!r})") from None
+    listed = {row.item: row for row in rows if (row.name, row.check) == ARC_ROW}
+    findings += [f"{key} is left out of the library but does not stand on the pending list"
+                 for key in sorted(left_out - set(listed))]
+    findings += [f"pending row {listed[key].line} names {key}, which is not left out"
+                 for key in sorted(set(listed) - left_out)]
+    return count, findings

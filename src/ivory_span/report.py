@@ -4,6 +4,7 @@ import json
 import subprocess
 from pathlib import Path
 
+from .characterise import heldout
 from .characterise.arc import MAX_POINTS, REFINE_PERCENT, REFINE_PICOSECONDS
 from .liberty.header import unit_scale
 
@@ -27,11 +28,17 @@ def commit(outputs: Path | None = None) -> str:
     return result.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
-def reference_item(report: dict, corner: str) -> dict:
-    items = [item for item in report["checks"]["reference"]["items"] if item["name"].startswith(f"{corner}/")]
-    if len(items) != 1:
-        raise ReportError(f"signoff's report has {len(items)} reference items for {corner}, not one")
-    return items[0]
+def reference_text(report: dict, corner: str) -> str:
+    """Signoff's kit median at a corner, or its note that the kit ships no table there."""
+    check = report["checks"]["reference"]
+    items = [item for item in check["items"] if item["name"].startswith(f"{corner}/")]
+    notes = [note for note in check.get("notes", []) if f"corner {corner} " in note]
+    if len(items) == 1 and not notes:
+        return f"Signoff's reference check gives {items[0]['text']} ({items[0]['status']})."
+    if not items and len(notes) == 1:
+        return f"Signoff's reference check has no figure here: {notes[0]}."
+    raise ReportError(f"signoff's report has {len(items)} reference items and {len(notes)} notes "
+                      f"for {corner}, not one of either")
 
 
 def read_json(path: Path, what: str) -> dict:
@@ -56,6 +63,18 @@ def picoseconds(value: float, time_unit: str, path: Path) -> float:
         raise ReportError(f"{path}: time_unit {time_unit!r}: {error}") from None
 
 
+def heldout_text(arc: dict, time_unit: str, path: Path) -> tuple[str, bool]:
+    """The worst held-out error of an arc, and whether the arc is in the library."""
+    record = field(arc, "heldout", path)
+    try:
+        worst, kept = record["worst"], record["written"]
+        text = (f"{worst['percent']:.2f}% ({picoseconds(abs(worst['interpolated'] - worst['simulated']), time_unit, path):.2f} ps) "
+                f"in {worst['table']}")
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{path}: garbled held-out record of {arc.get('related_pin')} ({error!r})") from None
+    return text, kept
+
+
 def capped_sentence(cell: str, arc: dict, error: str) -> str:
     axes = " and ".join(arc["capped"])
     return (f"{cell} {arc['related_pin']} to {arc['output']} reached the {MAX_POINTS}-point limit on {axes} "
@@ -69,10 +88,10 @@ def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
     if not summaries:
         raise ReportError(f"no cell summaries in {fragments}")
     report = read_json(signoff_report, "signoff report")
-    item = reference_item(report, corner)
+    reference = reference_text(report, corner)
 
     # Read every arc of every summary
-    rows, capped = [], []
+    rows, capped, left_out = [], [], []
     for path in summaries:
         summary = read_json(path, "cell summary")
         cell, time_unit = field(summary, "cell", path), field(summary, "time_unit", path)
@@ -81,9 +100,13 @@ def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
             error = "none" if worst is None else \
                 f"{worst['percent']:.2f}% ({picoseconds(worst['error'], time_unit, path):.2f} ps)"
             mark = " (capped)" if arc["capped"] else ""
+            held, kept = heldout_text(arc, time_unit, path)
             rows.append(f"| {cell} | {arc['related_pin']} to {arc['output']} | {arc['timing_sense']} | "
                         f"{len(arc['side_states'])} | {arc['grid'][0]} x {arc['grid'][1]}{mark} | "
-                        f"{arc['rounds']} | {error} | {worst['table'] if worst else ''} |")
+                        f"{arc['rounds']} | {error} | {worst['table'] if worst else ''} | {held} |")
+            if not kept:
+                left_out.append(f"{cell} {arc['related_pin']} to {arc['output']} missed by {held}, so it is "
+                                f"left out of the library.")
             if arc["capped"]:
                 capped.append(capped_sentence(cell, arc, error))
 
@@ -93,7 +116,7 @@ def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
              f"Sign-off: `signoff run signoff/{kit}.toml` (verdict {report['verdict']}) on the library merged "
              f"from these fragments, with the CI sample rebuilt, at commit {commit(outputs)}.", "",
              "## Kit median error", "",
-             f"Signoff's reference check gives {item['text']} ({item['status']}).", "",
+             reference, "",
              "## Grids", "",
              f"Each arc's grid started from the kit's grid of that cell. A midpoint whose bilinear estimate "
              f"missed ngspice by more than {REFINE_PERCENT:g}% and by more than {REFINE_PICOSECONDS:g} ps became "
@@ -103,6 +126,16 @@ def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
         lines += capped + [""]
     else:
         lines += [f"No arc reached the {MAX_POINTS}-point limit.", ""]
-    lines += ["| cell | arc | sense | side states | grid | rounds | worst midpoint error | table |",
-              "|---|---|---|---|---|---|---|---|"] + rows
+    lines += ["## Held-out points", "",
+              f"After its grid had settled, every arc was simulated at {heldout.COUNT} points that the "
+              f"refinement never saw, each inside an interval of both axes, with one in the last interval "
+              f"of both. The worst held-out error is the largest error of any written table (each side "
+              f"state's and the default group's) as a share of the bound, {heldout.HELDOUT_PERCENT:g}% or "
+              f"{heldout.HELDOUT_PICOSECONDS:g} ps, whichever is larger. An arc past it is left out of the "
+              f"library.", ""]
+    lines += (left_out or ["Every arc is within the bound, and the library holds them all."]) + [""]
+    lines += ["## Arcs", "",
+              "| cell | arc | sense | side states | grid | rounds | worst midpoint error | table | "
+              "worst held-out error |",
+              "|---|---|---|---|---|---|---|---|---|"] + rows
     return "\n".join(lines) + "\n"

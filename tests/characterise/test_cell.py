@@ -6,7 +6,8 @@ from liberty.parser import parse_liberty
 from ivory_span import kits
 from ivory_span.characterise import logic
 from ivory_span.characterise.arc import ArcResult, ArcTables
-from ivory_span.characterise.cell import CellResult, cell_group, templates
+from ivory_span.characterise.cell import CellResult, cell_group, summary, templates
+from ivory_span.characterise.heldout import HeldOut
 from ivory_span.characterise.library import library_group
 from ivory_span.liberty import writer
 from ivory_span.liberty.header import read_header
@@ -34,7 +35,9 @@ def cell_result(name, inputs, rule, area):
     leakage = {vector: 1e-11 * (n + 1) for n, vector in enumerate(logic.vectors(inputs))}
     result = CellResult(facts, {"Y": logic.function(inputs, table, name)}, leakage)
     for n, arc in enumerate(logic.arcs(inputs, "Y", table, name)):
-        result.arcs[("Y", arc.related_pin)] = ArcResult(arc, tables(0.02 * n), [], 0.0021, 0.0019, 1, None, [])
+        found = ArcResult(arc, tables(0.02 * n), [], 0.0021, 0.0019, 1, None, [])
+        found.heldout = [HeldOut("default/cell_rise", (0.05, 0.003), 0.1, 0.1001)]
+        result.arcs[("Y", arc.related_pin)] = found
     return result
 
 
@@ -92,3 +95,31 @@ def test_inputs_take_the_largest_capacitance(header):
     assert cell.pin("B").capacitance == pytest.approx(0.0030)
     assert cell.pin("Y").max_capacitance == 0.0065
     assert cell.cell_leakage_power == pytest.approx(header.to_leakage_unit(2.5e-11))
+
+
+@pytest.mark.parametrize("interpolated, kept", [(0.1049, True), (0.1051, False)])
+def test_an_arc_past_the_heldout_bound_is_left_out(header, interpolated, kept):
+    result = cell_result(*NAND2)
+    missed = result.arcs[("Y", "B")]
+    missed.heldout = [HeldOut("default/cell_rise", (0.05, 0.003), 0.1, 0.1001),
+                      HeldOut("default/cell_fall", (0.07, 0.004), 0.1, interpolated)]
+    cell = cell_group(result, header)
+    related = [timing.related_pin for timing in cell.pin("Y").timings]
+    print(f"interpolated {interpolated}: timing groups of {related}")
+    assert related == (["A", "B"] if kept else ["A"])
+    assert cell.pin("B").rise_capacitance == 0.0021
+
+    # The summary keeps the miss with its figures
+    arcs = {arc["related_pin"]: arc["heldout"] for arc in summary(result, header)["arcs"]}
+    assert arcs["A"]["written"] is True
+    assert arcs["B"]["written"] is kept
+    assert arcs["B"]["worst"]["table"] == "default/cell_fall"
+    assert arcs["B"]["worst"]["percent"] == pytest.approx(100 * abs(interpolated - 0.1) / 0.1)
+    assert arcs["B"]["points"] == [[0.05, 0.003], [0.07, 0.004]]
+
+
+def test_an_arc_without_heldout_points_cannot_be_written(header):
+    result = cell_result(*NAND2)
+    result.arcs[("Y", "A")].heldout = []
+    with pytest.raises(ValueError, match="no held-out error"):
+        cell_group(result, header)

@@ -1,12 +1,13 @@
 # Grid refinement and tables of one arc
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .. import kits
 from ..liberty.header import TableGrid
 from ..liberty.model import TIMING_TABLES
 from ..spice.ngspice import NgspiceError
-from . import grid, timing
+from . import grid, heldout, timing
+from .heldout import HeldOut
 from .logic import Arc, SideState
 from .setting import Setting
 from .timing import Measured, TimingPoint
@@ -34,6 +35,16 @@ class ArcResult:
     rounds: int
     worst: grid.MidpointError | None
     capped: list[str]
+    heldout: list[HeldOut] = field(default_factory=list)
+
+    def written_tables(self) -> dict[str, tuple[list[float], list[float], list[list[float]]]]:
+        """Every table that the library holds for this arc, named as point_values names them."""
+        groups = [("default", self.default)] + [(state.when, tables) for state, tables in self.conditional]
+        return {f"{group}/{name}": (tables.index_1, tables.index_2, tables.tables[name])
+                for group, tables in groups for name in TIMING_TABLES}
+
+    def heldout_worst(self, absolute: float) -> HeldOut:
+        return heldout.worst(self.heldout, heldout.HELDOUT_PERCENT, absolute)
 
 
 class ArcError(ValueError):
@@ -95,6 +106,31 @@ class ArcRefinement:
         if not points:
             return []
         return [DeckRequest(state, points, self.seed(state)) for state in self.arc.states]
+
+    def heldout_requests(self) -> list[DeckRequest]:
+        """One deck a side state of the held-out points of the settled grid."""
+        refinement = self.refiner.result
+        if refinement is None:
+            raise ValueError("the refinement has not ended")
+        points = [TimingPoint(slew, load) for slew, load in
+                  heldout.heldout_points(refinement.index_1, refinement.index_2)]
+        return [DeckRequest(state, points, self.seed(state)) for state in self.arc.states]
+
+    def take_heldout(self, result: ArcResult, decks: list[list[Measured]]) -> None:
+        """Judges the written tables of result at the held-out points measured in decks,
+        a deck a side state in the order of heldout_requests."""
+        points = [(request.slew, request.load) for request in self.heldout_requests()[0].points]
+        if len(decks) != len(self.arc.states):
+            raise heldout.HeldOutError(f"{len(decks)} held-out decks for {len(self.arc.states)} side states")
+        per_point: dict[grid.Point, dict[SideState, Measured]] = {point: {} for point in points}
+        for state, measured in zip(self.arc.states, decks):
+            if len(measured) != len(points) or any(value is None for value in measured):
+                raise heldout.HeldOutError(f"side state {state.when or '(none)'}: {len(measured)} held-out "
+                                           f"results for {len(points)} points, or a point with none")
+            for point, value in zip(points, measured):
+                per_point[point][state] = value
+        simulated = {point: point_values(per_state, self.arc.states) for point, per_state in per_point.items()}
+        result.heldout = heldout.compare(result.written_tables(), simulated)
 
     def take(self, decks: list[list[Measured]]) -> None:
         """Takes the measured points of each request of this round, in the same order."""

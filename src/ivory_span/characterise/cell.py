@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from .. import kits
 from ..liberty import model
 from ..liberty.header import Header
-from . import logic
+from . import heldout, logic
 from .arc import ArcResult, ArcTables
 
 
@@ -15,6 +15,16 @@ class CellResult:
     functions: dict[str, str]
     leakage: dict[logic.Vector, float]          # watts
     arcs: dict[tuple[str, str], ArcResult] = field(default_factory=dict)   # (output, related_pin)
+
+
+def heldout_bound(header: Header) -> tuple[float, float]:
+    """The held-out bound, in percent and in the library's time unit."""
+    return heldout.HELDOUT_PERCENT, header.to_time_unit(heldout.HELDOUT_PICOSECONDS * 1e-12)
+
+
+def written(found: ArcResult, header: Header) -> bool:
+    """Whether an arc goes into the library: its worst held-out error is within the bound."""
+    return heldout.passes(found.heldout_worst(heldout_bound(header)[1]), *heldout_bound(header))
 
 
 def table_size(tables: ArcTables) -> tuple[int, int]:
@@ -62,12 +72,29 @@ def cell_group(result: CellResult, header: Header) -> model.Cell:
         if arcs:
             pin.max_capacitance = min(found.default.index_2[-1] for found in arcs)
         for found in arcs:
+            if not written(found, header):
+                continue
             pin.timings.append(timing_group(found.arc.related_pin, found.arc.timing_sense, found.default))
             for state, tables in found.conditional:
                 pin.timings.append(timing_group(found.arc.related_pin, state.sense, tables,
                                                 state.when, state.sdf_cond))
         cell.pins.append(pin)
     return cell
+
+
+def heldout_record(error: heldout.HeldOut, header: Header) -> dict:
+    record = {"table": error.table, "slew": error.point[0], "load": error.point[1],
+              "simulated": error.simulated, "interpolated": error.interpolated, "percent": error.percent}
+    return record | {"ratio": error.ratio(*heldout_bound(header))}
+
+
+def heldout_summary(found: ArcResult, header: Header) -> dict:
+    points = list(dict.fromkeys(error.point for error in found.heldout))
+    return {"percent": heldout.HELDOUT_PERCENT, "picoseconds": heldout.HELDOUT_PICOSECONDS,
+            "points": [list(point) for point in points],
+            "errors": [heldout_record(error, header) for error in found.heldout],
+            "worst": heldout_record(found.heldout_worst(heldout_bound(header)[1]), header),
+            "written": written(found, header)}
 
 
 def summary(result: CellResult, header: Header) -> dict:
@@ -82,6 +109,7 @@ def summary(result: CellResult, header: Header) -> dict:
             "worst_midpoint": None if worst is None else {
                 "table": worst.table, "slew": worst.point[0], "load": worst.point[1],
                 "error": worst.error, "percent": worst.percent},
+            "heldout": heldout_summary(found, header),
         })
     return {"cell": result.facts.name, "time_unit": header.time_unit,
             "capacitive_load_unit": list(header.capacitive_load_unit), "functions": result.functions,

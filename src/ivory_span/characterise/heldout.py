@@ -116,7 +116,7 @@ def compare(tables: dict[str, tuple[list[float], list[float], list[list[float]]]
     for point, values in simulated.items():
         for name, (index_1, index_2, table) in tables.items():
             value = values.get(name)
-            if value is None or not math.isfinite(value):
+            if not isinstance(value, float | int) or not math.isfinite(value):
                 raise HeldOutError(f"{name} at slew {point[0]:g}, load {point[1]:g}: "
                                    f"no finite simulated value ({value!r})")
             found.append(HeldOut(name, point, value, bilinear(index_1, index_2, table, *point)))

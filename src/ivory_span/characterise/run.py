@@ -12,7 +12,7 @@ from ..liberty import writer
 from ..liberty.header import HeaderError, read_grids
 from ..spice import cache
 from ..spec import Corner, Kit
-from . import logic, timing
+from . import heldout, logic, timing
 from .arc import ArcRefinement, ArcResult, check_capacitance
 from .cell import CellResult, cell_group, summary, templates
 from .library import library_group
@@ -37,37 +37,55 @@ class Usage:
         self.cpu += outcome.cpu
 
 
+def run_requests(parallel: Parallel, setting: Setting, requests: list, cache_folder: Path, runs: Path,
+                 usage: Usage) -> dict[ArcRefinement, list[list[timing.Measured]]]:
+    """Runs (refinement, request) pairs in one pool pass, the longest deck first, and
+    returns each refinement's decks in the order of its requests."""
+    order = sorted(range(len(requests)), key=lambda index: -len(requests[index][1].points))
+    outcomes = dict(zip(order, parallel(
+        delayed(timing.measure)(setting, requests[index][0].facts, requests[index][0].arc,
+                                requests[index][1].state, requests[index][1].points,
+                                requests[index][1].seed, cache_folder, runs) for index in order)))
+    taken: dict[ArcRefinement, list[list[timing.Measured]]] = {}
+    for index, (refinement, request) in enumerate(requests):
+        outcome = outcomes[index]
+        usage.add(outcome, len(request.points), outcome.value.attempts)
+        taken.setdefault(refinement, []).append(outcome.value.points)
+    return taken
+
+
 def refine_arcs(setting: Setting, refinements: list[ArcRefinement], workers: int, cache_folder: Path,
                 runs: Path, usage: Usage) -> list[ArcResult]:
-    """Refines every arc a round at a time. A round's decks, a side state of an arc
-    each, go to the pool together, the longest first."""
+    """Refines every arc a round at a time, and then simulates every arc's held-out
+    points, which the refinement never saw. A round's decks, a side state of an arc
+    each, go to the pool together."""
     with Parallel(n_jobs=workers, backend="loky") as parallel:
         while True:
             requests = [(refinement, request) for refinement in refinements if not refinement.done
                         for request in refinement.requests()]
             if not requests:
                 break
-            order = sorted(range(len(requests)), key=lambda index: -len(requests[index][1].points))
-            outcomes = dict(zip(order, parallel(
-                delayed(timing.measure)(setting, requests[index][0].facts, requests[index][0].arc,
-                                        requests[index][1].state, requests[index][1].points,
-                                        requests[index][1].seed, cache_folder, runs) for index in order)))
-            taken: dict[ArcRefinement, list] = {}
-            for index, (refinement, request) in enumerate(requests):
-                outcome = outcomes[index]
-                usage.add(outcome, len(request.points), outcome.value.attempts)
-                taken.setdefault(refinement, []).append(outcome.value.points)
-            for refinement, decks in taken.items():
+            for refinement, decks in run_requests(parallel, setting, requests, cache_folder, runs, usage).items():
                 refinement.take(decks)
-    results = []
+        results = {refinement: refinement.result() for refinement in refinements}
+
+        # Held-out points of every settled grid
+        requests = [(refinement, request) for refinement in refinements
+                    for request in refinement.heldout_requests()]
+        for refinement, decks in run_requests(parallel, setting, requests, cache_folder, runs, usage).items():
+            refinement.take_heldout(results[refinement], decks)
+
+    absolute = setting.header.to_time_unit(heldout.HELDOUT_PICOSECONDS * 1e-12)
     for refinement in refinements:
-        result = refinement.result()
+        result = results[refinement]
         facts, arc = refinement.facts, refinement.arc
         check_capacitance(result, setting.label(facts.name, arc.related_pin))
+        worst = result.heldout_worst(absolute)
+        verdict = "" if heldout.passes(worst, heldout.HELDOUT_PERCENT, absolute) else ", left out of the library"
         print(f"  {facts.name} {arc.related_pin}->{arc.output}: "
-              f"{len(result.default.index_1)}x{len(result.default.index_2)} after {result.rounds} rounds", flush=True)
-        results.append(result)
-    return results
+              f"{len(result.default.index_1)}x{len(result.default.index_2)} after {result.rounds} rounds, "
+              f"held-out worst {worst.percent:.2f}% in {worst.table}{verdict}", flush=True)
+    return [results[refinement] for refinement in refinements]
 
 
 def table_points(result: ArcResult) -> int:
