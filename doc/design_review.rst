@@ -39,10 +39,10 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
    * - R5
      - CI built too few cells and corners for signoff's lock.
      - serious
-     - The CI sample is inv_1, nand2_1 and the kit's xor at each built corner. make merges the fresh
-       sample with the committed fragments, and ``[[rebuilt]]`` compares the sample.
-     - The ``.ci/run`` below, on a clean clone under ``taskset -c 0,1``. The corners not built yet stand
-       in ``signoff/pending``, so the sample covers the nominal corners only.
+     - The CI sample is inv_1 and nand2_1 at every corner of both kits and the kit's xor at its nominal
+       corner. make merges the fresh sample with the committed fragments, and ``[[rebuilt]]`` compares
+       each cell of the sample at each of its corners.
+     - The ``.ci/run`` below, on a clean clone under ``taskset -c 0,1``, at all nine corners.
    * - R6
      - A negative continued-fraction coefficient appears only at high orders.
      - serious
@@ -151,9 +151,11 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - Refinement judges every written table at every midpoint: each side state's own tables and the
        default arc's maxima.
      - ``tests/characterise/test_arc.py`` refines an arc whose two states are each linear in slew and
-       cross at the midpoint, where only the maxima miss, and the midpoint becomes a grid point. The
-       off-grid draw of conditional and default tables at each corner is not built yet (pending row
-       ``heldout``).
+       cross at the midpoint, where only the maxima miss, and the midpoint becomes a grid point. Every
+       written table, conditional and default, is also simulated at six held-out points of its settled
+       grid at every corner, and an arc past 5% or 2 ps there is left out of the library
+       (``tests/characterise/test_heldout.py``, ``tests/characterise/test_cell.py``, and the held-out
+       columns of the corner reports).
 
 
 Cases from the second review

@@ -17,15 +17,24 @@ package first.
 | `make check` | runs the unit tests, characterises the CI sample afresh into `build/lib`, merges the libraries, runs `signoff run` for both kits and prints `signoff/pending` |
 
 After `make lib`, you can run `make reports`, which merges the committed fragments, runs signoff on them and writes
-`reports/KIT/CORNER.md` with the kit median error and the grid of every arc.
+`reports/KIT/CORNER.md` with the kit median error, the grid of every arc and its worst held-out error.
 
 `.ci/run` installs the Debian packages it needs (make, python3-venv) where they are missing and calls
 `make check`. You set the number of ngspice processes run at once with `WORKERS=N` (default: the
 machine's cores).
 
 A corner is built when no `KIT:liberty:CORNER/present` row of `signoff/pending` leaves it out, and
-`python -m ivory_span built` lists the built kits and corners that make works through. The built corners
-are tt_025C_1v80 (sky130hd) and typ_1p20V_25C (ihp-sg13g2).
+`python -m ivory_span built` lists the built kits and corners that make works through. Every corner of
+the spec is built:
+
+| kit | shipped corners | reduced supply |
+|---|---|---|
+| sky130hd | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ss_n40C_1v28 | tt_025C_1v20 (1.20 V) |
+| ihp-sg13g2 | typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C | typ_0p90V_25C (0.90 V) |
+
+A reduced-supply corner takes its header facts (thresholds, derate, units) and its starting grids from
+the nominal corner of the same process, since the kits ship no Liberty there. Its supply voltage and
+temperature come from the spec.
 
 Bad input, such as a kit, corner or cell that the spec lacks or a garbled line of the spec, ends a
 command with one line that names the file and line (or the option) and exit status 2, before any run
@@ -54,6 +63,23 @@ sky130_fd_sc_hd__mux2i_1 A0 to Y (tt_025C_1v80, 1.5 ns, 1.136 fF) the greatest c
 `!A1&!S` and the greatest fall_transition from `A1&!S` (`tests/characterise/test_default_arcs.py`).
 Refinement judges every table that is written, each side state's own and the default group's maxima,
 so a bend where two states cross gets grid points like any other.
+
+## Held-out points
+
+After refinement has settled an arc's grid, every written table of the arc (each side state's own and
+the default group's) is simulated at six points that refinement never saw, and the bilinear
+interpolation of the table, as OpenSTA does it, is compared with ngspice there. The points are a fixed
+Halton sequence (bases 2 and 3, from index 12), scaled to intervals rather than to values so that a
+geometric axis is covered evenly. A point must lie at least a tenth of an interval away from every grid
+line, and the first point is put in the last interval of both axes. The same grid always gives the same
+points.
+
+An arc passes when, at every held-out point of every table, the error is at most 5% or at most 2 ps.
+An arc that misses is left out of the written library, its pin capacitance stays in it, and it must
+stand in `signoff/pending` as `ivory-span:arc:KIT/CORNER/CELL/PIN->OUT` with its worst error. `make check`
+fails when an arc misses without such a row, and when a row names an arc that passes. The points and
+errors are kept in the cell summary (`lib/KIT/CORNER/cells/CELL.json`), and the worst of each arc is
+in `reports/KIT/CORNER.md`.
 
 ## How the decks run
 
