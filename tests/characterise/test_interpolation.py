@@ -23,16 +23,16 @@ def corners(values: list[list[float]], i: int, j: int) -> tuple[float, float, fl
     return values[i][j], values[i + 1][j], values[i][j + 1], values[i + 1][j + 1]
 
 
-def all_cells_differ(values: list[list[float]]) -> bool:
-    """Whether the four corners of every cell of a table are four different values."""
+def all_corners_differ(values: list[list[float]]) -> bool:
+    """Whether every interval of a table has four different corner values."""
     return all(len(set(corners(values, i, j))) == 4
                for i in range(len(values) - 1) for j in range(len(values[0]) - 1))
 
 
-def test_all_cells_differ_finds_a_repeated_corner():
-    assert all_cells_differ([[1.0, 2.0], [3.0, 4.0]])
-    assert not all_cells_differ([[1.0, 2.0], [2.0, 4.0]])
-    assert not all_cells_differ([[1.0, 2.0, 3.0], [4.0, 5.0, 5.0]])
+def test_all_corners_differ_finds_a_repeated_corner():
+    assert all_corners_differ([[1.0, 2.0], [3.0, 4.0]])
+    assert not all_corners_differ([[1.0, 2.0], [2.0, 4.0]])
+    assert not all_corners_differ([[1.0, 2.0, 3.0], [4.0, 5.0, 5.0]])
 
 
 # Arithmetic
@@ -79,7 +79,7 @@ HAND = [
 
 
 def test_hand_table_cells_differ():
-    assert all_cells_differ(VALUES)
+    assert all_corners_differ(VALUES)
 
 
 @pytest.mark.parametrize("x, y, interval, expected", HAND)
@@ -96,9 +96,9 @@ STA_LIBERTY = CASES / "table_inv.lib"
 STA_NETLIST = CASES / "one_cell.v"
 STA_DIGITS = 6
 
-# The first point lies in the last interval of both axes, the others beyond both ends,
-# where OpenSTA extrapolates from the edge intervals
-STA_POINTS = [(0.3713, 0.03127), (0.7317, 0.0813), (0.0043, 0.00061)]
+# The first point lies in the first interval of both axes and the second in the last.
+# The others lie beyond both ends, where OpenSTA extrapolates from the edge intervals.
+STA_POINTS = [(0.0537, 0.0043), (0.3713, 0.03127), (0.7317, 0.0813), (0.0043, 0.00061)]
 
 DCALC_EDGE = re.compile(r"A ([\^v]) -> Y ([\^v])")
 DCALC_VALUE = re.compile(r"(Delay|Slew) = (\S+)")
@@ -252,10 +252,11 @@ def sta_reports(tmp_path) -> list[str]:
 def test_bilinear_agrees_with_opensta(tmp_path):
     tables = case_tables()
     for name, (index_1, index_2, values) in tables.items():
-        assert all_cells_differ(values), f"{name} of {STA_LIBERTY.name} repeats a corner"
-    first = STA_POINTS[0]
-    assert grid.bracket(tables["cell_rise"][0], first[0]) == len(tables["cell_rise"][0]) - 2
-    assert grid.bracket(tables["cell_rise"][1], first[1]) == len(tables["cell_rise"][1]) - 2
+        assert all_corners_differ(values), f"{name} of {STA_LIBERTY.name} repeats a corner"
+    index_1, index_2, _ = tables["cell_rise"]
+    for (slew, load), expected in zip(STA_POINTS[:2], ((0, 0), (len(index_1) - 2, len(index_2) - 2))):
+        assert (grid.bracket(index_1, slew), grid.bracket(index_2, load)) == expected
+        assert slew not in index_1 and load not in index_2
 
     misses = []
     for (slew, load), report in zip(STA_POINTS, sta_reports(tmp_path)):
@@ -273,61 +274,88 @@ def test_bilinear_agrees_with_opensta(tmp_path):
 
 # ngspice
 
-NAND_FRAGMENT = ROOT / "lib" / "sky130hd" / "tt_025C_1v80" / "cells" / "sky130_fd_sc_hd__nand2_1.lib"
-NAND_PIN = "A"
+CELL = "sky130_fd_sc_hd__inv_1"
+CORNER = "tt_025C_1v80"
+FRAGMENT = ROOT / "lib" / "sky130hd" / CORNER / "cells" / f"{CELL}.lib"
+RELATED = "A"
 
-# Positions inside the last interval of both axes, as shares of each interval
-SHARES = [(0.3, 0.7), (0.6, 0.25), (0.85, 0.5)]
+# Each point names its interval in both axes (-1 the last, 0 the middle one) and its
+# position inside the interval
+PLACES = {
+    "inner": ((0, 0.35), (0, 0.65)),
+    "last-both": ((-1, 0.6), (-1, 0.3)),
+    "last-index_1": ((-1, 0.25), (0, 0.5)),
+    "last-index_2": ((0, 0.7), (-1, 0.45)),
+}
+
+
+def interval(axis: list[float], place: int) -> int:
+    return len(axis) - 2 if place == -1 else (len(axis) - 1) // 2
+
+
+def placed(index_1: list[float], index_2: list[float], name: str) -> tuple[float, float]:
+    (place_1, share_1), (place_2, share_2) = PLACES[name]
+    i, j = interval(index_1, place_1), interval(index_2, place_2)
+    return (index_1[i] + share_1 * (index_1[i + 1] - index_1[i]),
+            index_2[j] + share_2 * (index_2[j + 1] - index_2[j]))
+
+
+def test_places_are_inside_distinct_intervals():
+    index_1, index_2 = [1.0, 2.0, 4.0, 8.0], [0.1, 0.2, 0.4, 0.8, 1.6]
+    found = {name: (grid.bracket(index_1, x), grid.bracket(index_2, y))
+             for name, (x, y) in ((name, placed(index_1, index_2, name)) for name in PLACES)}
+    assert found == {"inner": (1, 2), "last-both": (2, 3), "last-index_1": (2, 2), "last-index_2": (1, 3)}
 
 
 @pytest.fixture(scope="module")
-def nand_runs(tmp_path_factory):
-    """The committed default group of A to Y of sky130_fd_sc_hd__nand2_1 at tt_025C_1v80,
-    and ngspice at every point of SHARES in one deck of the project's own."""
-    kit, corner = cli.kit_and_corner(SPEC, "sky130hd", "tt_025C_1v80")
+def inverter_runs(tmp_path_factory):
+    """The committed default group of A to Y of the inverter, and ngspice at every
+    point of PLACES in one fresh deck of the project's own."""
+    kit, corner = cli.kit_and_corner(SPEC, "sky130hd", CORNER)
     setting = setting_of(kit, corner)
-    cell = read_library(NAND_FRAGMENT).cells[0]
+    if not FRAGMENT.is_file():
+        pytest.fail(f"{FRAGMENT.relative_to(ROOT)} is not there")
+    cell = read_library(FRAGMENT).cells[0]
     facts = kits.cell_facts(setting.files, cell.name)
-    arc = [arc for arc in cell_arcs(cell) if arc.related_pin == NAND_PIN][0]
+    arc = [arc for arc in cell_arcs(cell) if arc.related_pin == RELATED][0]
     assert len(arc.states) == 1
-    group = [group for group in cell.pin(arc.output).timings if group.related_pin == NAND_PIN][0]
+    groups = [group for group in cell.pin(arc.output).timings if group.related_pin == RELATED]
+    assert len(groups) == 1 and not groups[0].when
+    table = groups[0].tables["cell_rise"]
+    points = {name: placed(table.index_1, table.index_2, name) for name in PLACES}
 
-    # place the points in the last interval
-    table = group.tables["cell_rise"]
-    i, j = len(table.index_1) - 2, len(table.index_2) - 2
-    points = [(table.index_1[i] + a * (table.index_1[i + 1] - table.index_1[i]),
-               table.index_2[j] + b * (table.index_2[j + 1] - table.index_2[j])) for a, b in SHARES]
-
-    # run the points
-    folder = tmp_path_factory.mktemp("nand2")
-    print(f"\nrunning {cell.name} {NAND_PIN}->{arc.output} at "
-          f"{', '.join(f'({slew:g} ns, {load:g} pF)' for slew, load in points)}", flush=True)
-    outcome = timing.measure(setting, facts, arc, arc.states[0], [timing.TimingPoint(*point) for point in points],
+    # run the points in a fresh cache
+    folder = tmp_path_factory.mktemp("inv1")
+    print(f"\nrunning {cell.name} {RELATED}->{arc.output} at {CORNER}, "
+          f"{', '.join(f'({slew:g} ns, {load:g} pF)' for slew, load in points.values())}", flush=True)
+    outcome = timing.measure(setting, facts, arc, arc.states[0], [timing.TimingPoint(*point) for point in points.values()],
                              None, folder / "cache", folder / "runs")
-    simulated = {point: measured.tables for point, measured in zip(points, outcome.value.points)}
-    return setting, group, simulated
+    assert not outcome.cached
+    print(f"  ngspice {outcome.cpu:.1f} CPU s")
+    simulated = {name: measured.tables for name, measured in zip(points, outcome.value.points)}
+    return setting, groups[0], points, simulated
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name", TIMING_TABLES)
-@pytest.mark.parametrize("number", range(len(SHARES)))
-def test_bilinear_agrees_with_ngspice_in_the_last_interval(nand_runs, number, name):
-    setting, group, simulated = nand_runs
+@pytest.mark.parametrize("place", PLACES)
+def test_bilinear_agrees_with_ngspice_off_the_grid(inverter_runs, place, name):
+    setting, group, points, simulated = inverter_runs
     table = group.tables[name]
-    slew, load = list(simulated)[number]
+    slew, load = points[place]
 
-    # check the point lies off the grid in the last interval, whose corners differ
-    i, j = len(table.index_1) - 2, len(table.index_2) - 2
-    assert (grid.bracket(table.index_1, slew), grid.bracket(table.index_2, load)) == (i, j)
+    # check the point lies off the grid in its intervals, whose corners differ
+    i, j = grid.bracket(table.index_1, slew), grid.bracket(table.index_2, load)
+    assert (i, j) == (interval(table.index_1, PLACES[place][0][0]), interval(table.index_2, PLACES[place][1][0]))
     assert slew not in table.index_1 and load not in table.index_2
-    assert len(set(corners(table.values, i, j))) == 4, f"{name} repeats a corner of its last interval"
+    assert len(set(corners(table.values, i, j))) == 4, f"{name} repeats a corner of interval {(i, j)}"
 
     # compare the committed table with ngspice
     interpolated = grid.bilinear(table.index_1, table.index_2, table.values, slew, load)
-    value = simulated[(slew, load)][name]
+    value = simulated[place][name]
     absolute = setting.header.to_time_unit(HELDOUT_PICOSECONDS * 1e-12)
     error = interpolated - value
-    print(f"\n{name} at {slew:.6g} ns, {load:.6g} pF: bilinear {interpolated:.6f}, ngspice {value:.6f}, "
+    print(f"\n{name} {place} at {slew:.6g} ns, {load:.6g} pF: bilinear {interpolated:.6f}, ngspice {value:.6f}, "
           f"error {setting.header.seconds(error) * 1e12:+.3f} ps ({100 * error / value:+.2f}%)")
     assert not grid.exceeds(abs(error), value, HELDOUT_PERCENT, absolute), \
         f"{name}: bilinear {interpolated:.6f} against ngspice {value:.6f}"
