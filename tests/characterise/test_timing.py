@@ -192,6 +192,12 @@ def test_point_values_hold_each_state_and_the_maxima():
         point_values({SLOW_RISE: per_state[SLOW_RISE]}, (SLOW_RISE, SLOW_FALL))
 
 
+
+def test_point_values_of_one_side_state_are_the_default_group_alone():
+    values = point_values({SLOW_RISE: measured(40.0, 9.0, 20.0, 15.0)}, (SLOW_RISE,))
+    assert values == {"default/cell_rise": 40.0, "default/rise_transition": 9.0,
+                      "default/cell_fall": 20.0, "default/fall_transition": 15.0}
+
 def nand2_setup():
     facts = kits.CellFacts("ihp-sg13g2", "sg13g2_nand2_1", ("A", "B", "Y", "VDD", "VSS"),
                            ("A", "B"), ("Y",), 7.2576)

@@ -65,8 +65,11 @@ def greatest(per_state: dict[SideState, Measured], states: tuple[SideState, ...]
 
 def point_values(per_state: dict[SideState, Measured], states: tuple[SideState, ...]) -> dict[str, float]:
     """Every value written at one point: each side state's own tables and the
-    default arc's maxima, so that refinement judges them all."""
+    default arc's maxima, so that refinement judges them all. An arc of one side
+    state is written as its default group alone."""
     maxima = {f"default/{name}": greatest(per_state, states, name) for name in TIMING_TABLES}
+    if len(states) == 1:
+        return maxima
     values = {f"{state.when}/{name}": per_state[state].tables[name] for state in states for name in TIMING_TABLES}
     return values | maxima
 
