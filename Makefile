@@ -11,6 +11,7 @@ SPEC := spec/ivory.toml
 WORKERS ?= $(shell nproc)
 export IVORY_CACHE ?= $(CURDIR)/build/cache
 export IVORY_RUNS ?= $(CURDIR)/build/runs
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
 # Kits and corners of the spec that signoff/pending does not leave out, one "KIT CORNER" a line
 BUILT = $(PY) -m ivory_span built --spec $(SPEC)
@@ -27,7 +28,7 @@ XOR_ihp-sg13g2 := typ_1p20V_25C sg13g2_xnor2_1
 sample_cells = $(SAMPLE_$(KIT))$(if $(filter $(CORNER),$(firstword $(XOR_$(KIT)))),$(comma)$(lastword $(XOR_$(KIT))))
 comma := ,
 
-.PHONY: setup lib sample sample-corner rebuilt merge reports unit signoff pending check clean
+.PHONY: setup lib sample sample-corner rebuilt merge reports datasheet unit signoff pending check clean
 
 setup: $(VENV)/.installed
 
@@ -76,6 +77,12 @@ reports: sample
 	$(MAKE) signoff
 	$(call for_each_corner,$(PY) -m ivory_span report --kit $$kit --corner $$corner --fragments lib \
 	  --signoff-report build/signoff/$$kit/report.json --out reports)
+
+# one page of plots a cell and corner from the committed fragments, their summaries and signoff's
+# output in build/signoff, which make reports writes
+datasheet: setup
+	$(call for_each_corner,$(PY) -m ivory_span datasheet --spec $(SPEC) --kit $$kit --corner $$corner \
+	  --fragments lib --signoff build/signoff --out build/datasheet)
 
 unit: setup
 	$(VENV)/bin/pytest -q tests

@@ -11,6 +11,7 @@ from .characterise.heldout import HeldOutError
 from .characterise.logic import LogicError
 from .characterise.run import characterise
 from .characterise.speed import SpeedError, first_round
+from .datasheet import DatasheetError, read_corner, write_page
 from .liberty import writer
 from .liberty.header import HeaderError
 from .liberty.merge import MergeError, merge as merge_fragments
@@ -26,7 +27,7 @@ class UsageError(ValueError):
 
 # Bad input ends with status 2, a failed run with status 1
 INPUT_ERRORS = (UsageError, SpecError, kits.KitError, HeaderError, pending.PendingError, MergeError,
-                LibertyError, GridError, LoadError, report.ReportError)
+                LibertyError, GridError, LoadError, report.ReportError, DatasheetError)
 RUN_ERRORS = (NgspiceError, LogicError, SpeedError, HeldOutError)
 
 
@@ -136,6 +137,27 @@ def write_report(args) -> int:
     return 0
 
 
+def datasheet(args) -> int:
+    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
+    names = args.cells.split(",") if args.cells else list(kit.cells)
+    unknown = [name for name in names if name not in kit.cells]
+    if unknown:
+        raise UsageError(f"--cells: {', '.join(unknown)} not in the cell list of {kit.name}")
+    skipped = pending.left_out(pending.read_pending(args.pending), kit.name, corner.name)
+    for name in names:
+        if name in skipped:
+            print(f"  {name} is left out: it stands on {args.pending}")
+
+    # Read every input before the first page is written
+    sheets = read_corner(kit.name, corner.name, [name for name in names if name not in skipped],
+                         Path(args.fragments), Path(args.signoff))
+    for sheet in sheets:
+        path = Path(args.out) / kit.name / corner.name / f"{sheet.cell.name}.png"
+        write_page(sheet, path)
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ivory-span")
     common = argparse.ArgumentParser(add_help=False)
@@ -193,6 +215,18 @@ def main(argv=None) -> int:
     command.add_argument("--signoff-report", required=True)
     command.add_argument("--out", default="reports")
     command.set_defaults(run=write_report)
+
+    command = commands.add_parser("datasheet", parents=[common],
+                                  help="write a page of plots a cell of one kit and corner")
+    command.add_argument("--spec", default="spec/ivory.toml")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--cells", help="comma-separated cell names (default: the kit's cell list)")
+    command.add_argument("--fragments", default="lib")
+    command.add_argument("--signoff", default="build/signoff", help="signoff's output folder, with one folder a kit")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--out", default="build/datasheet")
+    command.set_defaults(run=datasheet)
 
     args = parser.parse_args(argv)
     try:
