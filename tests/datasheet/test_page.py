@@ -8,8 +8,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from ivory_span.datasheet import read_corner, write_page
 from ivory_span.datasheet.page import draw, notes
+
+from .test_inputs import REDUCED, as_reduced, copied
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -53,30 +57,46 @@ def test_page_titles_and_notes():
     assert titles[8:11] == [
         "against the kit's tables\n4 points, median |error| 32.50%, worst +50.00%",
         "against signoff's ngspice runs\n3 points, median |error| 10.00%, worst -20.00%",
-        "against held-out ngspice points\n3 points, median |error| 1.50%, worst -2.50%"]
+        "against held-out ngspice points\n4 points, median |error| 1.25%, worst -2.50%"]
 
     lines = notes(sheet)
     assert "The 4 conditional groups (with when) are not plotted" in lines[1]
     assert ("A to Y: 2 held-out points, worst error 0.50 of the bound (5% or 2 ps) in !B/rise_transition "
             "at 250 ps and 50 fF.") in lines
-    assert "B to Y: the cell summary gives no held-out points for this arc." in lines
+    assert ("B to Y: 1 held-out point, worst error 0.20 of the bound (5% or 2 ps) in default/fall_transition "
+            "at 1000 ps and 100 fF.") in lines
 
 
-def test_page_of_a_summary_without_heldout(tmp_path):
-    shutil.copytree(CASES, tmp_path / "case")
-    path = tmp_path / "case" / SUMMARY
-    summary = json.loads(path.read_text())
-    for arc in summary["arcs"]:
-        arc.pop("heldout", None)
-    path.write_text(json.dumps(summary))
+def test_histogram_bars_against_a_hand_count():
+    """The held-out errors reach 2.5% at most, so the 40 bins run from -2.5 to +2.5% in steps of 0.125%.
+    -0.5859375% lies 1.9140625% above the left edge, 15.3 steps, so bin 15 holds it, and bin 0 holds -2.5%."""
+    sheet, = read_corner(KIT, CORNER, [CELL], CASES / "lib", CASES / "signoff")
+    histogram = draw(sheet).axes[10]
+    heights = [bar.get_height() for bar in histogram.patches]
+    print("held-out bins with points:", {number: height for number, height in enumerate(heights) if height})
+    assert len(heights) == 40 and sum(heights) == 4
+    assert heights[0] == 1 and heights[15] == 1
+    assert histogram.patches[0].get_x() == pytest.approx(-2.5)
+    assert histogram.patches[0].get_width() == pytest.approx(0.125)
 
-    sheet, = read_corner(KIT, CORNER, [CELL], tmp_path / "case" / "lib", tmp_path / "case" / "signoff")
+
+def test_page_at_a_corner_the_kit_does_not_ship(tmp_path):
+    case = as_reduced(copied(tmp_path))
+    sheet, = read_corner(KIT, REDUCED, [CELL], case / "lib", case / "signoff")
     figure = draw(sheet)
-    histogram = figure.axes[10]
-    assert histogram.get_title() == "against held-out ngspice points\nno points"
-    assert [text.get_text() for text in histogram.texts] == [f"no held-out points in {CELL}.json"]
-    assert not histogram.patches, "no bars, not zeros"
-    assert sum("gives no held-out points" in line for line in notes(sheet)) == 2
+    titles = [axes.get_title() for axes in figure.axes]
+    print("\n".join(titles[8:]))
+
+    # Put a statement where the kit histogram would be
+    slot = figure.axes[8]
+    assert titles[8] == "against the kit's tables\nnone at this corner"
+    assert not slot.patches, "no bars, not zeros"
+    text = " ".join(slot.texts[0].get_text().split())
+    assert text == (f"The kit ships no tables at {REDUCED}, so this page has no kit histogram. Signoff: corner "
+                    f"{REDUCED} was not compared: the kit ships none of its cells at tt, 0.9 V, 25 C.")
+    assert titles[9].startswith("against signoff's ngspice runs\n3 points")
+    assert titles[10].startswith("against held-out ngspice points\n4 points")
+    assert notes(sheet)[2].startswith(f"Kit error: none at {REDUCED}, because the kit ships no tables there.")
     write_page(sheet, tmp_path / "page.png")
 
 

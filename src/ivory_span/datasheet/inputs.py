@@ -17,6 +17,7 @@ SIGNOFF_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|sl
 HELDOUT_KEYS = ("percent", "picoseconds", "points", "errors", "worst", "written")
 ERROR_NUMBERS = ("slew", "load", "simulated", "interpolated", "percent")
 DEFAULT_GROUP = "default"
+PERCENT_TOLERANCE = 1e-9
 
 
 class DatasheetError(ValueError):
@@ -56,6 +57,7 @@ class SignoffValue:
     table: str
     table_ps: float
     ngspice_ps: tuple[float, float]
+    place: str
     where: str
 
 
@@ -92,7 +94,7 @@ class HeldOut:
 class SummaryArc:
     related_pin: str
     output: str
-    heldout: HeldOut | None
+    heldout: HeldOut
 
 
 @dataclass(frozen=True)
@@ -191,15 +193,46 @@ def signoff_table(kind: str, edge: str) -> str:
     return f"cell_{edge}" if kind == "delay" else f"{edge}_transition"
 
 
-def read_signoff(path: Path, corner: str) -> dict[str, list[SignoffValue]]:
-    """The table value and signoff's own ngspice value of every arcs item at one corner, by cell."""
-    report = read_json(path, "signoff report")
+@dataclass(frozen=True)
+class SignoffReport:
+    """The arcs items of one corner, by cell, and signoff's note where it compared no kit table."""
+    path: Path
+    values: dict[str, list[SignoffValue]]
+    unshipped: str | None
+
+
+def section(report: dict, name: str, path: Path) -> dict:
     try:
-        items = report["checks"]["arcs"]["items"]
+        check = report["checks"][name]
     except (KeyError, TypeError):
-        raise DatasheetError(f"{path}: no checks.arcs.items") from None
-    if not isinstance(items, list):
-        raise DatasheetError(f"{path}: checks.arcs.items is not a list")
+        raise DatasheetError(f"{path}: no checks.{name}") from None
+    if not isinstance(check, dict) or not isinstance(check.get("items"), list):
+        raise DatasheetError(f"{path}: checks.{name}.items is not a list")
+    return check
+
+
+def kit_note(report: dict, path: Path, corner: str) -> str | None:
+    """None where signoff compared the corner with the kit's tables, else its note that it did not."""
+    check = section(report, "reference", path)
+    notes = check.get("notes", [])
+    if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
+        raise DatasheetError(f"{path}: checks.reference.notes is not a list of lines")
+    items = [item for item in check["items"] if isinstance(item, dict)
+             and isinstance(item.get("name"), str) and item["name"].startswith(f"{corner}/")]
+    notes = [note for note in notes if f"corner {corner} " in note]
+    if len(items) == 1 and not notes:
+        return None
+    if not items and len(notes) == 1:
+        return notes[0]
+    raise DatasheetError(f"{path}: checks.reference has {len(items)} items and {len(notes)} notes for "
+                         f"{corner}, not one of either")
+
+
+def read_signoff(path: Path, corner: str) -> SignoffReport:
+    """The table value and signoff's own ngspice value of every delay and slew item of the arcs
+    check at one corner, and whether signoff compared the corner with the kit."""
+    report = read_json(path, "signoff report")
+    items = section(report, "arcs", path)["items"]
 
     found: dict[str, list[SignoffValue]] = {}
     for number, item in enumerate(items, start=1):
@@ -207,18 +240,17 @@ def read_signoff(path: Path, corner: str) -> dict[str, list[SignoffValue]]:
             raise DatasheetError(f"{path}: checks.arcs item {number} has no name")
         name = item["name"]
         where = f"{path}: checks.arcs item {name}"
-        present = [key for key in ("table_ps", "ngspice_ps") if key in item]
-        if not present:
+        parts = name.split("/")
+        if len(parts) < 3 or parts[1] != corner or parts[2] not in ("delay", "slew"):
             continue
-        if len(present) == 1:
-            raise DatasheetError(f"{where}: has {present[0]} alone")
         match = SIGNOFF_ITEM.match(name)
         if not match:
             raise DatasheetError(f"{where}: the name is not CELL/CORNER/delay|slew/ARC/rise|fall[/PLACE]")
-        if match["corner"] != corner:
-            continue
 
         # Check the values
+        missing = [key for key in ("table_ps", "ngspice_ps") if key not in item]
+        if missing:
+            raise DatasheetError(f"{where}: lacks {' and '.join(missing)}")
         table_ps = number_of(item, "table_ps", where)
         ngspice_ps = item["ngspice_ps"]
         if not isinstance(ngspice_ps, list) or len(ngspice_ps) != 2:
@@ -230,8 +262,8 @@ def read_signoff(path: Path, corner: str) -> dict[str, list[SignoffValue]]:
             raise DatasheetError(f"{where}: ngspice_ps is 0, so the error has no reference")
         found.setdefault(match["cell"], []).append(
             SignoffValue(match["cell"], parse_arc(match["arc"], where), signoff_table(match["kind"], match["edge"]),
-                         table_ps, (low, high), where))
-    return found
+                         table_ps, (low, high), match["place"] or "", where))
+    return SignoffReport(path, found, kit_note(report, path, corner))
 
 
 def heldout_value(record, where: str) -> HeldOutValue:
@@ -247,7 +279,14 @@ def heldout_value(record, where: str) -> HeldOutValue:
     numbers = {key: number_of(record, key, where) for key in ERROR_NUMBERS}
     if numbers["simulated"] == 0.0:
         raise DatasheetError(f"{where}: simulated is 0, so the error has no reference")
-    return HeldOutValue(table, numbers["slew"], numbers["load"], numbers["simulated"], numbers["interpolated"])
+    value = HeldOutValue(table, numbers["slew"], numbers["load"], numbers["simulated"], numbers["interpolated"])
+
+    # Keep the sign, but hold the magnitude to the one that the characterisation wrote
+    magnitude = abs(100.0 * (value.interpolated - value.simulated) / value.simulated)
+    if not math.isclose(magnitude, numbers["percent"], rel_tol=PERCENT_TOLERANCE, abs_tol=PERCENT_TOLERANCE):
+        raise DatasheetError(f"{where}: percent {numbers['percent']:g} is not the error {magnitude:g}% of "
+                             f"interpolated against simulated")
+    return value
 
 
 def read_heldout(record, where: str) -> HeldOut:
@@ -276,14 +315,20 @@ def read_heldout(record, where: str) -> HeldOut:
     if not isinstance(errors, list) or not errors:
         raise DatasheetError(f"{where}: errors is not a list of records")
     values = tuple(heldout_value(error, f"{where}: error {number}") for number, error in enumerate(errors, start=1))
+    for number, value in enumerate(values, start=1):
+        if (value.slew, value.load) not in pairs:
+            raise DatasheetError(f"{where}: error {number} lies at slew {value.slew:g}, load {value.load:g}, "
+                                 f"which is none of the points")
     worst = heldout_value(record["worst"], f"{where}: worst")
+    if worst not in values:
+        raise DatasheetError(f"{where}: worst {worst.table} at slew {worst.slew:g}, load {worst.load:g} is none of "
+                             f"the errors")
     ratio = number_of(record["worst"], "ratio", f"{where}: worst")
     return HeldOut(percent, picoseconds, tuple(pairs), values, worst, ratio, record["written"])
 
 
 def read_summary(path: Path) -> Summary:
-    """The cell summary beside a fragment. An arc without heldout is kept with none, since
-    summaries written before held-out points lack the key."""
+    """The cell summary beside a fragment, with the held-out record of every arc."""
     summary = read_json(path, "cell summary")
     if not isinstance(summary, dict):
         raise DatasheetError(f"{path}: the cell summary is not a record")
@@ -303,7 +348,9 @@ def read_summary(path: Path) -> Summary:
         if not isinstance(arc, dict) or not all(isinstance(arc.get(key), str) for key in ("related_pin", "output")):
             raise DatasheetError(f"{where}: no related_pin and output")
         where = f"{path}: arc {arc['related_pin']} to {arc['output']}"
-        heldout = read_heldout(arc["heldout"], where) if "heldout" in arc else None
-        arcs.append(SummaryArc(arc["related_pin"], arc["output"], heldout))
+        if "heldout" not in arc:
+            raise DatasheetError(f"{where}: no heldout record, so the summary was written before held-out "
+                                 f"points were simulated")
+        arcs.append(SummaryArc(arc["related_pin"], arc["output"], read_heldout(arc["heldout"], where)))
     return Summary(path, str(summary["cell"]), str(summary["time_unit"]),
                    (float(load_unit[0]), load_unit[1]), tuple(arcs))

@@ -1,5 +1,6 @@
 # Datasheet page
 
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -7,6 +8,7 @@ import matplotlib.style
 import numpy
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
+from matplotlib.ticker import MaxNLocator
 
 from .figures import figures
 from .inputs import Arc
@@ -17,29 +19,42 @@ CURVES = (("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "t
 WIDTH = 13.0            # inches
 ROW = 2.7               # inches a row of plots
 NOTE_LINE = 0.17        # inches a line of notes
+NOTE_WIDTH = 180        # characters a line of notes
 DPI = 100
 BINS = 40
 CLIP_PERCENT = 100.0    # errors beyond this go into the end bins
 
 
 def heldout_notes(sheet: Sheet) -> list[str]:
-    bound = None
     lines = []
     for arc in sheet.summary.arcs:
         label = f"{arc.related_pin} to {arc.output}"
         heldout = arc.heldout
-        if heldout is None:
-            lines.append(f"{label}: the cell summary gives no held-out points for this arc.")
-            continue
         bound = f"{heldout.percent:g}% or {heldout.picoseconds:g} ps"
         worst = heldout.worst
-        line = (f"{label}: {len(heldout.points)} held-out points, worst error {heldout.worst_ratio:.2f} of the "
+        count = len(heldout.points)
+        line = (f"{label}: {count} held-out point{'' if count == 1 else 's'}, worst error {heldout.worst_ratio:.2f} of the "
                 f"bound ({bound}) in {worst.table} at {worst.slew * sheet.picoseconds:.4g} ps and "
                 f"{worst.load * sheet.femtofarads:.4g} fF.")
         if not heldout.written:
             line += " The arc is left out of the library, so its errors are not in the histogram."
         lines.append(line)
     return lines
+
+
+def kit_line(sheet: Sheet) -> str:
+    if sheet.kit_note is not None:
+        return (f"Kit error: none at {sheet.corner}, because the kit ships no tables there. Signoff's "
+                f"reference check in {sheet.report} says: {sheet.kit_note}.")
+    return f"Kit error: (own - kit) / |kit| at every table point of every group, from {sheet.reference}."
+
+
+def draw_no_kit(axes, sheet: Sheet) -> None:
+    axes.set_title("against the kit's tables\nnone at this corner", fontsize="medium")
+    axes.axis("off")
+    text = (f"The kit ships no tables at {sheet.corner}, so this page has no kit histogram. "
+            f"Signoff: {sheet.kit_note}.")
+    axes.text(0.5, 0.5, textwrap.fill(text, 48), transform=axes.transAxes, ha="center", va="center")
 
 
 def notes(sheet: Sheet) -> list[str]:
@@ -50,7 +65,7 @@ def notes(sheet: Sheet) -> list[str]:
                    f"readable, and are counted in the histograms.")
     return [f"Liberty model: {sheet.fragment}, cell summary: {sheet.summary.path}.",
             curves,
-            f"Kit error: (own - kit) / |kit| at every table point of every group, from {sheet.reference}.",
+            kit_line(sheet),
             f"Signoff error: (table - ngspice) / |ngspice| at signoff's points, with the greatest ngspice value over "
             f"the side states, from {sheet.report}.",
             "Held-out error: (interpolated - simulated) / |simulated| at every held-out point of every written "
@@ -73,7 +88,7 @@ def draw_curves(axes, sheet: Sheet, arc: Arc, table_name: str, quantity: str, co
 
 def draw_histogram(axes, errors: list[float], what: str, empty: str) -> None:
     found = figures(errors)
-    axes.set_title(found.title(what).replace(": ", "\n", 1))
+    axes.set_title(found.title(what).replace(": ", "\n", 1), fontsize="medium")
     axes.set_xlabel("error (%)")
     axes.set_ylabel("points")
     if not errors:
@@ -86,6 +101,7 @@ def draw_histogram(axes, errors: list[float], what: str, empty: str) -> None:
     limit = min(max(abs(error) for error in errors), CLIP_PERCENT) or 1.0
     clipped = sum(1 for error in errors if abs(error) > limit)
     axes.hist(numpy.clip(errors, -limit, limit), bins=numpy.linspace(-limit, limit, BINS + 1), color="tab:blue")
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
     axes.axvline(0.0, color="black", linewidth=0.6)
     if clipped:
         axes.text(0.02, 0.95, f"{clipped} beyond ±{limit:g}% in the end bins", transform=axes.transAxes,
@@ -94,7 +110,7 @@ def draw_histogram(axes, errors: list[float], what: str, empty: str) -> None:
 
 def draw(sheet: Sheet) -> Figure:
     arcs = [arc for arc, _ in sheet.default_groups()]
-    lines = notes(sheet)
+    lines = [wrapped for line in notes(sheet) for wrapped in textwrap.wrap(line, NOTE_WIDTH, subsequent_indent="    ")]
     notes_height = NOTE_LINE * (len(lines) + 1)
     figure = Figure(figsize=(WIDTH, ROW * (len(arcs) + 1) + notes_height + 0.5), dpi=DPI, layout="constrained")
     figure.suptitle(f"{sheet.cell.name} at {sheet.corner} ({sheet.kit})", fontsize="x-large")
@@ -113,8 +129,11 @@ def draw(sheet: Sheet) -> Figure:
 
     # Plot the three error histograms
     row = grid[len(arcs)].subgridspec(1, 3)
-    draw_histogram(figure.add_subplot(row[0]), sheet.kit_errors(), "against the kit's tables",
-                   "no kit comparison")
+    if sheet.kit_note is None:
+        draw_histogram(figure.add_subplot(row[0]), sheet.kit_errors(), "against the kit's tables",
+                       "no kit comparison")
+    else:
+        draw_no_kit(figure.add_subplot(row[0]), sheet)
     draw_histogram(figure.add_subplot(row[1]), sheet.signoff_errors(), "against signoff's ngspice runs",
                    "no signoff runs")
     draw_histogram(figure.add_subplot(row[2]), sheet.heldout_errors(), "against held-out ngspice points",

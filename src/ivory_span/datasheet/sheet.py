@@ -8,8 +8,8 @@ from ..liberty import model
 from ..liberty.header import unit_scale
 from ..liberty.reader import read_library
 from .figures import percent
-from .inputs import (Arc, DatasheetError, KitValue, SignoffValue, Summary, read_reference, read_signoff,
-                     read_summary)
+from .inputs import (Arc, DatasheetError, KitValue, SignoffReport, SignoffValue, Summary, read_reference,
+                     read_signoff, read_summary)
 
 # own_ps and the fragment are both printed to six significant digits
 OWN_TOLERANCE = 1e-5
@@ -25,6 +25,7 @@ class Sheet:
     reference: Path
     report: Path
     kit_values: list[KitValue]
+    kit_note: str | None
     signoff_values: list[SignoffValue]
     picoseconds: float
     femtofarads: float
@@ -49,7 +50,7 @@ class Sheet:
     def heldout_errors(self) -> list[float]:
         """Every held-out error of the arcs that the library holds."""
         return [percent(error.interpolated, error.simulated)
-                for arc in self.summary.arcs if arc.heldout is not None and arc.heldout.written
+                for arc in self.summary.arcs if arc.heldout.written
                 for error in arc.heldout.errors]
 
 
@@ -88,6 +89,22 @@ def check_kit_values(values: list[KitValue], groups: dict[Arc, model.Timing], pi
                                  f"so signoff judged another library")
 
 
+def check_signoff_values(values: list[SignoffValue], groups: dict[Arc, model.Timing], picoseconds: float,
+                         fragment: Path) -> None:
+    for value in values:
+        if value.arc not in groups:
+            raise DatasheetError(f"{value.where}: {fragment} has no timing group {value.arc.label}")
+        if value.place:
+            continue
+
+        # Catch a signoff run on another library where no kit comparison does
+        table = groups[value.arc].tables[value.table]
+        if not any(math.isclose(value.table_ps, entry * picoseconds, rel_tol=OWN_TOLERANCE)
+                   for row in table.values for entry in row):
+            raise DatasheetError(f"{value.where}: table_ps {value.table_ps:g} is no entry of {value.table} of "
+                                 f"{value.arc.label} in {fragment}, so signoff judged another library")
+
+
 def check_summary(summary: Summary, cell: model.Cell, library: model.Library, fragment: Path) -> None:
     if summary.cell != cell.name:
         raise DatasheetError(f"{summary.path}: summarises {summary.cell}, not {cell.name}")
@@ -103,20 +120,20 @@ def check_summary(summary: Summary, cell: model.Cell, library: model.Library, fr
     for arc in summary.arcs:
         whens = {found.when for found in groups if (found.related_pin, found.output) == (arc.related_pin, arc.output)}
         label = f"{arc.related_pin} to {arc.output}"
-        if arc.heldout is not None and not arc.heldout.written:
+        if not arc.heldout.written:
             if whens:
                 raise DatasheetError(f"{summary.path}: arc {label} is not written, but {fragment} holds it")
             continue
         if "" not in whens:
             raise DatasheetError(f"{summary.path}: arc {label} has no default timing group in {fragment}")
-        for error in arc.heldout.errors if arc.heldout is not None else ():
+        for error in arc.heldout.errors:
             if error.when not in whens:
                 raise DatasheetError(f"{summary.path}: arc {label}: held-out table {error.table} names a group "
                                      f"that {fragment} lacks")
 
 
 def gather(kit: str, corner: str, name: str, fragment: Path, summary_path: Path, reference: Path,
-           kit_values: list[KitValue], report: Path, signoff_values: list[SignoffValue]) -> Sheet:
+           kit_values: list[KitValue], signoff: SignoffReport) -> Sheet:
     """One cell's inputs, checked against each other."""
     library = read_library(fragment)
     if [cell.name for cell in library.cells] != [name]:
@@ -126,28 +143,32 @@ def gather(kit: str, corner: str, name: str, fragment: Path, summary_path: Path,
     picoseconds, femtofarads = scales(library, fragment)
 
     # Check the kit comparison and signoff's runs against the fragment
-    if not kit_values:
-        raise DatasheetError(f"{reference}: no table point of {name}")
     groups = groups_of(cell)
+    if signoff.unshipped is None and not kit_values:
+        raise DatasheetError(f"{reference}: no table point of {name}")
     check_kit_values(kit_values, groups, picoseconds, fragment)
+    signoff_values = signoff.values.get(name, [])
     if not signoff_values:
-        raise DatasheetError(f"{report}: no checks.arcs item of {name} at {corner} with table_ps and ngspice_ps")
-    for value in signoff_values:
-        if value.arc not in groups:
-            raise DatasheetError(f"{value.where}: {fragment} has no timing group {value.arc.label}")
+        raise DatasheetError(f"{signoff.path}: no delay or slew item of {name} at {corner} in checks.arcs")
+    check_signoff_values(signoff_values, groups, picoseconds, fragment)
 
     summary = read_summary(summary_path)
     check_summary(summary, cell, library, fragment)
-    return Sheet(kit, corner, cell, fragment, summary, reference, report, kit_values, signoff_values,
-                 picoseconds, femtofarads)
+    return Sheet(kit, corner, cell, fragment, summary, reference, signoff.path, kit_values, signoff.unshipped,
+                 signoff_values, picoseconds, femtofarads)
 
 
 def read_corner(kit: str, corner: str, cells: list[str], fragments: Path, signoff: Path) -> list[Sheet]:
-    """The inputs of every cell of one kit and corner, all read before any page is drawn."""
+    """The inputs of every cell of one kit and corner, all read before any page is drawn. Signoff
+    writes no kit comparison at a corner that the kit does not ship, and its report says so."""
     folder = fragments / kit / corner / "cells"
     reference = signoff / kit / "models" / f"reference.{corner}.csv"
-    report = signoff / kit / "report.json"
-    kit_values = read_reference(reference)
-    signoff_values = read_signoff(report, corner)
+    report = read_signoff(signoff / kit / "report.json", corner)
+    if report.unshipped is None:
+        kit_values = read_reference(reference)
+    elif reference.exists():
+        raise DatasheetError(f"{reference}: a kit comparison, but {report.path} says: {report.unshipped}")
+    else:
+        kit_values = {}
     return [gather(kit, corner, name, folder / f"{name}.lib", folder / f"{name}.json", reference,
-                   kit_values.get(name, []), report, signoff_values.get(name, [])) for name in cells]
+                   kit_values.get(name, []), report) for name in cells]
