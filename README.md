@@ -55,6 +55,52 @@ sky130_fd_sc_hd__mux2i_1 A0 to Y (tt_025C_1v80, 1.5 ns, 1.136 fF) the greatest c
 Refinement judges every table that is written, each side state's own and the default group's maxima,
 so a bend where two states cross gets grid points like any other.
 
+## Datasheets
+
+A datasheet page shows one cell at one corner as the library holds it, beside the three comparisons
+that judge it. The page compares nothing itself. It draws the tables of the committed fragment and
+reads every error from signoff's output and from the cell summary that `char` writes beside the
+fragment, so a figure on the page is the figure that signoff or the characterisation reported.
+
+You write the pages of every built corner with `make datasheet`, after `make reports` (or `make merge`
+and `make signoff` on libraries merged from the same fragments). Each page goes to
+`build/datasheet/KIT/CORNER/CELL.png`. For some cells of one corner you can run
+`python -m ivory_span datasheet --kit KIT --corner CORNER --cells CELL,CELL`, which reads `lib/` and
+`build/signoff/` unless you give `--fragments` and `--signoff`. A cell that `signoff/pending` leaves out
+gets no page.
+
+| part of the page | contents | read from |
+|---|---|---|
+| curves | cell_rise, cell_fall, rise_transition and fall_transition of each arc's default group against load, one line an input transition of the grid | the fragment `lib/KIT/CORNER/cells/CELL.lib` |
+| kit histogram | (own - kit) / \|kit\| at every table point of every group | `build/signoff/KIT/models/reference.CORNER.csv` |
+| signoff histogram | (table - ngspice) / \|ngspice\| at each grid point and point between that signoff simulated, against the greatest ngspice value over the side states | `table_ps` and `ngspice_ps` of the delay and slew items of the arcs check in `build/signoff/KIT/report.json` |
+| held-out histogram | (interpolated - simulated) / \|simulated\| at every held-out point of every written table | the `heldout` record of each arc in `lib/KIT/CORNER/cells/CELL.json` |
+| notes | the files read, and each arc's worst held-out error as a share of its bound, with the arcs left out of the library | the same files |
+
+Errors are signed and in percent, and a positive error means that the library's value is the larger.
+Each histogram's title gives the count, the median magnitude and the worst error. Errors beyond 100%
+are drawn in the end bins, and their count is printed on the plot. Conditional groups are counted in
+the histograms but not drawn as curves, to keep the page readable. An arc that the characterisation
+left out of the library is named in the notes, and its held-out errors are not in the histogram.
+
+At a corner that the kit does not ship (tt_025C_1v20 and typ_0p90V_25C), signoff writes no
+`reference.CORNER.csv` and notes in its reference check that the kit ships none of its cells there.
+The page then has no kit histogram and prints signoff's note in its place.
+
+Every input of a corner is read and checked before the first page is drawn. A missing or garbled file,
+a report without its arcs or reference check, a summary arc without its held-out record, or a value
+that is not a finite number ends the command with one line that names the file (and the line or the
+item) and exit status 2. So does a comparison that does not fit the fragment, because signoff then
+judged another library: an `own_ps` or a grid-point `table_ps` that is no table entry within a
+relative 1e-5, or an arc that the fragment lacks.
+
+The pages are drawn on matplotlib's Agg canvas in its default style, whatever your `matplotlibrc`
+says, and with no date or software entry, so the same inputs and matplotlib give the same bytes. make
+sets `MPLCONFIGDIR` to `build/matplotlib`, so an empty HOME works. The tests read the case in
+`tests/cases/datasheet/`, which `write_cases.py` there writes from the committed sg13g2_xnor2_1
+fragment at typ_1p20V_25C, with kit, signoff and held-out values chosen so that every error can be
+checked by hand.
+
 ## How the decks run
 
 A deck holds the points of one side state of one arc in one refinement round, and every round's
@@ -126,7 +172,7 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 
 | module | what you find there |
 |---|---|
-| `cli.py` | the command line (`char`, `speed`, `merge`, `built`, `gates`, `report`), which parses arguments and maps errors to exit statuses |
+| `cli.py` | the command line (`char`, `speed`, `merge`, `built`, `gates`, `report`, `datasheet`), which parses arguments and maps errors to exit statuses |
 | `spec.py` | the spec file reader, which names the file, line and key of every error |
 | `pending.py` | the pending list reader and the accuracy gates |
 | `report.py` | the corner reports |
@@ -134,6 +180,7 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 | `spice/` | running ngspice and reading its output, the reader of model files and `.spiceinit`, the cache and run folders, and the deck templates in `spice/decks/` |
 | `liberty/` | the Liberty model (library, cell, pin, timing group, table), the kit header reader, the writer, the fragment reader and merge |
 | `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, grid refinement a round at a time, the pool of decks, the speed measurement, and the phases that fill the Liberty model |
+| `datasheet/` | the datasheet inputs and their checks, the error figures and the page |
 
 Characterisation fills a Liberty model for each cell and the writer prints it, so the merge and every
 later writer read the model and never the characterisation results.
