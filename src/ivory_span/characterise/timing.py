@@ -1,6 +1,6 @@
 # Delay, transition and pin capacitance
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import partial
 
 from .. import kits
@@ -9,6 +9,7 @@ from ..liberty.model import TIMING_TABLES
 from ..spice import cache, ngspice
 from ..spice.deck import number, render, template
 from ..spice.ngspice import NgspiceError
+from . import supply
 from .logic import Arc, SideState
 from .setting import Setting, deck_head
 
@@ -25,6 +26,7 @@ REPORTED = {
     "charge2": "$&charge2",
 }
 ATTEMPTED = {name: REPORTED[name] for name in ("window", "settled1", "settled2")}
+LOAD = {"load": "$&const.load_now"}
 
 
 def report_text(names: dict[str, str]) -> str:
@@ -36,6 +38,16 @@ ATTEMPTS = 4            # the first window and three doublings, all in one proce
 START_TIME = 1e-10
 WINDOW_FACTOR = 3
 MIN_WINDOW = 2e-9
+
+
+def point_names(setting: Setting) -> dict[str, str]:
+    """REPORTED with the load and the supply fields of the setting's kit."""
+    return REPORTED | LOAD | supply.reported(setting.files.name, setting.vdd)
+
+
+def attempt_names(setting: Setting) -> dict[str, str]:
+    """ATTEMPTED with what the settle test of the supply current needs."""
+    return ATTEMPTED | LOAD | supply.reported(setting.files.name, setting.vdd)
 
 
 def table_names(edge: str) -> tuple[str, str]:
@@ -65,6 +77,8 @@ class Measured:
     fall_capacitance: float
     window: float
     span: float                   # seconds, as the deck measured it, for the next seed
+    power: dict[str, float] = field(default_factory=dict)           # rise_power, fall_power
+    supply_energy: dict[str, float] = field(default_factory=dict)   # joules, by output edge
 
 
 @dataclass(frozen=True)
@@ -110,6 +124,9 @@ def timing_deck(setting: Setting, cell: kits.CellFacts, arc: Arc, state: SideSta
     level1, from1, to1 = thresholds(header, vdd, edge1)
     level2, from2, to2 = thresholds(header, vdd, edge2)
     rail1, rail2 = rails(state, vdd)
+    kit = setting.files.name
+    load_energy = tuple(f"const.load_now * {number(vdd * vdd)}" if edge == "rise" else "0"
+                        for edge in (edge1, edge2))
     point_template = template("transition_point.ctl")
     blocks = []
     for index, point in enumerate(points):
@@ -125,14 +142,17 @@ def timing_deck(setting: Setting, cell: kits.CellFacts, arc: Arc, state: SideSta
             input_fall_v=number(header.input_threshold_pct_fall * vdd / 100.0),
             output1_v=number(level1), slew1_from_v=number(from1), slew1_to_v=number(to1), edge1=edge1,
             output2_v=number(level2), slew2_from_v=number(from2), slew2_to_v=number(to2), edge2=edge2,
-            report=report_text(REPORTED), attempt_report=report_text(ATTEMPTED)))
+            supply_measures=supply.measure_lines(kit, vdd, number(START_TIME), "  "),
+            supply_settle=supply.settle_lines(kit, vdd, load_energy, "  "),
+            report=report_text(point_names(setting)), attempt_report=report_text(attempt_names(setting))))
     side_inputs = [f"vside_{pin} {pin} 0 {number(vdd * levels[pin])}" for pin in side_pins]
     return render(template("transition.sp"), pin=arc.related_pin, output=arc.output, state=state.when or "none",
                   t_start=number(START_TIME), ramp_end=number(2 * START_TIME),
                   fall_start=number(3 * START_TIME), fall_end=number(4 * START_TIME),
                   side_inputs="\n".join(side_inputs), first_load=number(header.farads(points[0].load)),
                   seed_load=number(seed.load) if seed else "0", seed_span=number(seed.span) if seed else "0",
-                  points="\n".join(blocks), **fields)
+                  leakage_vectors=supply.leakage_vectors(kit, vdd), leakage1=supply.leakage_lines(kit, vdd, 1),
+                  leakage2=supply.leakage_lines(kit, vdd, 2), points="\n".join(blocks), **fields)
 
 
 def settled(value: float, rail: float, vdd: float) -> bool:
@@ -146,12 +166,37 @@ def attempt_settled(report: dict[str, float | None], state: SideState, vdd: floa
             and settled(report["settled1"], rail1, vdd) and settled(report["settled2"], rail2, vdd))
 
 
+def supply_edges(report: dict[str, float | None], state: SideState,
+                 setting: Setting) -> list[tuple[str, supply.Edge | None, float]]:
+    """Each output edge with its supply figures and the load's energy, which the supply
+    delivers only where it charges the load."""
+    load = report.get("load")
+    found = []
+    for edge, number_ in zip(output_edges(state), supply.EDGES):
+        load_energy = load * setting.vdd ** 2 if edge == "rise" and load is not None else 0.0
+        found.append((edge, supply.edge_of(report, setting.files.name, setting.vdd, number_), load_energy))
+    return found
+
+
+def supply_settled(report: dict[str, float | None], state: SideState, setting: Setting) -> bool:
+    """Whether the supply current was back at leakage at the end of both intervals."""
+    if report.get("load") is None:
+        return False
+    return all(edge is not None and supply.settled_at_leakage(edge, load_energy)
+               for _, edge, load_energy in supply_edges(report, state, setting))
+
+
+def accepted_attempt(report: dict[str, float | None], state: SideState, setting: Setting) -> bool:
+    return attempt_settled(report, state, setting.vdd) and supply_settled(report, state, setting)
+
+
 def reduce_point(report: dict[str, float | None], state: SideState, setting: Setting) -> Measured | None:
     """Turns an accepted point's report into table values, or None where a measurement
-    failed or the output had not settled to its rail before the next edge."""
-    if any(value is None for value in report.values()):
+    failed or is missing, the output had not settled to its rail before the next edge,
+    or the supply current was not back at leakage."""
+    if any(report.get(name) is None for name in point_names(setting)):
         return None
-    if not attempt_settled(report, state, setting.vdd):
+    if not accepted_attempt(report, state, setting):
         return None
 
     # Name each edge's delay and transition by the output edge
@@ -162,21 +207,29 @@ def reduce_point(report: dict[str, float | None], state: SideState, setting: Set
         delay, transition = table_names(edge)
         tables[delay] = header.to_time_unit(report[f"delay{number_}"])
         tables[transition] = header.to_time_unit(report[f"transition{number_}"] / derate)
+
+    # Take the load's energy and leakage from the supply energy of each edge
+    power, drawn = {}, {}
+    for edge, found, load_energy in supply_edges(report, state, setting):
+        power[f"{edge}_power"] = header.to_energy_unit(found.internal(load_energy))
+        drawn[edge] = found.energy
     return Measured(
         tables={name: tables[name] for name in TIMING_TABLES},
         rise_capacitance=header.to_cap_unit(-report["charge1"] / setting.vdd),
         fall_capacitance=header.to_cap_unit(report["charge2"] / setting.vdd),
         window=report["window"],
-        span=max(report["delay1"] + report["transition1"], report["delay2"] + report["transition2"]))
+        span=max(report["delay1"] + report["transition1"], report["delay2"] + report["transition2"]),
+        power=power, supply_energy=drawn)
 
 
 def read_points(output: str, count: int, state: SideState, setting: Setting, label: str) -> Deck:
     """Reads a deck's attempts and accepted points. Every point must end in one accepted
-    attempt after at most ATTEMPTS, each rejected one short of its rail."""
+    attempt after at most ATTEMPTS, each rejected one short of its rail or of leakage."""
+    attempted, reported = attempt_names(setting), point_names(setting)
     attempts: dict[int, list[dict[str, float | None]]] = {}
-    for index, report in ngspice.read_lines(output, "attempt", list(ATTEMPTED), label):
+    for index, report in ngspice.read_lines(output, "attempt", list(attempted), label):
         attempts.setdefault(index, []).append(report)
-    accepted = ngspice.read_reports(output, "point", list(REPORTED), label)
+    accepted = ngspice.read_reports(output, "point", list(reported), label)
     strays = sorted((set(attempts) | set(accepted)) - set(range(count)))
     if strays:
         raise NgspiceError(f"{label}: point {strays[0]} reported, but the deck has {count} points")
@@ -189,18 +242,20 @@ def read_points(output: str, count: int, state: SideState, setting: Setting, lab
         if len(tried) > ATTEMPTS:
             raise NgspiceError(f"{where} ran {len(tried)} attempts, more than {ATTEMPTS}")
         for number_, attempt in enumerate(tried[:-1], start=1):
-            if attempt_settled(attempt, state, setting.vdd):
+            if accepted_attempt(attempt, state, setting):
                 raise NgspiceError(f"{where}: attempt {number_} settled but was not measured")
         last = tried[-1]
         if index not in accepted:
-            if attempt_settled(last, state, setting.vdd):
+            if accepted_attempt(last, state, setting):
                 raise NgspiceError(f"{where}: its last attempt settled but printed no measurements")
             if len(tried) < ATTEMPTS:
                 raise NgspiceError(f"{where} stopped after {len(tried)} of {ATTEMPTS} attempts")
             raise NgspiceError(f"{where} did not settle after {ATTEMPTS} windows, the last "
-                               f"{last['window']:g} s (settled1 {last['settled1']}, settled2 {last['settled2']})")
+                               f"{last['window']:g} s (settled1 {last['settled1']}, settled2 {last['settled2']}, "
+                               f"supply current {'back' if supply_settled(last, state, setting) else 'not back'} "
+                               f"at leakage)")
         report = accepted[index]
-        if any(report[name] != last[name] for name in ATTEMPTED):
+        if any(report[name] != last[name] for name in attempted):
             raise NgspiceError(f"{where}: its measurements do not repeat its last attempt")
         measured = reduce_point(report, state, setting)
         if measured is None:

@@ -112,6 +112,17 @@ class Header:
     def to_leakage_unit(self, watts) -> float:
         return float(watts) / unit_scale(self.leakage_power_unit, "W")
 
+    @property
+    def energy_scale(self) -> float:
+        """Joules in the unit of internal_power tables. Liberty gives that unit no attribute of
+        its own. It is capacitive_load_unit times voltage_unit squared, which is 1 pF x (1 V)^2 =
+        1 pJ in both kits and is the scale that OpenSTA reads the tables with."""
+        volts = unit_scale(self.voltage_unit, "V")
+        return self._farad_scale * volts * volts
+
+    def to_energy_unit(self, joules) -> float:
+        return float(joules) / self.energy_scale
+
 
 @dataclass(frozen=True)
 class TableGrid:

@@ -6,22 +6,27 @@ THRESHOLDS = tuple(f"{kind}_{edge}" for kind in ("input_threshold_pct", "output_
                                                  "slew_lower_threshold_pct", "slew_upper_threshold_pct")
                    for edge in ("rise", "fall"))
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 TRANSITION = "input_net_transition"
+POWER_TRANSITION = "input_transition_time"
 LOAD = "total_output_net_capacitance"
 
 
 @dataclass
 class TableTemplate:
+    """A template of one axis has an empty variable_2 and index_2."""
     name: str
     variable_1: str
     variable_2: str
     index_1: list[float]
     index_2: list[float]
+    kind: str = "lu_table_template"
 
 
 @dataclass
 class Table:
-    """values[i][j] at index_1[i] and index_2[j]."""
+    """values[i][j] at index_1[i] and index_2[j]. A table of one axis has an empty
+    index_2 and one row of values, values[0][i] at index_1[i]."""
     template: str
     index_1: list[float]
     index_2: list[float]
@@ -39,6 +44,15 @@ class Timing:
 
 
 @dataclass
+class InternalPower:
+    """rise_power and fall_power, in capacitive_load_unit times voltage_unit squared. An
+    output pin's group names its related_pin; an input pin's names none."""
+    tables: dict[str, Table]
+    related_pin: str = ""
+    when: str = ""
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
@@ -51,6 +65,7 @@ class Pin:
     max_transition: float | None = None
     max_capacitance: float | None = None
     timings: list[Timing] = field(default_factory=list)
+    internal_powers: list[InternalPower] = field(default_factory=list)
 
 
 @dataclass
@@ -127,3 +142,12 @@ def delay_template(rows: int, columns: int) -> TableTemplate:
     """A template of placeholder indexes, since every table carries its own."""
     return TableTemplate(f"delay_template_{rows}x{columns}", TRANSITION, LOAD,
                          [float(i + 1) for i in range(rows)], [float(i + 1) for i in range(columns)])
+
+
+def power_template(rows: int, columns: int = 0) -> TableTemplate:
+    """A power_lut_template of placeholder indexes, against load too where columns is given."""
+    index_1 = [float(i + 1) for i in range(rows)]
+    if not columns:
+        return TableTemplate(f"power_template_{rows}", POWER_TRANSITION, "", index_1, [], "power_lut_template")
+    return TableTemplate(f"power_template_{rows}x{columns}", POWER_TRANSITION, LOAD, index_1,
+                         [float(i + 1) for i in range(columns)], "power_lut_template")

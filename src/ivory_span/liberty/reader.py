@@ -20,6 +20,8 @@ LIBRARY_ATTRIBUTES = ("delay_model", "time_unit", "voltage_unit", "current_unit"
 PIN_NUMBERS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance")
 PIN_ATTRIBUTES = ("direction", "function", "related_power_pin", "related_ground_pin", *PIN_NUMBERS)
 TIMING_ATTRIBUTES = ("related_pin", "timing_type", "timing_sense", "when", "sdf_cond")
+POWER_ATTRIBUTES = ("related_pin", "when")
+TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
 
 
 class LibertyError(ValueError):
@@ -155,24 +157,33 @@ def table(timing: Scope, group: Group, templates: dict[str, model.TableTemplate]
     if template_name not in templates:
         raise scope.error(f"template {template_name} is not defined in the library")
 
-    # Check the indexes against the template
-    index_1, index_2 = scope.index("index_1"), scope.index("index_2")
+    # Check the indexes against the template, which has one axis or two
     template = templates[template_name]
+    index_1 = scope.index("index_1")
+    two_axes = bool(template.variable_2)
+    if two_axes:
+        index_2 = scope.index("index_2")
+    elif scope.value("index_2", required=False) is not None:
+        raise scope.error(f"index_2 is given, but template {template_name} has one axis")
+    else:
+        index_2 = []
     for name, index, points in (("index_1", index_1, template.index_1), ("index_2", index_2, template.index_2)):
         if len(index) != len(points):
             raise scope.error(f"{name} has {len(index)} points, template {template_name} has {len(points)}")
 
-    # Read one row of values for each index_1 point
+    # Read one row of values for each index_1 point, or one row along index_1
     rows = scope.value("values")
     if not isinstance(rows, list) or not all(isinstance(row, EscapedString) for row in rows):
         raise scope.error("values is not a list of quoted rows")
-    if len(rows) != len(index_1):
-        raise scope.error(f"{len(rows)} rows, index_1 has {len(index_1)}")
+    count, width = (len(index_1), len(index_2)) if two_axes else (1, len(index_1))
+    if len(rows) != count:
+        raise scope.error(f"{len(rows)} rows, {'index_1 has' if two_axes else 'a table of one axis has'} {count}")
     values = []
     for number, row in enumerate(rows, start=1):
         numbers = scope.numbers(f"values row {number}", row.value)
-        if len(numbers) != len(index_2):
-            raise scope.error(f"row {number} has {len(numbers)} values, index_2 has {len(index_2)}")
+        if len(numbers) != width:
+            raise scope.error(f"row {number} has {len(numbers)} values, {'index_2' if two_axes else 'index_1'} "
+                              f"has {width}")
         values.append(numbers)
     return model.Table(template_name, index_1, index_2, values)
 
@@ -196,14 +207,34 @@ def timing(pin: Scope, group: Group, number: int, templates: dict[str, model.Tab
                         sdf_cond=scope.text("sdf_cond", required=False) or "")
 
 
+def internal_power(pin: Scope, group: Group, number: int,
+                   templates: dict[str, model.TableTemplate]) -> model.InternalPower:
+    pin.unnamed(group)
+    scope = Scope(pin.path, group, f"{pin.where} internal_power {number}", POWER_ATTRIBUTES, model.POWER_TABLES)
+
+    # Keep the tables in file order
+    tables = {}
+    for inner in group.groups:
+        if inner.group_name in tables:
+            raise scope.error(f"{inner.group_name} is given twice")
+        tables[inner.group_name] = table(scope, inner, templates)
+    for name in model.POWER_TABLES:
+        if name not in tables:
+            raise scope.error(f"{name} is missing")
+    return model.InternalPower(tables, related_pin=scope.text("related_pin", required=False) or "",
+                               when=scope.text("when", required=False) or "")
+
+
 def pin(cell: Scope, group: Group, templates: dict[str, model.TableTemplate]) -> model.Pin:
     name = cell.name_of(group)
-    scope = Scope(cell.path, group, f"{cell.where} pin {name}", PIN_ATTRIBUTES, ("timing",))
+    scope = Scope(cell.path, group, f"{cell.where} pin {name}", PIN_ATTRIBUTES, ("timing", "internal_power"))
     result = model.Pin(name, scope.text("direction"), scope.text("related_power_pin"),
                        scope.text("related_ground_pin"), function=scope.text("function", required=False),
                        **{attribute: scope.number(attribute, required=False) for attribute in PIN_NUMBERS})
     result.timings = [timing(scope, inner, number, templates)
                       for number, inner in enumerate(scope.groups("timing"), start=1)]
+    result.internal_powers = [internal_power(scope, inner, number, templates)
+                              for number, inner in enumerate(scope.groups("internal_power"), start=1)]
     return result
 
 
@@ -243,18 +274,24 @@ def operating_conditions(library: Scope) -> model.OperatingConditions:
 
 
 def template(library: Scope, group: Group) -> model.TableTemplate:
+    """A template of two axes, or of one where it has neither variable_2 nor index_2."""
     name = library.name_of(group)
-    scope = Scope(library.path, group, f"lu_table_template {name}",
-                  ("variable_1", "variable_2", "index_1", "index_2"))
-    return model.TableTemplate(name, scope.text("variable_1"), scope.text("variable_2"),
-                               scope.index("index_1"), scope.index("index_2"))
+    kind = group.group_name
+    scope = Scope(library.path, group, f"{kind} {name}", ("variable_1", "variable_2", "index_1", "index_2"))
+    variable_2 = scope.text("variable_2", required=False)
+    if variable_2 is None:
+        if scope.value("index_2", required=False) is not None:
+            raise scope.error("index_2 is given without variable_2")
+        return model.TableTemplate(name, scope.text("variable_1"), "", scope.index("index_1"), [], kind)
+    return model.TableTemplate(name, scope.text("variable_1"), variable_2, scope.index("index_1"),
+                               scope.index("index_2"), kind)
 
 
 def library_of(path: str, group: Group) -> model.Library:
     if group.group_name != "library" or len(group.args) != 1:
         raise LibertyError(f"{path}: {group.group_name}: the top group is not a library with one name")
     scope = Scope(path, group, f"library {group.args[0]}", LIBRARY_ATTRIBUTES,
-                  ("operating_conditions", "lu_table_template", "cell"))
+                  ("operating_conditions", *TEMPLATE_KINDS, "cell"))
 
     # Read the header
     conditions = operating_conditions(scope)
@@ -288,9 +325,9 @@ def library_of(path: str, group: Group) -> model.Library:
         voltage_map=voltage_map,
         delay_model=scope.text("delay_model"))
 
-    # Read templates before the cells whose tables name them
-    library.templates = [template(scope, inner) for inner in scope.groups("lu_table_template")]
-    scope.unique("lu_table_template", [found.name for found in library.templates])
+    # Read templates of both kinds in file order, before the cells whose tables name them
+    library.templates = [template(scope, inner) for inner in group.groups if inner.group_name in TEMPLATE_KINDS]
+    scope.unique("table template", [found.name for found in library.templates])
     templates = {found.name: found for found in library.templates}
     library.cells = [cell(scope, inner, templates) for inner in scope.groups("cell")]
     scope.unique("cell", [found.name for found in library.cells])

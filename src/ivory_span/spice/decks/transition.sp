@@ -14,7 +14,7 @@
 
 * switching input, rising then falling, and side inputs at the side state. The control
 * loop alters the load and the ramp's corners at every point and never resets.
-vswitch @pin@ 0 pwl(0 0 @t_start@ 0 @ramp_end@ @vdd@ @fall_start@ @vdd@ @fall_end@ 0)
+vswitch @pin@ 0 dc 0 pwl(0 0 @t_start@ 0 @ramp_end@ @vdd@ @fall_start@ @vdd@ @fall_end@ 0)
 @side_inputs@
 
 xdut @connections@ @cell@
@@ -40,6 +40,19 @@ let pwl_corners = vector(10) * 0
 let pwl_corners[2] = @t_start@
 let pwl_corners[5] = @vdd@
 let pwl_corners[7] = @vdd@
+
+* Supply currents of the DC states after the first and the second edge, for the settle
+* test of the supply current. An op takes the switching input's dc value, which is set
+* back to the ramp's start before the first transient.
+@leakage_vectors@
+alter vswitch dc = @vdd@
+op
+@leakage1@
+destroy all
+alter vswitch dc = 0
+op
+@leakage2@
+destroy all
 @points@
 quit
 .endc

@@ -9,8 +9,8 @@ let pwl_corners[4] = @t_start@ + @ramp_rise@
 let t_step = (pwl_corners[4] + 2 * win + @ramp_fall@) / 500
 
 * Each attempt runs the point with twice the window of the one before, at the step
-* of the first; only an attempt whose output reached its rail before the second
-* edge and at the end is measured.
+* of the first. Only an attempt whose output reached its rail before the second edge
+* and at the end, with the supply current back at leakage there, is measured.
 repeat @attempts@
   let t_edge2 = pwl_corners[4] + win
   let t_fall_end = t_edge2 + @ramp_fall@
@@ -23,8 +23,10 @@ repeat @attempts@
   meas tran settled1 find v(@output@) at=$&t_before2
   let t_end = const.t_stop * 0.9999
   meas tran settled2 find v(@output@) at=$&t_end
+@supply_measures@
+@supply_settle@
   echo "attempt @index@ @attempt_report@"
-  if abs(settled1 - @rail1@) <= @tolerance@ & abs(settled2 - @rail2@) <= @tolerance@
+  if abs(settled1 - @rail1@) <= @tolerance@ & abs(settled2 - @rail2@) <= @tolerance@ & supply_settled = 1
     meas tran delay1 trig v(@pin@) val=@input_rise_v@ rise=1 targ v(@output@) val=@output1_v@ @edge1@=1
     meas tran transition1 trig v(@output@) val=@slew1_from_v@ @edge1@=1 targ v(@output@) val=@slew1_to_v@ @edge1@=1
     meas tran delay2 trig v(@pin@) val=@input_fall_v@ fall=1 targ v(@output@) val=@output2_v@ @edge2@=1

@@ -1,0 +1,142 @@
+# Supply charge, energy and the settle test of the supply current
+
+from dataclasses import dataclass
+
+from .. import kits
+from ..spice.deck import number
+
+# A point counts only when the supply power, averaged over the last TAIL_SHARE of each
+# interval, is back at the DC leakage of the state after the edge: its excess, carried over
+# the whole interval, must be within SETTLE_SHARE of the edge's internal energy, or within
+# SETTLE_JOULES where the edge draws almost nothing. 1e-19 J is less than a ten-thousandth of
+# the C*V^2 of the smallest load index of either kit (0.5 fF at 1.8 V, 1 fF at 1.2 V).
+#
+# The current is averaged, not sampled with find at=, because a sample carries the
+# integration's step-to-step ripple: sky130_fd_sc_hd__inv_1 at tt_025C_1v80 gave samples of
+# -280 to +200 nW against a leakage of 6 pW, while the average over the tail was within
+# 0.1 nW of it.
+SETTLE_SHARE = 0.01
+SETTLE_JOULES = 1e-19
+TAIL_SHARE = 0.1
+EDGES = (1, 2)
+
+
+def supplied_pins(kit: str, vdd: float) -> dict[str, float]:
+    """The pg pins that deliver energy, with their voltages. A grounded pin delivers none."""
+    voltages = {pin: kits.supply_of(kit, pin, vdd) for pin in kits.PG_PINS[kit]}
+    return {pin: volts for pin, volts in voltages.items() if volts != 0.0}
+
+
+def charge_name(edge: int, pin: str) -> str:
+    """The integral of the pin's source current over an edge's interval, in coulombs."""
+    return f"supply_charge{edge}_{pin.lower()}"
+
+
+def tail_name(edge: int, pin: str) -> str:
+    """The pin's source current averaged over the last TAIL_SHARE of the interval, in amperes."""
+    return f"supply_tail{edge}_{pin.lower()}"
+
+
+def leakage_name(edge: int, pin: str) -> str:
+    """The pin's source current in the DC state after an edge, in amperes."""
+    return f"supply_leakage{edge}_{pin.lower()}"
+
+
+def length_name(edge: int) -> str:
+    return f"interval{edge}"
+
+
+def reported(kit: str, vdd: float) -> dict[str, str]:
+    """The echo fields of the supply energy and its settle test, with the ngspice value of
+    each. The DC currents live in the const plot, the others in the transient's plot."""
+    names = {length_name(edge): f"$&{length_name(edge)}" for edge in EDGES}
+    for edge in EDGES:
+        for pin in supplied_pins(kit, vdd):
+            names[charge_name(edge, pin)] = f"$&{charge_name(edge, pin)}"
+            names[tail_name(edge, pin)] = f"$&{tail_name(edge, pin)}"
+            names[leakage_name(edge, pin)] = f"$&const.{leakage_name(edge, pin)}"
+    return names
+
+
+def power_expression(kit: str, vdd: float, name) -> str:
+    """An ngspice expression of the power delivered by every supplied pin, from the vector
+    that name(pin) gives for each. ngspice's source current flows into the positive node,
+    so delivered power is minus V times it."""
+    terms = [f"{number(volts)} * {name(pin)}" for pin, volts in supplied_pins(kit, vdd).items()]
+    return f"-({' + '.join(terms)})"
+
+
+def leakage_vectors(kit: str, vdd: float) -> str:
+    """Control lines that make the DC current vectors in the const plot before any analysis."""
+    return "\n".join(f"let {leakage_name(edge, pin)} = 0" for edge in EDGES for pin in supplied_pins(kit, vdd))
+
+
+def leakage_lines(kit: str, vdd: float, edge: int) -> str:
+    """Control lines that keep each supplied pin's DC current in the const plot, after an op."""
+    return "\n".join(f"let const.{leakage_name(edge, pin)} = i(v{pin})" for pin in supplied_pins(kit, vdd))
+
+
+def measure_lines(kit: str, vdd: float, start: str, indent: str) -> str:
+    """Control lines that integrate every supplied pin's current over each interval and
+    average it over the interval's tail. The interval of the first edge runs from start to
+    t_before2, that of the second from t_edge2 to t_stop, as the input's charge1 and
+    charge2 do. An average over a simulated span cannot fail, as find at= cannot."""
+    lines = [f"let {length_name(1)} = t_before2 - {start}",
+             f"let {length_name(2)} = const.t_stop - const.t_edge2",
+             f"let tail1 = t_before2 - {TAIL_SHARE} * {length_name(1)}",
+             f"let tail2 = const.t_stop - {TAIL_SHARE} * {length_name(2)}"]
+    bounds = {1: (start, "$&t_before2"), 2: ("$&const.t_edge2", "$&const.t_stop")}
+    for edge in EDGES:
+        begin, stop = bounds[edge]
+        for pin in supplied_pins(kit, vdd):
+            lines.append(f"meas tran {charge_name(edge, pin)} integ i(v{pin}) from={begin} to={stop}")
+            lines.append(f"meas tran {tail_name(edge, pin)} avg i(v{pin}) from=$&tail{edge} to={stop}")
+    return "\n".join(indent + line for line in lines)
+
+
+def settle_lines(kit: str, vdd: float, load_energy: tuple[str, str], indent: str) -> str:
+    """Control lines that set supply_settled to 1 when the supply current is back at
+    leakage at the end of both intervals, as settled_at_leakage judges it. load_energy
+    holds an ngspice expression of each edge's load energy."""
+    lines = ["let supply_settled = 1"]
+    for edge, load in zip(EDGES, load_energy):
+        energy = power_expression(kit, vdd, lambda pin: charge_name(edge, pin))
+        tail = power_expression(kit, vdd, lambda pin: tail_name(edge, pin))
+        leakage = power_expression(kit, vdd, lambda pin: f"const.{leakage_name(edge, pin)}")
+        internal = f"{energy} - {load} - {leakage} * {length_name(edge)}"
+        lines += [f"let excess{edge} = abs({tail} - {leakage}) * {length_name(edge)}",
+                  f"if excess{edge} > max({SETTLE_SHARE} * abs({internal}), {SETTLE_JOULES})",
+                  "  let supply_settled = 0",
+                  "end"]
+    return "\n".join(indent + line for line in lines)
+
+
+@dataclass(frozen=True)
+class Edge:
+    """What the supplies did over one edge's interval, in SI units."""
+    energy: float       # delivered by every supplied pin
+    tail_power: float   # averaged over the interval's tail
+    leakage: float      # DC power of the state after the edge
+    length: float       # seconds
+
+    def internal(self, load_energy: float) -> float:
+        """Supply energy less the load's energy and the leakage of the settled state."""
+        return self.energy - load_energy - self.leakage * self.length
+
+
+def edge_of(report: dict[str, float | None], kit: str, vdd: float, edge: int) -> Edge | None:
+    """One edge's supply figures from a report, or None where one is missing."""
+    pins = supplied_pins(kit, vdd)
+    names = [length_name(edge)] + [name(edge, pin) for pin in pins for name in (charge_name, tail_name, leakage_name)]
+    if any(report.get(name) is None for name in names):
+        return None
+    return Edge(energy=-sum(volts * report[charge_name(edge, pin)] for pin, volts in pins.items()),
+                tail_power=-sum(volts * report[tail_name(edge, pin)] for pin, volts in pins.items()),
+                leakage=-sum(volts * report[leakage_name(edge, pin)] for pin, volts in pins.items()),
+                length=report[length_name(edge)])
+
+
+def settled_at_leakage(edge: Edge, load_energy: float) -> bool:
+    """Whether the supply current was back at leakage at the end of the interval."""
+    excess = abs(edge.tail_power - edge.leakage) * edge.length
+    return excess <= max(SETTLE_SHARE * abs(edge.internal(load_energy)), SETTLE_JOULES)
