@@ -4,7 +4,7 @@ import pytest
 
 from ivory_span import kits
 from ivory_span.characterise import logic, timing
-from ivory_span.characterise.arc import ArcRefinement
+from ivory_span.characterise.arc import ArcError, ArcRefinement, default_value, mean
 from ivory_span.characterise.run import Usage, table_points
 from ivory_span.characterise.setting import Setting
 from ivory_span.characterise.timing import Measured
@@ -30,7 +30,8 @@ def a21oi_b1_arc():
 
 
 def measured(delay, span):
-    tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": 1.0, "fall_transition": 1.0}
+    tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": 1.0, "fall_transition": 1.0,
+              "rise_power": 0.004, "fall_power": -0.001}
     return Measured(tables, 2.0, 2.1, 2e-9, span)
 
 
@@ -100,11 +101,57 @@ def test_every_side_state_of_a_unate_arc_gets_a_conditional_arc(setting):
     assert result.default.tables["cell_rise"] == [[7.0, 7.0], [7.0, 7.0]]
 
 
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_default_power_group_holds_the_mean_of_its_states(setting, order):
+    # Three states of unequal energy, the greatest delay in the state of least energy
+    facts, arc = a21oi_b1_arc()
+    energies = [(0.004, -0.002), (0.010, 0.001), (0.007, -0.005)]
+    delays = [9.0, 5.0, 6.0]
+    if order == "reversed":
+        energies, delays = energies[::-1], delays[::-1]
+    refinement = ArcRefinement(setting, facts, arc, TableGrid((10.0, 100.0), (1.0, 8.0)))
+    decks = []
+    for (rise_power, fall_power), delay, request in zip(energies, delays, refinement.requests()):
+        tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": 1.0, "fall_transition": 1.0,
+                  "rise_power": rise_power, "fall_power": fall_power}
+        decks.append([Measured(tables, 2.0, 2.1, 2e-9, 1e-10) for _ in request.points])
+    refinement.take(decks)
+    result = refinement.result()
+
+    # The default's energies are the mean of the states' (0.007 and -0.002 pJ), its delay the greatest
+    for name in ("rise_power", "fall_power"):
+        states_mean = [[sum(tables.tables[name][i][j] for _, tables in result.conditional) / 3 for j in range(2)]
+                       for i in range(2)]
+        print(f"{order} {name}: default {result.default.tables[name]}, mean of the states {states_mean}")
+        for row, expected in zip(result.default.tables[name], states_mean):
+            assert row == pytest.approx(expected)
+    assert result.default.tables["rise_power"][0][0] == pytest.approx(0.007)
+    assert result.default.tables["fall_power"][1][1] == pytest.approx(-0.002)
+    assert result.default.tables["cell_rise"][0][0] == 9.0
+
+
+def test_mean_takes_every_state_and_fails_on_a_missing_one():
+    facts, arc = a21oi_b1_arc()
+    first, second, third = arc.states
+    per_state = {first: measured(1.0, 1e-10), second: measured(2.0, 1e-10)}
+    per_state[first].tables["rise_power"] = 0.003
+    per_state[second].tables["rise_power"] = 0.009
+    assert mean(per_state, (first, second), "rise_power") == pytest.approx(0.006)
+    assert mean(per_state, (second, first), "rise_power") == pytest.approx(0.006)
+    assert default_value(per_state, (first, second), "rise_power") == pytest.approx(0.006)
+    assert default_value(per_state, (first, second), "cell_rise") == 2.0
+    with pytest.raises(ArcError, match=third.when):
+        mean(per_state, arc.states, "rise_power")
+    with pytest.raises(ArcError, match="no side state"):
+        mean(per_state, (), "fall_power")
+
+
 def crossing(point, rising: bool):
     """A delay linear in slew, rising or falling, so two states cross at 55."""
     slew = point.slew
     delay = slew if rising else 110.0 - slew
-    tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": 1.0, "fall_transition": 1.0}
+    tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": 1.0, "fall_transition": 1.0,
+              "rise_power": 0.004, "fall_power": -0.001}
     return Measured(tables, 2.0, 2.1, 2e-9, 1e-10)
 
 

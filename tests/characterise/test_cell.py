@@ -8,11 +8,13 @@ from ivory_span.characterise import logic
 from ivory_span.characterise.arc import ArcResult, ArcTables
 from ivory_span.characterise.cell import CellResult, cell_group, summary, templates
 from ivory_span.characterise.heldout import HeldOut
+from ivory_span.characterise.input_power import InputPower
 from ivory_span.characterise.library import library_group
 from ivory_span.liberty import writer
 from ivory_span.liberty.header import read_header
 from ivory_span.liberty.merge import merge
-from ivory_span.liberty.model import TIMING_TABLES
+from ivory_span.liberty.model import POWER_TABLES, TIMING_TABLES
+from ivory_span.liberty.reader import read_library
 
 CORNER, TEMP, VDD = "typ", 25.0, 1.2
 
@@ -25,7 +27,7 @@ def header():
 
 def tables(offset):
     values = {name: [[offset + 0.01 * n, offset + 0.02 * n], [offset + 0.03 * n, offset + 0.05 * n]]
-              for n, name in enumerate(TIMING_TABLES, start=1)}
+              for n, name in enumerate(TIMING_TABLES + POWER_TABLES, start=1)}
     return ArcTables([0.0186, 0.0966], [0.001, 0.0065], values)
 
 
@@ -38,6 +40,11 @@ def cell_result(name, inputs, rule, area):
         found = ArcResult(arc, tables(0.02 * n), [], 0.0021, 0.0019, 1, None, [])
         found.heldout = [HeldOut("default/cell_rise", (0.05, 0.003), 0.1, 0.1001)]
         result.arcs[("Y", arc.related_pin)] = found
+    for n, pin in enumerate(inputs):
+        for state in logic.quiet_states(inputs, pin, {"Y": table}):
+            result.input_powers.append(InputPower(pin, state, [0.0186, 0.0966, 0.174],
+                                                  {"rise_power": [-0.003 - n, -0.002, -0.001],
+                                                   "fall_power": [0.004 + n, 0.0035, 0.003]}))
     return result
 
 
@@ -79,6 +86,44 @@ def test_merged_text_is_liberty(fragments):
     rise = timings[0].get_groups("cell_rise")[0]
     assert rise.get_array("values").tolist() == [[0.01, 0.02], [0.03, 0.05]]
     assert rise.get_array("index_1").tolist() == [[0.0186, 0.0966]]
+
+    # Read the power groups back, an arc's on the output and a quiet state's on the input
+    powers = output.get_groups("internal_power")
+    assert [str(power["related_pin"]).strip('"') for power in powers] == ["A", "B"]
+    assert powers[0].get_groups("fall_power")[0].get_array("values").tolist() == [[0.06, 0.12], [0.18, 0.3]]
+    assert "power_lut_template (power_template_2x2)" in merged
+    assert "power_lut_template (power_template_3)" in merged
+    inputs = {str(pin.args[0]): pin for pin in cells["sg13g2_nand2_1"].get_groups("pin")}
+    quiet = inputs["A"].get_groups("internal_power")
+    assert len(quiet) == 1 and str(quiet[0]["when"]).strip('"') == "!B"
+    assert quiet[0].get_groups("rise_power")[0].get_array("values").tolist() == [[-0.003, -0.002, -0.001]]
+
+
+def test_power_groups_survive_the_merge(fragments, tmp_path):
+    merged_path = tmp_path / "merged.lib"
+    merged_path.write_text(writer.library_text(merge(fragments)))
+    merged = read_library(merged_path)
+    for path in fragments:
+        fragment = read_library(path)
+        for cell in fragment.cells:
+            for pin in cell.pins:
+                print(f"{cell.name} {pin.name}: {len(pin.internal_powers)} internal_power groups")
+                assert merged.cell(cell.name).pin(pin.name).internal_powers == pin.internal_powers
+
+    # The inverter's input switches its output in every state, so it has no group of its own
+    assert merged.cell("sg13g2_inv_1").pin("A").internal_powers == []
+    assert len(merged.cell("sg13g2_nand2_1").pin("Y").internal_powers) == 2
+
+
+def test_header_carries_the_power_units(header, tmp_path):
+    # Internal power is in capacitive_load_unit * voltage_unit^2, 1 pF * (1 V)^2 = 1 pJ here
+    path = write_fragment(tmp_path, NAND2, header)
+    text = path.read_text()
+    assert 'leakage_power_unit : "1pW";' in text
+    assert "capacitive_load_unit (1, pf);" in text
+    assert 'voltage_unit : "1V";' in text
+    assert header.energy_scale == pytest.approx(1e-12)
+    assert header.to_energy_unit(3.2e-15) == pytest.approx(0.0032)
 
 
 def test_inputs_take_the_largest_capacitance(header):
@@ -123,3 +168,4 @@ def test_an_arc_without_heldout_points_cannot_be_written(header):
     result.arcs[("Y", "A")].heldout = []
     with pytest.raises(ValueError, match="no held-out error"):
         cell_group(result, header)
+

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from ivory_span import kits
-from ivory_span.characterise import logic, states, timing
+from ivory_span.characterise import logic, states, supply, timing
 from ivory_span.characterise.arc import ArcError, greatest, point_values
 from ivory_span.characterise.logic import SideState
 from ivory_span.characterise.setting import Setting
@@ -40,12 +40,32 @@ def setting(header):
     return Setting(kits.kit_files("ihp-sg13g2"), "typ", "tt", 25.0, VDD, header)
 
 
+# Supply figures of a report: 5 fF at 1.2 V, a leakage of 1 nA, internal energies of 1.2 fJ
+# for the output's rise and 0.36 fJ for its fall
+LOAD = 5e-15
+LEAKAGE_AMPERES = 1e-9
+INTERVAL = 2e-9
+INTERNAL = {"rise": 1.2e-15, "fall": 0.36e-15}
+
+
+def supply_fields(state):
+    """The supply fields of a report, the load's C*V^2 drawn on the output's rise only."""
+    fields = {"load": LOAD}
+    for number_, edge in zip(supply.EDGES, timing.output_edges(state)):
+        drawn = INTERNAL[edge] + (LOAD * VDD ** 2 if edge == "rise" else 0.0) + LEAKAGE_AMPERES * VDD * INTERVAL
+        fields |= {f"interval{number_}": INTERVAL, f"supply_charge{number_}_vdd": -drawn / VDD,
+                   f"supply_tail{number_}_vdd": -LEAKAGE_AMPERES, f"supply_leakage{number_}_vdd": -LEAKAGE_AMPERES}
+    return fields
+
+
 def report_for(state, **changes):
-    """A report whose output reached both rails, with unequal delays and transitions."""
+    """A report whose output reached both rails and whose supply current settled, with
+    unequal delays, transitions and energies."""
     rise_first = state.sense == "positive_unate"
     report = {"window": 2e-9, "delay1": 20e-12, "transition1": 30e-12, "delay2": 45e-12,
               "transition2": 66e-12, "settled1": VDD if rise_first else 0.0,
               "settled2": 0.0 if rise_first else VDD, "charge1": -2.4e-15, "charge2": 3.6e-15}
+    report |= supply_fields(state)
     report.update(changes)
     return report
 
@@ -70,6 +90,12 @@ def test_reduce_point(setting, state, rise, fall):
     # The span for the next seed is in seconds, the transition not derated: 45 + 66 ps
     assert measured.span == pytest.approx(111e-12)
 
+    # The load's 5 fF * 1.2 V^2 = 7.2 fJ and 2 ns of 1.2 nW leakage are taken off, the load
+    # only on the output's rise. The header's energy unit is 1 fF * (1 mV)^2 = 1e-21 J.
+    assert measured.tables["rise_power"] == pytest.approx(1.2e6)
+    assert measured.tables["fall_power"] == pytest.approx(0.36e6)
+    assert measured.supply_energy["rise"] == pytest.approx(1.2e-15 + 7.2e-15 + 2.4e-18)
+
 
 @pytest.mark.parametrize("state", [POSITIVE, NEGATIVE], ids=["positive", "negative"])
 @pytest.mark.parametrize("name", ["settled1", "settled2"])
@@ -87,9 +113,56 @@ def test_reduce_point_wrong_rail(setting):
     assert timing.reduce_point(report, POSITIVE, setting) is None
 
 
-@pytest.mark.parametrize("name", ["delay1", "transition2", "settled1", "charge2", "window"])
+@pytest.mark.parametrize("name", ["delay1", "transition2", "settled1", "charge2", "window", "load", "interval2",
+                                  "supply_charge1_vdd", "supply_tail2_vdd", "supply_leakage1_vdd"])
 def test_reduce_point_failed_measurement(setting, name):
     assert timing.reduce_point(report_for(NEGATIVE, **{name: None}), NEGATIVE, setting) is None
+
+
+@pytest.mark.parametrize("name", ["load", "supply_charge2_vdd", "interval1"])
+def test_reduce_point_missing_measurement(setting, name):
+    report = report_for(POSITIVE)
+    del report[name]
+    assert timing.reduce_point(report, POSITIVE, setting) is None
+
+
+@pytest.mark.parametrize("state", [POSITIVE, NEGATIVE], ids=["positive", "negative"])
+@pytest.mark.parametrize("edge", supply.EDGES)
+@pytest.mark.parametrize("share, kept", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("direction", [1, -1], ids=["above", "below"])
+def test_supply_settling(setting, state, edge, share, kept, direction):
+    # The bound is 2.5% of both edges' internal energies, 3.9e-17 J, carried over the 2 ns
+    # interval: a tail current off leakage by 3.9e-17 / (1.2 V * 2 ns) = 16.25 nA
+    bound = supply.SETTLE_SHARE * (INTERNAL["rise"] + INTERNAL["fall"])
+    assert bound == pytest.approx(3.9e-17)
+    tail = -LEAKAGE_AMPERES - direction * share * bound / (VDD * INTERVAL)
+    report = report_for(state, **{f"supply_tail{edge}_vdd": tail})
+    assert (timing.reduce_point(report, state, setting) is not None) == kept
+    assert timing.supply_settled(report, state, setting) == kept
+
+
+@pytest.mark.parametrize("share, kept", [(0.99, True), (1.01, False)])
+def test_supply_settling_floor(share, kept):
+    # A point that draws almost nothing is judged against SETTLE_JOULES
+    tail_power = 1e-9 + share * supply.SETTLE_JOULES / 2e-9
+    edges = [(supply.Edge(1e-22, tail_power, 1e-9, 2e-9), 0.0), (supply.Edge(1e-22, 1e-9, 1e-9, 2e-9), 0.0)]
+    assert supply.settled_at_leakage(edges) == kept
+    assert supply.settled_at_leakage(edges[::-1]) == kept
+
+
+def test_supply_settling_needs_both_edges():
+    edge = supply.Edge(1e-15, 1e-9, 1e-9, 2e-9)
+    assert supply.settled_at_leakage([(edge, 0.0), (edge, 0.0)])
+    assert not supply.settled_at_leakage([(edge, 0.0), (None, 0.0)])
+    assert not supply.settled_at_leakage([])
+
+
+def test_supply_edge_of_a_missing_field_is_none(setting):
+    report = report_for(POSITIVE)
+    assert supply.edge_of(report, "ihp-sg13g2", VDD, 1) is not None
+    del report["supply_tail1_vdd"]
+    assert supply.edge_of(report, "ihp-sg13g2", VDD, 1) is None
+    assert supply.edge_of(report, "ihp-sg13g2", VDD, 2) is not None
 
 
 def test_ramp_seconds(header, tmp_path):
@@ -143,9 +216,9 @@ def test_read_reports_repeated_point_fails():
         read(line, line)
 
 
-def measured(cell_rise, rise_transition, cell_fall, fall_transition):
+def measured(cell_rise, rise_transition, cell_fall, fall_transition, rise_power=0.004, fall_power=-0.001):
     tables = {"cell_rise": cell_rise, "cell_fall": cell_fall, "rise_transition": rise_transition,
-              "fall_transition": fall_transition}
+              "fall_transition": fall_transition, "rise_power": rise_power, "fall_power": fall_power}
     return Measured(tables, 2.0, 2.1, 2e-9, 1e-10)
 
 
@@ -256,31 +329,55 @@ def test_every_deck_template_is_package_data():
 def test_echo_lines_are_rendered_from_the_names(setting):
     facts, arc = nand2_setup()
     deck = timing.timing_deck(setting, facts, arc, arc.states[0], [TimingPoint(50.0, 5.0)])
-    for kind, names in (("point", timing.REPORTED), ("attempt", timing.ATTEMPTED)):
+    for kind, names in (("point", timing.point_names(setting)), ("attempt", timing.attempt_names(setting))):
         echo = [line.strip() for line in deck.splitlines() if line.strip().startswith(f'echo "{kind} 0 ')]
         assert len(echo) == 1
         print(echo[0])
         assert [token.partition("=")[0] for token in echo[0].strip('"').split()[3:]] == list(names)
 
-    # Every name but the window is a measurement of the same name
-    for name in timing.REPORTED:
-        if name != "window":
-            assert f"meas tran {name} " in deck
+    # Every name but the window is a measurement of the same name, and so is every
+    # supply charge and tail
+    measured_names = [name for name in timing.REPORTED if name != "window"]
+    measured_names += [name for name in timing.point_names(setting) if name.startswith(("supply_charge", "supply_tail"))]
+    assert len(measured_names) == 12
+    for name in measured_names:
+        assert f"meas tran {name} " in deck
 
 
-def attempt_line(index, window, settled1, settled2):
-    return f"attempt {index} window={window} settled1={settled1} settled2={settled2}"
+def test_timing_deck_settles_the_supply_current(setting):
+    facts, arc = nand2_setup()
+    deck = timing.timing_deck(setting, facts, arc, arc.states[0], [TimingPoint(50.0, 5.0)])
+
+    # Only VDD delivers energy on sg13g2, and the DC states of both edges are run first
+    assert "meas tran supply_charge1_vdd integ i(vVDD) from=1e-10 to=$&t_before2" in deck
+    assert "supply_charge1_vss" not in deck
+    assert "alter vswitch dc = 1.2\nop\nlet const.supply_leakage1_vdd = i(vVDD)" in deck
+    assert deck.index("\nop\n") < deck.index("tran $&t_step")
+
+    # The nand2's first edge is the output's fall, and the second its rise, which charges the load
+    assert arc.states[0].sense == "negative_unate"
+    assert "let internal1 = -(1.2 * supply_charge1_vdd) - (0) - (-(1.2 * const.supply_leakage1_vdd)) * interval1" in deck
+    assert "let internal2 = -(1.2 * supply_charge2_vdd) - (const.load_now * 1.44) - " in deck
+    assert "& supply_settled = 1" in deck
+
+
+def attempt_line(index, **changes):
+    values = dict(report_for(NEGATIVE), **changes)
+    return f"attempt {index} " + " ".join(f"{name}={values[name]}" for name in timing.attempt_names(SETTING))
 
 
 def point_line(index, **changes):
     values = dict(report_for(NEGATIVE), **changes)
     return f"point {index} " + " ".join(f"{name}={'' if values[name] is None else values[name]}"
-                                        for name in timing.REPORTED)
+                                        for name in timing.point_names(SETTING))
 
+
+SETTING = Setting(kits.kit_files("ihp-sg13g2"), "typ", "tt", 25.0, VDD, read_header(CASES / "derate.lib"))
 
 # NEGATIVE: the output falls to 0 after the first edge and rises to VDD after the second
-SHORT = attempt_line(0, 2e-09, 0.0, 1.1)
-SETTLED = attempt_line(0, 4e-09, 0.0, VDD)
+SHORT = attempt_line(0, window=2e-09, settled2=1.1)
+SETTLED = attempt_line(0, window=4e-09)
+UNSETTLED_SUPPLY = attempt_line(0, window=2e-09, supply_tail2_vdd=-1e-6)
 
 
 def read_deck(setting, *lines, count=1):
@@ -294,9 +391,17 @@ def test_read_points_takes_the_attempt_after_a_short_one(setting):
     assert deck.points[0].tables["cell_fall"] == pytest.approx(20.0)
 
 
+def test_read_points_retries_a_supply_current_off_leakage(setting):
+    deck = read_deck(setting, UNSETTLED_SUPPLY, SETTLED, point_line(0, window=4e-09))
+    assert deck.attempts == 2
+    assert deck.points[0].tables["rise_power"] == pytest.approx(1.2e6)
+    with pytest.raises(NgspiceError, match="supply current not back at leakage"):
+        read_deck(setting, *[UNSETTLED_SUPPLY] * 4)
+
+
 def test_read_points_keeps_the_order_of_points(setting):
-    lines = [attempt_line(1, 2e-09, 0.0, VDD), point_line(1, window=2e-09, delay1=30e-12),
-             attempt_line(0, 2e-09, 0.0, VDD), point_line(0, window=2e-09, delay1=10e-12)]
+    lines = [attempt_line(1, window=2e-09), point_line(1, window=2e-09, delay1=30e-12),
+             attempt_line(0, window=2e-09), point_line(0, window=2e-09, delay1=10e-12)]
     deck = read_deck(setting, *lines, count=2)
     assert [point.tables["cell_fall"] for point in deck.points] == pytest.approx([10.0, 30.0])
     assert deck.attempts == 2
@@ -311,11 +416,15 @@ def test_read_points_keeps_the_order_of_points(setting):
     ([SETTLED, point_line(0, window=2e-09)], "do not repeat its last attempt"),
     ([SETTLED, point_line(0, window=4e-09, delay1=None)], "measurement delay1 failed"),
     ([point_line(0, window=4e-09)], "point 0 was never run"),
-    ([SETTLED, point_line(0, window=4e-09), attempt_line(1, 2e-09, 0.0, VDD)], "point 1 reported, but the deck has 1"),
-    (["attempt 0 window=2e-09 settled1=0.0"], r"lacks \['settled2'\]"),
-    (["attempt 0 window=2e-09 settled1=x settled2=1.2"], "unparsed value 'x'"),
+    ([SETTLED, point_line(0, window=4e-09), attempt_line(1, window=2e-09)], "point 1 reported, but the deck has 1"),
+    ([SETTLED.replace(" supply_leakage2_vdd=-1e-09", "")], r"lacks \['supply_leakage2_vdd'\]"),
+    ([SETTLED.replace("supply_tail1_vdd=-1e-09", "supply_tail1_vdd=x")], "unparsed value 'x'"),
+    ([SETTLED, point_line(0, window=4e-09, supply_charge2_vdd=None)], "do not repeat its last attempt"),
+    ([SETTLED, point_line(0, window=4e-09).replace("supply_charge1_vdd=", "supply_charge1_vdd=1e-15x")],
+     "unparsed value '1e-15x"),
 ], ids=["unsettled", "stopped", "too many", "unmeasured", "settled rejected", "other window",
-        "failed measurement", "never run", "stray point", "short attempt line", "garbled attempt line"])
+        "failed measurement", "never run", "stray point", "short attempt line", "garbled attempt line",
+        "failed supply charge", "garbled supply charge"])
 def test_read_points_faults(setting, lines, message):
     with pytest.raises(NgspiceError, match=message):
         read_deck(setting, *lines)

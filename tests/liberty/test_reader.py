@@ -146,8 +146,11 @@ BROKEN = {
     "cell group": (lambda text: edited(text, "    pin (A) {", "    test_cell () {\n    }\n    pin (A) {"),
                    f"{CELL}: unknown group test_cell"),
     "pin group": (lambda text: edited(text, "      timing () {",
-                                      "      internal_power () {\n      }\n      timing () {"),
-                  f"{PIN}: unknown group internal_power"),
+                                      "      receiver_capacitance () {\n      }\n      timing () {"),
+                  f"{PIN}: unknown group receiver_capacitance"),
+    "internal_power without rise_power": (
+        lambda text: edited(text, "      timing () {", "      internal_power () {\n      }\n      timing () {"),
+        f"{PIN} internal_power 1: rise_power is missing"),
     "timing group": (lambda text: edited(text, "        cell_rise (", "        rise_constraint (x) {\n"
                                          "        }\n        cell_rise ("),
                      f"{TIMING}: unknown group rise_constraint"),
@@ -159,7 +162,7 @@ BROKEN = {
     "operating_conditions missing": (lambda text: without(text, r"  operating_conditions \(.*?\n  }\n"),
                                      f"{LIBRARY}: holds 0 operating_conditions groups, not one"),
     "variable_2 missing": (lambda text: without(text, "    variable_2 : total_output_net_capacitance;\n"),
-                           "lu_table_template delay_template_9x10: variable_2 is missing"),
+                           "lu_table_template delay_template_9x10: index_2 is given without variable_2"),
     "area missing": (lambda text: without(text, "    area : 5.4432;\n"), f"{CELL}: area is missing"),
     "area given twice": (lambda text: edited(text, "    area : 5.4432;", "    area : 5.4432;\n    area : 5.4432;"),
                          f"{CELL}: area is given 2 times"),

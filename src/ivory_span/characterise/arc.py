@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from .. import kits
 from ..liberty.header import TableGrid
-from ..liberty.model import TIMING_TABLES
+from ..liberty.model import POWER_TABLES, TIMING_TABLES
 from ..spice.ngspice import NgspiceError
 from . import grid, heldout, timing
 from .heldout import HeldOut
@@ -19,7 +19,7 @@ MAX_POINTS = 13
 
 @dataclass
 class ArcTables:
-    """Tables of one arc on one grid, keyed by table name."""
+    """Timing and power tables of one arc on one grid, keyed by table name."""
     index_1: list[float]
     index_2: list[float]
     tables: dict[str, list[list[float]]]
@@ -51,16 +51,34 @@ class ArcError(ValueError):
     pass
 
 
-def greatest(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> float:
-    """The greatest value of one table over the side states of an arc. A default arc
-    holds it at every point, so its delay and its transition can come from different
-    states."""
+def state_values(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> list[float]:
+    """One table's value at one point for every side state of an arc."""
     if not states:
         raise ArcError("no side state to choose from")
     missing = [state.when or "(no side input)" for state in states if state not in per_state]
     if missing:
         raise ArcError(f"no {name} measured for side state {', '.join(missing)}")
-    return max(per_state[state].tables[name] for state in states)
+    return [per_state[state].tables[name] for state in states]
+
+
+def greatest(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> float:
+    """The greatest value of one table over the side states of an arc. A default arc
+    holds it at every point, so its delay and its transition can come from different
+    states."""
+    return max(state_values(per_state, states, name))
+
+
+def mean(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> float:
+    """The mean of one power table over the side states of an arc. A default
+    internal_power group holds it, because OpenSTA's report_power gives every group
+    of a related pin equal weight whatever its when."""
+    found = state_values(per_state, states, name)
+    return sum(found) / len(found)
+
+
+def default_value(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> float:
+    """The default arc's value of a table: the mean of a power table, else the greatest."""
+    return (mean if name in POWER_TABLES else greatest)(per_state, states, name)
 
 
 def point_values(per_state: dict[SideState, Measured], states: tuple[SideState, ...]) -> dict[str, float]:
@@ -152,11 +170,12 @@ class ArcRefinement:
 
         def tables_of(pick) -> ArcTables:
             return ArcTables(index_1, index_2, {
-                name: [[pick(measured[(x, y)], name) for y in index_2] for x in index_1] for name in TIMING_TABLES})
+                name: [[pick(measured[(x, y)], name) for y in index_2] for x in index_1]
+                for name in TIMING_TABLES + POWER_TABLES})
 
         # A default arc, and a conditional arc a side state where there are several
         states = self.arc.states
-        default = tables_of(lambda per_state, name: greatest(per_state, states, name))
+        default = tables_of(lambda per_state, name: default_value(per_state, states, name))
         conditional = []
         if len(states) > 1:
             for state in states:

@@ -7,6 +7,7 @@ from ..liberty import model
 from ..liberty.header import Header
 from . import heldout, logic
 from .arc import ArcResult, ArcTables
+from .input_power import InputPower
 
 
 @dataclass
@@ -15,6 +16,7 @@ class CellResult:
     functions: dict[str, str]
     leakage: dict[logic.Vector, float]          # watts
     arcs: dict[tuple[str, str], ArcResult] = field(default_factory=dict)   # (output, related_pin)
+    input_powers: list[InputPower] = field(default_factory=list)
 
 
 def heldout_bound(header: Header) -> tuple[float, float]:
@@ -33,7 +35,10 @@ def table_size(tables: ArcTables) -> tuple[int, int]:
 
 def templates(result: CellResult) -> list[model.TableTemplate]:
     sizes = sorted({table_size(found.default) for found in result.arcs.values()})
-    return [model.delay_template(rows, columns) for rows, columns in sizes]
+    lengths = sorted({len(found.index_1) for found in result.input_powers})
+    return ([model.delay_template(rows, columns) for rows, columns in sizes]
+            + [model.power_template(rows, columns) for rows, columns in sizes]
+            + [model.power_template(rows) for rows in lengths])
 
 
 def timing_group(related_pin: str, sense: str, tables: ArcTables, when: str = "",
@@ -42,6 +47,21 @@ def timing_group(related_pin: str, sense: str, tables: ArcTables, when: str = ""
     return model.Timing(related_pin, sense, {
         name: model.Table(template, list(tables.index_1), list(tables.index_2), tables.tables[name])
         for name in model.TIMING_TABLES}, when=when, sdf_cond=sdf_cond)
+
+
+def output_power(related_pin: str, tables: ArcTables, when: str = "") -> model.InternalPower:
+    template = model.power_template(*table_size(tables)).name
+    return model.InternalPower({
+        name: model.Table(template, list(tables.index_1), list(tables.index_2), tables.tables[name])
+        for name in model.POWER_TABLES}, related_pin=related_pin, when=when)
+
+
+def input_power_group(found: InputPower) -> model.InternalPower:
+    """An input pin's group, whose when holds the side state, so that an input transition
+    is counted here only where no output switches and its energy is in no arc's tables."""
+    template = model.power_template(len(found.index_1)).name
+    return model.InternalPower({name: model.Table(template, list(found.index_1), [], [list(found.tables[name])])
+                                for name in model.POWER_TABLES}, when=found.state.when)
 
 
 def cell_group(result: CellResult, header: Header) -> model.Cell:
@@ -61,11 +81,14 @@ def cell_group(result: CellResult, header: Header) -> model.Cell:
             raise ValueError(f"{facts.name}: input {pin} has no arc, so no capacitance was measured")
         rise = max(found.rise_capacitance for found in arcs)
         fall = max(found.fall_capacitance for found in arcs)
-        cell.pins.append(model.Pin(pin, "input", power, ground, capacitance=(rise + fall) / 2,
-                                   rise_capacitance=rise, fall_capacitance=fall,
-                                   max_transition=min(found.default.index_1[-1] for found in arcs)))
+        input_pin = model.Pin(pin, "input", power, ground, capacitance=(rise + fall) / 2,
+                              rise_capacitance=rise, fall_capacitance=fall,
+                              max_transition=min(found.default.index_1[-1] for found in arcs))
+        input_pin.internal_powers = [input_power_group(found) for found in result.input_powers if found.pin == pin]
+        cell.pins.append(input_pin)
 
-    # Output pins hold the timing groups, a default one an arc and one a side state of an arc with several
+    # Output pins hold the timing and internal_power groups, a default one an arc and one a
+    # side state of an arc with several
     for output in facts.outputs:
         arcs = [found for (out, _), found in result.arcs.items() if out == output]
         pin = model.Pin(output, "output", power, ground, function=result.functions[output])
@@ -75,9 +98,11 @@ def cell_group(result: CellResult, header: Header) -> model.Cell:
             if not written(found, header):
                 continue
             pin.timings.append(timing_group(found.arc.related_pin, found.arc.timing_sense, found.default))
+            pin.internal_powers.append(output_power(found.arc.related_pin, found.default))
             for state, tables in found.conditional:
                 pin.timings.append(timing_group(found.arc.related_pin, state.sense, tables,
                                                 state.when, state.sdf_cond))
+                pin.internal_powers.append(output_power(found.arc.related_pin, tables, state.when))
         cell.pins.append(pin)
     return cell
 

@@ -109,3 +109,28 @@ def arcs(inputs: list[str], output: str, table: dict[Vector, int], label: str = 
 
 def state_when(inputs: list[str], vector: Vector) -> str:
     return "&".join(name if value else f"!{name}" for name, value in zip(inputs, vector))
+
+
+def quiet_states(inputs: list[str], pin: str, tables: dict[str, dict[Vector, int]],
+                 label: str = "") -> tuple[SideState, ...]:
+    """The side states in which a transition of pin switches no output. Their sense is
+    empty, because no output follows the pin there."""
+    for table in tables.values():
+        check_table(inputs, table, label)
+    position = inputs.index(pin)
+    others = [name for name in inputs if name != pin]
+    found = []
+    for side in product((0, 1), repeat=len(others)):
+        low = tuple(side[:position]) + (0,) + tuple(side[position:])
+        high = tuple(side[:position]) + (1,) + tuple(side[position:])
+        if all(table[low] == table[high] for table in tables.values()):
+            found.append(SideState(tuple(zip(others, side)), ""))
+    return tuple(found)
+
+
+def output_levels(inputs: list[str], pin: str, state: SideState,
+                  tables: dict[str, dict[Vector, int]]) -> dict[str, int]:
+    """The level of every output with pin low and the other inputs at the side state."""
+    levels = dict(state.levels) | {pin: 0}
+    vector = tuple(levels[name] for name in inputs)
+    return {output: table[vector] for output, table in tables.items()}

@@ -12,7 +12,7 @@ from ..liberty import writer
 from ..liberty.header import HeaderError, read_grids
 from ..spice import cache
 from ..spec import Corner, Kit
-from . import heldout, logic, timing
+from . import heldout, input_power, logic, timing
 from .arc import ArcRefinement, ArcResult, check_capacitance
 from .cell import CellResult, cell_group, summary, templates
 from .library import library_group
@@ -88,6 +88,42 @@ def refine_arcs(setting: Setting, refinements: list[ArcRefinement], workers: int
     return [results[refinement] for refinement in refinements]
 
 
+def quiet_requests(result: CellResult, tables: dict[str, dict[logic.Vector, int]],
+                   header) -> list[input_power.QuietRequest]:
+    """A deck for every input pin and side state in which the pin switches no output, at
+    the slews of the pin's arcs and with each output at its least load."""
+    facts = result.facts
+    inputs = list(facts.inputs)
+    loads = {output: header.farads(min(found.default.index_2[0] for (out, _), found in result.arcs.items()
+                                       if out == output))
+             for output in facts.outputs if any(out == output for out, _ in result.arcs)}
+    requests = []
+    for pin in inputs:
+        arcs = [found for (_, related), found in result.arcs.items() if related == pin]
+        slews = tuple(sorted({slew for found in arcs for slew in found.default.index_1}))
+        for state in logic.quiet_states(inputs, pin, tables, facts.name):
+            levels = logic.output_levels(inputs, pin, state, tables)
+            outputs = tuple((output, levels[output], loads[output]) for output in facts.outputs if output in loads)
+            requests.append(input_power.QuietRequest(pin, state, slews, outputs))
+    return requests
+
+
+def measure_input_powers(setting: Setting, results: dict[str, CellResult], truth: dict, workers: int,
+                         cache_folder: Path, runs: Path, usage: Usage) -> None:
+    """Adds the internal power of every input pin in every side state that switches no
+    output, a deck each, the longest first."""
+    requests = [(name, request) for name, result in results.items()
+                for request in quiet_requests(result, truth[name], setting.header)]
+    order = sorted(range(len(requests)), key=lambda index: -len(requests[index][1].index_1))
+    outcomes = dict(zip(order, Parallel(n_jobs=workers, backend="loky")(
+        delayed(input_power.measure)(setting, results[requests[index][0]].facts, requests[index][1],
+                                     cache_folder, runs) for index in order)))
+    for index, (name, request) in enumerate(requests):
+        points, attempts = outcomes[index].value
+        usage.add(outcomes[index], len(request.index_1), attempts)
+        results[name].input_powers.append(input_power.input_power(request, points))
+
+
 def table_points(result: ArcResult) -> int:
     """The points of an arc that reach its tables, a side state each."""
     return len(result.default.index_1) * len(result.default.index_2) * len(result.arc.states)
@@ -115,9 +151,11 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
     for outcome in outcomes:
         usage.add(outcome)
     results = {}
+    truth = {}
     tasks = []
     for name, outcome in zip(names, outcomes):
         found = outcome.value
+        truth[name] = found.tables
         outputs = facts[name].outputs
         inputs = list(facts[name].inputs)
         functions = {output: logic.function(inputs, found.tables[output], name) for output in outputs}
@@ -136,6 +174,9 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
     refined = refine_arcs(setting, refinements, workers, cache_folder, runs, usage)
     for (name, arc, _), found in zip(tasks, refined):
         results[name].arcs[(arc.output, arc.related_pin)] = found
+
+    # Measure the input pins where they switch no output
+    measure_input_powers(setting, results, truth, workers, cache_folder, runs, usage)
     tabled = sum(table_points(found) for found in refined)
     print(f"ngspice: {usage.decks} decks ({usage.cached} from the cache), {usage.points} points in "
           f"{usage.transients} transients, {tabled} table points, {usage.cpu:.1f} CPU s, "

@@ -7,15 +7,25 @@ from ..spice.deck import number
 
 # A point counts only when the supply power, averaged over the last TAIL_SHARE of each
 # interval, is back at the DC leakage of the state after the edge: its excess, carried over
-# the whole interval, must be within SETTLE_SHARE of the edge's internal energy, or within
-# SETTLE_JOULES where the edge draws almost nothing. 1e-19 J is less than a ten-thousandth of
-# the C*V^2 of the smallest load index of either kit (0.5 fF at 1.8 V, 1 fF at 1.2 V).
+# the whole interval, must be within SETTLE_SHARE of the point's internal energy, or within
+# SETTLE_JOULES where the point draws almost nothing. The excess is about what one doubling
+# of the window would add. The share is taken of both edges' magnitudes together, because
+# one edge can return to the supply nearly what the other draws: sky130_fd_sc_hd__nand2_1
+# with A rising and B low gave -3.2 fJ, and A falling +3.8 fJ. 1e-19 J is less than a
+# ten-thousandth of the C*V^2 of the smallest load index of either kit (0.5 fF at 1.8 V,
+# 1 fF at 1.2 V).
+#
+# SETTLE_SHARE is half the 5% bound of the tables, as in refinement. A node that an NMOS
+# charges towards VDD less its threshold draws a subthreshold current that falls as 1/t, so
+# its excess stays level as the window doubles: sg13g2_nand2_1 with A rising and B low at
+# typ_1p20V_25C stayed at 1.0% to 1.4% of both edges from 2 ns to 100 ns, and a 1% share
+# failed it at every window.
 #
 # The current is averaged, not sampled with find at=, because a sample carries the
 # integration's step-to-step ripple: sky130_fd_sc_hd__inv_1 at tt_025C_1v80 gave samples of
 # -280 to +200 nW against a leakage of 6 pW, while the average over the tail was within
 # 0.1 nW of it.
-SETTLE_SHARE = 0.01
+SETTLE_SHARE = 0.025
 SETTLE_JOULES = 1e-19
 TAIL_SHARE = 0.1
 EDGES = (1, 2)
@@ -98,16 +108,18 @@ def settle_lines(kit: str, vdd: float, load_energy: tuple[str, str], indent: str
     """Control lines that set supply_settled to 1 when the supply current is back at
     leakage at the end of both intervals, as settled_at_leakage judges it. load_energy
     holds an ngspice expression of each edge's load energy."""
-    lines = ["let supply_settled = 1"]
+    lines = []
     for edge, load in zip(EDGES, load_energy):
         energy = power_expression(kit, vdd, lambda pin: charge_name(edge, pin))
         tail = power_expression(kit, vdd, lambda pin: tail_name(edge, pin))
         leakage = power_expression(kit, vdd, lambda pin: f"const.{leakage_name(edge, pin)}")
-        internal = f"{energy} - {load} - {leakage} * {length_name(edge)}"
-        lines += [f"let excess{edge} = abs({tail} - {leakage}) * {length_name(edge)}",
-                  f"if excess{edge} > max({SETTLE_SHARE} * abs({internal}), {SETTLE_JOULES})",
-                  "  let supply_settled = 0",
-                  "end"]
+        lines += [f"let internal{edge} = {energy} - ({load}) - ({leakage}) * {length_name(edge)}",
+                  f"let excess{edge} = abs({tail} - ({leakage})) * {length_name(edge)}"]
+    bound = f"max({SETTLE_SHARE} * (abs(internal1) + abs(internal2)), {SETTLE_JOULES})"
+    lines += ["let supply_settled = 1",
+              f"if excess1 > {bound} | excess2 > {bound}",
+              "  let supply_settled = 0",
+              "end"]
     return "\n".join(indent + line for line in lines)
 
 
@@ -136,7 +148,11 @@ def edge_of(report: dict[str, float | None], kit: str, vdd: float, edge: int) ->
                 length=report[length_name(edge)])
 
 
-def settled_at_leakage(edge: Edge, load_energy: float) -> bool:
-    """Whether the supply current was back at leakage at the end of the interval."""
-    excess = abs(edge.tail_power - edge.leakage) * edge.length
-    return excess <= max(SETTLE_SHARE * abs(edge.internal(load_energy)), SETTLE_JOULES)
+def settled_at_leakage(edges: list[tuple[Edge | None, float]]) -> bool:
+    """Whether the supply current was back at leakage at the end of every edge's interval,
+    given each edge with its load energy. A missing edge has not settled."""
+    if not edges or any(edge is None for edge, _ in edges):
+        return False
+    scale = sum(abs(edge.internal(load_energy)) for edge, load_energy in edges)
+    bound = max(SETTLE_SHARE * scale, SETTLE_JOULES)
+    return all(abs(edge.tail_power - edge.leakage) * edge.length <= bound for edge, _ in edges)

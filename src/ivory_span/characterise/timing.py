@@ -1,11 +1,12 @@
 # Delay, transition and pin capacitance
 
 from dataclasses import dataclass, field
+from typing import Callable
 from functools import partial
 
 from .. import kits
 from ..liberty.header import Header
-from ..liberty.model import TIMING_TABLES
+from ..liberty.model import POWER_TABLES, TIMING_TABLES
 from ..spice import cache, ngspice
 from ..spice.deck import number, render, template
 from ..spice.ngspice import NgspiceError
@@ -72,12 +73,11 @@ class Seed:
 @dataclass(frozen=True)
 class Measured:
     """One point of one side state, in the library's units."""
-    tables: dict[str, float]      # keyed by TIMING_TABLES
+    tables: dict[str, float]      # keyed by TIMING_TABLES and POWER_TABLES
     rise_capacitance: float
     fall_capacitance: float
     window: float
     span: float                   # seconds, as the deck measured it, for the next seed
-    power: dict[str, float] = field(default_factory=dict)           # rise_power, fall_power
     supply_energy: dict[str, float] = field(default_factory=dict)   # joules, by output edge
 
 
@@ -182,8 +182,8 @@ def supply_settled(report: dict[str, float | None], state: SideState, setting: S
     """Whether the supply current was back at leakage at the end of both intervals."""
     if report.get("load") is None:
         return False
-    return all(edge is not None and supply.settled_at_leakage(edge, load_energy)
-               for _, edge, load_energy in supply_edges(report, state, setting))
+    return supply.settled_at_leakage([(edge, load_energy) for _, edge, load_energy
+                                      in supply_edges(report, state, setting)])
 
 
 def accepted_attempt(report: dict[str, float | None], state: SideState, setting: Setting) -> bool:
@@ -209,24 +209,29 @@ def reduce_point(report: dict[str, float | None], state: SideState, setting: Set
         tables[transition] = header.to_time_unit(report[f"transition{number_}"] / derate)
 
     # Take the load's energy and leakage from the supply energy of each edge
-    power, drawn = {}, {}
+    drawn = {}
     for edge, found, load_energy in supply_edges(report, state, setting):
-        power[f"{edge}_power"] = header.to_energy_unit(found.internal(load_energy))
+        tables[f"{edge}_power"] = header.to_energy_unit(found.internal(load_energy))
         drawn[edge] = found.energy
     return Measured(
-        tables={name: tables[name] for name in TIMING_TABLES},
+        tables={name: tables[name] for name in TIMING_TABLES + POWER_TABLES},
         rise_capacitance=header.to_cap_unit(-report["charge1"] / setting.vdd),
         fall_capacitance=header.to_cap_unit(report["charge2"] / setting.vdd),
         window=report["window"],
         span=max(report["delay1"] + report["transition1"], report["delay2"] + report["transition2"]),
-        power=power, supply_energy=drawn)
+        supply_energy=drawn)
 
 
-def read_points(output: str, count: int, state: SideState, setting: Setting, label: str) -> Deck:
-    """Reads a deck's attempts and accepted points. Every point must end in one accepted
-    attempt after at most ATTEMPTS, each rejected one short of its rail or of leakage."""
-    attempted, reported = attempt_names(setting), point_names(setting)
-    attempts: dict[int, list[dict[str, float | None]]] = {}
+Report = dict[str, float | None]
+
+
+def read_attempts(output: str, count: int, label: str, attempted: dict[str, str], reported: dict[str, str],
+                  accepted_attempt: Callable[[Report], bool], reduce: Callable[[Report], object | None],
+                  describe: Callable[[Report], str]) -> tuple[list, int]:
+    """Reads a deck's attempts and accepted points, and reduces each point. Every point
+    must end in one accepted attempt after at most ATTEMPTS, each rejected one unsettled.
+    describe names what kept the last attempt of an unsettled point from counting."""
+    attempts: dict[int, list[Report]] = {}
     for index, report in ngspice.read_lines(output, "attempt", list(attempted), label):
         attempts.setdefault(index, []).append(report)
     accepted = ngspice.read_reports(output, "point", list(reported), label)
@@ -242,27 +247,39 @@ def read_points(output: str, count: int, state: SideState, setting: Setting, lab
         if len(tried) > ATTEMPTS:
             raise NgspiceError(f"{where} ran {len(tried)} attempts, more than {ATTEMPTS}")
         for number_, attempt in enumerate(tried[:-1], start=1):
-            if accepted_attempt(attempt, state, setting):
+            if accepted_attempt(attempt):
                 raise NgspiceError(f"{where}: attempt {number_} settled but was not measured")
         last = tried[-1]
         if index not in accepted:
-            if accepted_attempt(last, state, setting):
+            if accepted_attempt(last):
                 raise NgspiceError(f"{where}: its last attempt settled but printed no measurements")
             if len(tried) < ATTEMPTS:
                 raise NgspiceError(f"{where} stopped after {len(tried)} of {ATTEMPTS} attempts")
             raise NgspiceError(f"{where} did not settle after {ATTEMPTS} windows, the last "
-                               f"{last['window']:g} s (settled1 {last['settled1']}, settled2 {last['settled2']}, "
-                               f"supply current {'back' if supply_settled(last, state, setting) else 'not back'} "
-                               f"at leakage)")
+                               f"{last['window']:g} s ({describe(last)})")
         report = accepted[index]
         if any(report[name] != last[name] for name in attempted):
             raise NgspiceError(f"{where}: its measurements do not repeat its last attempt")
-        measured = reduce_point(report, state, setting)
+        measured = reduce(report)
         if measured is None:
             failed = sorted(name for name, value in report.items() if value is None)
             raise NgspiceError(f"{where}: measurement {', '.join(failed) or 'settling'} failed")
         points.append(measured)
-    return Deck(points, sum(len(tried) for tried in attempts.values()))
+    return points, sum(len(tried) for tried in attempts.values())
+
+
+def read_points(output: str, count: int, state: SideState, setting: Setting, label: str) -> Deck:
+    """Reads a timing deck, whose attempts count when the output reached its rails and
+    the supply current was back at leakage."""
+    def describe(last: Report) -> str:
+        current = "back" if supply_settled(last, state, setting) else "not back"
+        return f"settled1 {last['settled1']}, settled2 {last['settled2']}, supply current {current} at leakage"
+
+    points, attempts = read_attempts(
+        output, count, label, attempt_names(setting), point_names(setting),
+        lambda report: accepted_attempt(report, state, setting),
+        lambda report: reduce_point(report, state, setting), describe)
+    return Deck(points, attempts)
 
 
 def deck_order(points: list[TimingPoint]) -> list[int]:
