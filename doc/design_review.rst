@@ -143,8 +143,16 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - A default ``internal_power`` group holding the greatest value would inflate OpenSTA's
        ``report_power``, which averages every group of a related pin.
      - serious
-     - The default ``internal_power`` group is to hold the mean over the side states.
-     - Not built yet (pending row ``internal_power``).
+     - The default ``internal_power`` group holds the mean over the side states.
+     - ``tests/characterise/test_arc.py`` refines an a21oi B1 arc whose three states draw unequal
+       energies, listed and reversed, and requires each default power table to equal the mean of the
+       states' tables while its delay is the greatest. inv_1 and nand2_1 were characterised at
+       tt_025C_1v80 and typ_1p20V_25C at commit 2f9f30e (``python -m ivory_span char ... --workers 2``),
+       merged, and judged by ``signoff run --only liberty,arcs`` on a configuration of that corner
+       alone. Every energy item passed. Against signoff's ngspice, the output pins were within 1.1%
+       and the nand2_1 A input within 13%, while the nand2_1 B input (0.076 fJ against 0.028 fJ on
+       sky130, 0.048 fJ against 0.011 fJ on sg13g2) lay outside the factor of 1.35 and was passed by
+       signoff all the same.
    * - R21
      - Judging only the maxima lets the faster state's conditional tables miss between points.
      - serious
@@ -177,8 +185,10 @@ Cases from the second review
        with a first window of 7 ns: the output was 1.2316 V before the end, 48 mV short of its 1.28 V
        rail against a bound of 6.4 mV, so that attempt was rejected, and the second at 14 ns was
        accepted. Its values agree with a run whose first window is 140 ns within 0.1% (cell_rise
-       2983.53 ps against 2986.17 ps). The supply current check belongs to internal power, which is not
-       built yet.
+       2983.53 ps against 2986.17 ps). A point also counts only when the supply current, averaged over
+       the last tenth of each interval, is back at the DC leakage of the state after the edge, within
+       2.5% of both edges' internal energies. ``tests/characterise/test_timing.py`` and
+       ``tests/characterise/test_power.py`` check that bound just inside and just past it, both ways.
    * - 2
      - The libraries stated no load or slew limit, and reduced-supply tables kept the nominal slew range.
      - Output pins carry ``max_capacitance`` and input pins ``max_transition`` from the last simulated
