@@ -10,6 +10,7 @@ from ivory_span.characterise.cell import CellResult, cell_group, summary, templa
 from ivory_span.characterise.heldout import HeldOut
 from ivory_span.characterise.input_power import InputPower
 from ivory_span.characterise.library import library_group
+from ivory_span.characterise.run import quiet_requests
 from ivory_span.liberty import writer
 from ivory_span.liberty.header import read_header
 from ivory_span.liberty.merge import merge
@@ -169,3 +170,22 @@ def test_an_arc_without_heldout_points_cannot_be_written(header):
     with pytest.raises(ValueError, match="no held-out error"):
         cell_group(result, header)
 
+
+
+def test_quiet_requests_take_the_pin_slews_and_the_least_load(header):
+    # Give B's arc a slew of its own and a lighter first load than A's
+    result = cell_result(*NAND2)
+    result.arcs[("Y", "B")].default = ArcTables([0.0186, 0.05, 0.0966], [0.0005, 0.0065],
+                                                result.arcs[("Y", "B")].default.tables)
+    table = {vector: int(not (vector[0] and vector[1])) for vector in logic.vectors(["A", "B"])}
+    requests = quiet_requests(result, {"Y": table}, header)
+    for request in requests:
+        print(f"{request.pin} with {request.state.when}: slews {request.index_1}, outputs {request.outputs}")
+    assert [(request.pin, request.state.when) for request in requests] == [("A", "!B"), ("B", "!A")]
+    assert requests[0].index_1 == (0.0186, 0.0966)
+    assert requests[1].index_1 == (0.0186, 0.05, 0.0966)
+    assert requests[0].outputs == (("Y", 1, pytest.approx(0.5e-15)),)
+
+    # An inverter's input has no side state where its output holds
+    inverter = cell_result(*INVERTER)
+    assert quiet_requests(inverter, {"Y": {(0,): 1, (1,): 0}}, header) == []

@@ -9,7 +9,7 @@ from joblib import Parallel, delayed
 
 from .. import kits
 from ..liberty import writer
-from ..liberty.header import HeaderError, read_grids
+from ..liberty.header import Header, HeaderError, read_grids
 from ..spice import cache
 from ..spec import Corner, Kit
 from . import heldout, input_power, logic, timing
@@ -89,7 +89,7 @@ def refine_arcs(setting: Setting, refinements: list[ArcRefinement], workers: int
 
 
 def quiet_requests(result: CellResult, tables: dict[str, dict[logic.Vector, int]],
-                   header) -> list[input_power.QuietRequest]:
+                   header: Header) -> list[input_power.QuietRequest]:
     """A deck for every input pin and side state in which the pin switches no output, at
     the slews of the pin's arcs and with each output at its least load."""
     facts = result.facts
@@ -121,7 +121,10 @@ def measure_input_powers(setting: Setting, results: dict[str, CellResult], truth
     for index, (name, request) in enumerate(requests):
         points, attempts = outcomes[index].value
         usage.add(outcomes[index], len(request.index_1), attempts)
-        results[name].input_powers.append(input_power.input_power(request, points))
+        found = input_power.input_power(request, points)
+        results[name].input_powers.append(found)
+        print(f"  {name} {request.pin} with {request.state.when}: internal power at {len(found.index_1)} slews",
+              flush=True)
 
 
 def table_points(result: ArcResult) -> int:
