@@ -338,7 +338,8 @@ def test_echo_lines_are_rendered_from_the_names(setting):
     # Every name but the window is a measurement of the same name, and so is every
     # supply charge and tail
     measured_names = [name for name in timing.REPORTED if name != "window"]
-    measured_names += [name for name in timing.point_names(setting) if name.startswith(("supply_charge", "supply_tail"))]
+    measured_names += [name for name in timing.point_names(setting)
+                       if name.startswith(("supply_charge", "supply_tail"))]
     assert len(measured_names) == 12
     for name in measured_names:
         assert f"meas tran {name} " in deck
@@ -356,7 +357,8 @@ def test_timing_deck_settles_the_supply_current(setting):
 
     # The nand2's first edge is the output's fall, and the second its rise, which charges the load
     assert arc.states[0].sense == "negative_unate"
-    assert "let internal1 = -(1.2 * supply_charge1_vdd) - (0) - (-(1.2 * const.supply_leakage1_vdd)) * interval1" in deck
+    leakage = "(-(1.2 * const.supply_leakage1_vdd)) * interval1"
+    assert f"let internal1 = -(1.2 * supply_charge1_vdd) - (0) - {leakage}" in deck
     assert "let internal2 = -(1.2 * supply_charge2_vdd) - (const.load_now * 1.44) - " in deck
     assert "& supply_settled = 1" in deck
 
