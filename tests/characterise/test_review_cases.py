@@ -43,7 +43,7 @@ def test_a_short_first_window_is_rejected_then_measured(tmp_path):
     deck = timing.timing_deck(setting, facts, arc, state, [point], short)
     output = ngspice.run(deck, tmp_path / "short", setting.files.spiceinit_text(), setting.files.env(), "short",
                          ngspice.watchdog(timing.ATTEMPTS)).output
-    attempts = ngspice.read_lines(output, "attempt", list(timing.ATTEMPTED), "short")
+    attempts = ngspice.read_lines(output, "attempt", list(timing.attempt_names(setting)), "short")
     for _, attempt in attempts:
         print(f"  attempt: window {attempt['window'] * 1e9:g} ns, settled1 {attempt['settled1']:.5f} V, "
               f"settled2 {attempt['settled2']:.5f} V")

@@ -113,7 +113,7 @@ def test_loose_reltol_in_the_deck_does_change_results(tmp_path):
     points = [timing.TimingPoint(0.0186, 0.001)]
     deck = timing.timing_deck(setting, facts, arc, arc.states[0], points)
     loose = ngspice.read_reports(run_deck(setting, deck.replace(".option reltol=1e-6", ".option reltol=0.1"),
-                                          tmp_path / "loose"), "point", list(timing.REPORTED), "loose")
+                                          tmp_path / "loose"), "point", list(timing.point_names(setting)), "loose")
     tight = timing.measure(setting, facts, arc, arc.states[0], points, None, tmp_path / "cache", tmp_path / "runs")
     assert abs(loose[0]["transition1"] * 1e9 - tight.value.points[0].tables["fall_transition"]) > 1e-4
 
@@ -156,7 +156,7 @@ def test_first_windows_follow_the_largest_load_already_run(tmp_path):
     points = [timing.TimingPoint(slew, load) for load in (0.0005, 0.01, 0.05) for slew in (0.01, 1.5)]
     seed = timing.Seed(0.2e-15, 0.1e-9)
     output = run_deck(setting, timing.timing_deck(setting, facts, arc, state, points, seed), tmp_path / "sizing")
-    attempts = ngspice.read_lines(output, "attempt", list(timing.ATTEMPTED), "sizing")
+    attempts = ngspice.read_lines(output, "attempt", list(timing.attempt_names(setting)), "sizing")
     accepted = timing.read_points(output, len(points), state, setting, "sizing")
     largest = seed
     firsts = []
