@@ -147,7 +147,8 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - ``tests/characterise/test_arc.py`` refines an a21oi B1 arc whose three states draw unequal
        energies, listed and reversed, and requires each default power table to equal the mean of the
        states' tables while its delay is the greatest. inv_1 and nand2_1 were characterised at
-       tt_025C_1v80 and typ_1p20V_25C at commit 2f9f30e (``python -m ivory_span char ... --workers 2``),
+       tt_025C_1v80 and typ_1p20V_25C at commit 2f9f30e, which became f703aa0 when rebased onto 6c580fc
+       (``python -m ivory_span char ... --workers 2``),
        merged, and judged by ``signoff run --only liberty,arcs`` on a configuration of that corner
        alone. Every energy item passed. Against signoff's ngspice, the output pins were within 1.1%
        and the nand2_1 A input within 13%, while the nand2_1 B input (0.076 fJ against 0.028 fJ on
