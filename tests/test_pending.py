@@ -13,18 +13,24 @@ from .test_cli import ivory
 KEY = "ihp-sg13g2/typ_0p90V_25C/sg13g2_nand2_1/B->Y"
 
 
-def write_summary(root: Path, arcs: dict[str, tuple[float, bool] | None]) -> Path:
+SETTLED = {"supply_share": 0.002, "bound": 0.01, "written": True}
+
+
+def write_summary(root: Path, arcs: dict[str, tuple[float, bool] | None], power: dict[str, dict] | None = None,
+                  inputs: list[dict] = ()) -> Path:
     """A cell summary of nand2 at the reduced supply, an arc a related pin, each with
-    its worst held-out ratio and whether it is written (None: no held-out record)."""
+    its worst held-out ratio and whether it is written (None: no held-out record), its
+    power record (settled unless power names the pin), and the input pins' records."""
     folder = root / "ihp-sg13g2" / "typ_0p90V_25C" / "cells"
     folder.mkdir(parents=True, exist_ok=True)
     records = []
     for pin, held in arcs.items():
-        record = {"output": "Y", "related_pin": pin}
+        record = {"output": "Y", "related_pin": pin, "power": (power or {}).get(pin, SETTLED)}
         if held is not None:
             record["heldout"] = {"worst": {"ratio": held[0]}, "written": held[1]}
         records.append(record)
-    (folder / "sg13g2_nand2_1.json").write_text(json.dumps({"cell": "sg13g2_nand2_1", "arcs": records}))
+    summary = {"cell": "sg13g2_nand2_1", "arcs": records, "input_power": list(inputs)}
+    (folder / "sg13g2_nand2_1.json").write_text(json.dumps(summary))
     return folder / "sg13g2_nand2_1.json"
 
 
@@ -49,7 +55,7 @@ def test_a_written_arc_just_past_the_bound_fails(tmp_path):
 def test_an_arc_left_out_must_stand_on_the_list(tmp_path):
     write_summary(tmp_path / "lib", {"A": (0.2, True), "B": (1.4, False)})
     _, findings = pending.heldout_findings(rows(tmp_path), [tmp_path / "lib"])
-    assert findings == [f"{KEY} is left out of the library but does not stand on the pending list"]
+    assert findings == [f"{KEY} is left out of the library but does not stand on the pending list as ivory-span:arc"]
     listed = rows(tmp_path, f"ivory-span:arc:{KEY}  left out: held-out error 7% in default/cell_rise")
     assert pending.heldout_findings(listed, [tmp_path / "lib"]) == (2, [])
 
@@ -100,3 +106,74 @@ def test_gates_fail_on_nothing_to_judge_and_on_a_missing_folder(tmp_path):
     write_summary(tmp_path / "lib", {"A": (0.5, True)})
     result = ivory(tmp_path, "gates", "--pending", str(listed), "--fragments", "lib")
     assert result.returncode == 0, result.stdout
+
+
+# Power records
+
+INPUT_KEY = "ihp-sg13g2/typ_0p90V_25C/sg13g2_nand2_1/A(!B)"
+
+
+def power_record(share: float, written: bool) -> dict:
+    return {"supply_share": share, "bound": 0.01, "written": written}
+
+
+def test_settled_power_passes(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True), "B": (0.3, True)},
+                  inputs=[{"pin": "A", "when": "!B"} | power_record(0.0099, True)])
+    assert pending.power_findings(rows(tmp_path), [tmp_path / "lib"]) == (3, [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_written_power_just_past_its_bound_fails(tmp_path, order):
+    shares = [0.0101, 0.002][::order]
+    write_summary(tmp_path / "lib", {"A": (0.2, True), "B": (0.3, True)},
+                  power={"A": power_record(shares[0], True), "B": power_record(shares[1], True)})
+    _, findings = pending.power_findings(rows(tmp_path), [tmp_path / "lib"])
+    pin = "A" if order == 1 else "B"
+    assert len(findings) == 1 and f"/{pin}->Y has power groups" in findings[0] and "1.01% off leakage" in findings[0]
+
+
+def test_power_left_out_must_stand_on_the_list(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, power={"A": power_record(0.015, False)},
+                  inputs=[{"pin": "A", "when": "!B"} | power_record(0.03, False)])
+    _, findings = pending.power_findings(rows(tmp_path), [tmp_path / "lib"])
+    arc_key = KEY.replace("B->Y", "A->Y")
+    assert findings == [f"{INPUT_KEY} is left out of the library but does not stand on the pending list as ivory-span:power",
+                        f"{arc_key} is left out of the library but does not stand on the pending list as ivory-span:power"]
+    listed = rows(tmp_path, f"ivory-span:power:{arc_key}  left out: supply current 1.5% off leakage",
+                  f"ivory-span:power:{INPUT_KEY}  left out: supply current 3% off leakage")
+    assert pending.power_findings(listed, [tmp_path / "lib"]) == (2, [])
+
+    # A row must name power that is left out
+    write_summary(tmp_path / "lib", {"A": (0.2, True)})
+    _, findings = pending.power_findings(listed, [tmp_path / "lib"])
+    assert findings == [f"pending row 2 names {INPUT_KEY}, which is not left out",
+                        f"pending row 1 names {arc_key}, which is not left out"]
+
+
+def test_power_left_out_within_its_bound_is_a_finding(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, power={"A": power_record(0.0099, False)})
+    listed = rows(tmp_path, f"ivory-span:power:{KEY.replace('B->Y', 'A->Y')}  left out")
+    _, findings = pending.power_findings(listed, [tmp_path / "lib"])
+    assert len(findings) == 1 and "within 1%" in findings[0]
+
+
+@pytest.mark.parametrize("damage", ["no power", "no input list", "written as text", "no share"])
+def test_a_garbled_power_record_fails(tmp_path, damage):
+    path = write_summary(tmp_path / "lib", {"A": (0.2, True)})
+    summary = json.loads(path.read_text())
+    if damage == "no power":
+        del summary["arcs"][0]["power"]
+    elif damage == "no input list":
+        del summary["input_power"]
+    elif damage == "written as text":
+        summary["arcs"][0]["power"]["written"] = "yes"
+    else:
+        del summary["arcs"][0]["power"]["supply_share"]
+    path.write_text(json.dumps(summary))
+    if damage == "no power":
+        _, findings = pending.power_findings(rows(tmp_path), [tmp_path / "lib"])
+        assert findings == [f"{path}: {KEY.replace('B->Y', 'A->Y')} has no power record"]
+        return
+    with pytest.raises(PendingError, match="sg13g2_nand2_1.json: garbled"):
+        pending.power_findings(rows(tmp_path), [tmp_path / "lib"])

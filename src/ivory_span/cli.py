@@ -121,10 +121,14 @@ def gates(args) -> int:
     for finding in findings:
         print(finding)
     print(f"{arcs} arcs of the cell summaries in {', '.join(args.fragments)}, {len(findings)} held-out findings")
-    if folders and not arcs:
-        print("no arc to judge: the held-out gate cannot pass on nothing")
+    records, power_findings = pending.power_findings(rows, folders)
+    for finding in power_findings:
+        print(finding)
+    print(f"{records} power records of the cell summaries, {len(power_findings)} power findings")
+    if folders and not (arcs and records):
+        print("no arc to judge: the held-out and power gates cannot pass on nothing")
         return 1
-    return 1 if found or findings else 0
+    return 1 if found or findings or power_findings else 0
 
 
 def write_report(args) -> int:

@@ -104,9 +104,65 @@ def heldout_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[
                             findings.append(f"{path}: {key} is left out with a held-out error within the bound")
             except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
                 raise PendingError(f"{path}: garbled cell summary ({error!r})") from None
-    listed = {row.item: row for row in rows if (row.name, row.check) == ARC_ROW}
-    findings += [f"{key} is left out of the library but does not stand on the pending list"
-                 for key in sorted(left_out - set(listed))]
+    return count, findings + listing_findings(rows, ARC_ROW, left_out)
+
+
+def listing_findings(rows: list[Row], kind: tuple[str, str], left_out: set[str]) -> list[str]:
+    """Every part left out must stand on the list under kind, and every row of that kind
+    must name a part left out."""
+    listed = {row.item: row for row in rows if (row.name, row.check) == kind}
+    findings = [f"{key} is left out of the library but does not stand on the pending list as {':'.join(kind)}"
+                for key in sorted(left_out - set(listed))]
     findings += [f"pending row {listed[key].line} names {key}, which is not left out"
                  for key in sorted(set(listed) - left_out)]
-    return count, findings
+    return findings
+
+
+POWER_ROW = ("ivory-span", "power")
+
+
+def input_power_key(kit: str, corner: str, cell: str, pin: str, when: str) -> str:
+    return f"{kit}/{corner}/{cell}/{pin}({when})"
+
+
+def power_verdict(path: Path, key: str, record: dict, left_out: set[str]) -> list[str]:
+    """Checks one power record: written exactly when its supply share is within its bound."""
+    share, bound, written = float(record["supply_share"]), float(record["bound"]), record["written"]
+    if not isinstance(written, bool):
+        raise TypeError(f"written is {written!r}")
+    if written and not share <= bound:
+        return [f"{path}: {key} has power groups with the supply current {100 * share:.3g}% off leakage, "
+                f"past {100 * bound:.3g}%"]
+    if not written:
+        left_out.add(key)
+        if share <= bound:
+            return [f"{path}: {key} has its power left out with the supply current within {100 * bound:.3g}%"]
+    return []
+
+
+def power_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[str]]:
+    """Checks the power records of every output arc and input pin state in the cell
+    summaries under each fragments folder. Power left out must stand on the list as
+    ivory-span:power:KIT/CORNER/CELL/PIN->OUTPUT or KIT/CORNER/CELL/PIN(WHEN), whose rows
+    must all name power left out. Returns the count of records read and the findings."""
+    findings, left_out, count = [], set(), 0
+    for folder in fragments:
+        for path in sorted(Path(folder).glob("*/*/cells/*.json")):
+            kit, corner = path.parts[-4], path.parts[-3]
+            try:
+                summary = json.loads(path.read_text())
+                cell = summary["cell"]
+                for arc in summary["arcs"]:
+                    key = arc_key(kit, corner, cell, arc["related_pin"], arc["output"])
+                    count += 1
+                    if "power" not in arc:
+                        findings.append(f"{path}: {key} has no power record")
+                        continue
+                    findings += power_verdict(path, key, arc["power"], left_out)
+                for record in summary["input_power"]:
+                    count += 1
+                    key = input_power_key(kit, corner, cell, record["pin"], record["when"])
+                    findings += power_verdict(path, key, record, left_out)
+            except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
+                raise PendingError(f"{path}: garbled cell summary ({error!r})") from None
+    return count, findings + listing_findings(rows, POWER_ROW, left_out)

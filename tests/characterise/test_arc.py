@@ -166,3 +166,23 @@ def test_refinement_judges_the_maxima_where_two_states_cross(setting):
     assert 55.0 in result.default.index_1
     print(f"\nslew axis after refinement: {result.default.index_1}")
     assert result.default.tables["cell_rise"][result.default.index_1.index(55.0)] == [55.0, 55.0]
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_arc_power_settles_only_where_every_state_and_point_did(setting, order):
+    # One state's corner point is 1.2% off leakage, the others within 1%
+    facts, arc = a21oi_b1_arc()
+    shares = [0.004, 0.012, 0.009]
+    if order == "reversed":
+        shares = shares[::-1]
+    refinement = ArcRefinement(setting, facts, arc, TableGrid((10.0, 100.0), (1.0, 8.0)))
+    decks = []
+    for share, request in zip(shares, refinement.requests()):
+        deck = [Measured(measured(5.0, 1e-10).tables, 2.0, 2.1, 2e-9, 1e-10, supply_share=0.001)
+                for _ in request.points]
+        deck[-1] = Measured(measured(5.0, 1e-10).tables, 2.0, 2.1, 2e-9, 1e-10, supply_share=share)
+        decks.append(deck)
+    refinement.take(decks)
+    result = refinement.result()
+    assert result.supply_share == 0.012
+    assert not result.power_settled

@@ -189,3 +189,26 @@ def test_quiet_requests_take_the_pin_slews_and_the_least_load(header):
     # An inverter's input has no side state where its output holds
     inverter = cell_result(*INVERTER)
     assert quiet_requests(inverter, {"Y": {(0,): 1, (1,): 0}}, header) == []
+
+
+@pytest.mark.parametrize("share, kept", [(0.0099, True), (0.0101, False)])
+def test_power_off_leakage_is_left_out_and_timing_kept(header, share, kept):
+    result = cell_result(*NAND2)
+    arc_a = result.arcs[("Y", "A")]
+    arc_a.supply_share = share
+    quiet_a = next(found for found in result.input_powers if found.pin == "A")
+    quiet_a.supply_share = share
+    cell = cell_group(result, header)
+    output = next(pin for pin in cell.pins if pin.name == "Y")
+    assert {group.related_pin for group in output.timings} == {"A", "B"}
+    assert {group.related_pin for group in output.internal_powers} == ({"A", "B"} if kept else {"B"})
+    input_a = next(pin for pin in cell.pins if pin.name == "A")
+    assert len(input_a.internal_powers) == (1 if kept else 0)
+
+    # The summary keeps the share, its bound and the verdict
+    record = summary(result, header)
+    power = {arc["related_pin"]: arc["power"] for arc in record["arcs"]}
+    assert power["A"] == {"supply_share": share, "bound": 0.01, "written": kept}
+    assert power["B"]["written"]
+    inputs = {(item["pin"], item["when"]): item for item in record["input_power"]}
+    assert inputs[("A", quiet_a.state.when)]["written"] == kept

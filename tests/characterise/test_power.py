@@ -68,7 +68,8 @@ def test_quiet_deck_fills_every_field():
     assert "cload_Y Y 0 1e-15\n" in deck
     assert deck.count("repeat 4\n") == 2
     assert "  meas tran settled2_y find v(Y) at=$&t_end" in deck
-    assert "if abs(settled1_y - 1.2) <= 0.006 & abs(settled2_y - 1.2) <= 0.006 & supply_settled = 1" in deck
+    assert ("if abs(settled1_y - 1.2) <= 0.006 & abs(settled2_y - 1.2) <= 0.006 & "
+            "(supply_settled = 1 | const.attempt_count = 4)") in deck
 
     # No load is charged, so nothing is taken off for it
     assert "let internal1 = -(1.2 * supply_charge1_vdd) - (0) - " in deck
@@ -104,12 +105,15 @@ def test_reduce_quiet_needs_the_output_at_its_rail(name, fraction, kept):
 
 @pytest.mark.parametrize("edge", supply.EDGES)
 @pytest.mark.parametrize("share, kept", [(0.99, True), (1.01, False)])
-def test_reduce_quiet_needs_the_supply_current_at_leakage(edge, share, kept):
-    # 2.5% of 2.4 + 3.6 fJ is 0.15 fJ, a tail current 62.5 nA off leakage over 2 ns at 1.2 V
+def test_reduce_quiet_keeps_whether_the_supply_current_was_at_leakage(edge, share, kept):
+    # 1% of 2.4 + 3.6 fJ is 0.06 fJ, a tail current 25 nA off leakage over 2 ns at 1.2 V
     offset = share * supply.SETTLE_SHARE * 6e-15 / (VDD * INTERVAL)
-    assert supply.SETTLE_SHARE * 6e-15 / (VDD * INTERVAL) == pytest.approx(62.5e-9)
+    assert supply.SETTLE_SHARE * 6e-15 / (VDD * INTERVAL) == pytest.approx(25e-9)
     report = quiet_report(**{f"supply_tail{edge}_vdd": -LEAKAGE_AMPERES + offset})
-    assert (input_power.reduce_quiet(report, REQUEST, SETTING) is not None) == kept
+    point = input_power.reduce_quiet(report, REQUEST, SETTING)
+    assert point.supply_share == pytest.approx(share * supply.SETTLE_SHARE)
+    assert input_power.accepted(report, REQUEST, SETTING, last=False) == kept
+    assert input_power.accepted(report, REQUEST, SETTING, last=True)
 
 
 def quiet_line(kind, index, **changes):
@@ -135,8 +139,22 @@ def test_read_quiet_takes_each_slew():
         input_power.input_power(REQUEST, points[:1])
 
 
+def test_read_quiet_measures_the_last_attempt_off_leakage_and_leaves_its_power_out():
+    lines = [quiet_line("attempt", 0, supply_tail2_vdd=-1e-6)] * 4 + [quiet_line("point", 0, supply_tail2_vdd=-1e-6)]
+    lines += [quiet_line("attempt", 1), quiet_line("point", 1)]
+    points, attempts = input_power.read_quiet("\n".join(lines), REQUEST, SETTING, "nand2 A !B")
+    assert attempts == 5
+    assert points[0].supply_share > supply.SETTLE_SHARE
+    assert points[1].supply_share <= supply.SETTLE_SHARE
+    found = input_power.input_power(REQUEST, points)
+    assert found.supply_share == points[0].supply_share
+    assert not found.supply_settled
+    assert input_power.input_power(REQUEST, points[::-1]).supply_share == points[0].supply_share
+
+
 @pytest.mark.parametrize("lines, message", [
-    ([quiet_line("attempt", 0, supply_tail2_vdd=-1e-6)] * 4, "supply current not back at leakage"),
+    ([quiet_line("attempt", 0, supply_tail2_vdd=-1e-6), quiet_line("point", 0, supply_tail2_vdd=-1e-6)],
+     "attempt 1 was measured but had not settled"),
     ([quiet_line("attempt", 0, settled2_y=0.6)] * 4, "outputs not at their rails"),
     ([quiet_line("attempt", 0), quiet_line("point", 0).replace("supply_charge2_vdd=", "supply_charge2_vdd=3e-15x")],
      "unparsed value '3e-15x"),

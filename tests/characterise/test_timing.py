@@ -131,14 +131,20 @@ def test_reduce_point_missing_measurement(setting, name):
 @pytest.mark.parametrize("share, kept", [(0.99, True), (1.01, False)])
 @pytest.mark.parametrize("direction", [1, -1], ids=["above", "below"])
 def test_supply_settling(setting, state, edge, share, kept, direction):
-    # The bound is 2.5% of both edges' internal energies, 3.9e-17 J, carried over the 2 ns
-    # interval: a tail current off leakage by 3.9e-17 / (1.2 V * 2 ns) = 16.25 nA
+    # The bound is 1% of both edges' internal energies, 1.56e-17 J, carried over the 2 ns
+    # interval: a tail current off leakage by 1.56e-17 / (1.2 V * 2 ns) = 6.5 nA
     bound = supply.SETTLE_SHARE * (INTERNAL["rise"] + INTERNAL["fall"])
-    assert bound == pytest.approx(3.9e-17)
+    assert bound == pytest.approx(1.56e-17)
     tail = -LEAKAGE_AMPERES - direction * share * bound / (VDD * INTERVAL)
     report = report_for(state, **{f"supply_tail{edge}_vdd": tail})
-    assert (timing.reduce_point(report, state, setting) is not None) == kept
     assert timing.supply_settled(report, state, setting) == kept
+    assert timing.accepted_attempt(report, state, setting, last=False) == kept
+    assert timing.accepted_attempt(report, state, setting, last=True)
+
+    # The point keeps its delays and carries the share for the power groups
+    measured = timing.reduce_point(report, state, setting)
+    assert measured.supply_share == pytest.approx(share * supply.SETTLE_SHARE)
+    assert measured.supply_settled == kept
 
 
 @pytest.mark.parametrize("share, kept", [(0.99, True), (1.01, False)])
@@ -360,7 +366,7 @@ def test_timing_deck_settles_the_supply_current(setting):
     leakage = "(-(1.2 * const.supply_leakage1_vdd)) * interval1"
     assert f"let internal1 = -(1.2 * supply_charge1_vdd) - (0) - {leakage}" in deck
     assert "let internal2 = -(1.2 * supply_charge2_vdd) - (const.load_now * 1.44) - " in deck
-    assert "& supply_settled = 1" in deck
+    assert "& (supply_settled = 1 | const.attempt_count = 4)" in deck
 
 
 def attempt_line(index, **changes):
@@ -397,7 +403,20 @@ def test_read_points_retries_a_supply_current_off_leakage(setting):
     deck = read_deck(setting, UNSETTLED_SUPPLY, SETTLED, point_line(0, window=4e-09))
     assert deck.attempts == 2
     assert deck.points[0].tables["rise_power"] == pytest.approx(1.2e6)
-    with pytest.raises(NgspiceError, match="supply current not back at leakage"):
+    assert deck.points[0].supply_settled
+
+
+def test_read_points_keeps_the_last_attempt_off_leakage_for_its_delays(setting):
+    unsettled_point = point_line(0, window=2e-09, supply_tail2_vdd=-1e-6)
+    deck = read_deck(setting, *[UNSETTLED_SUPPLY] * 4, unsettled_point)
+    assert deck.attempts == 4
+    assert deck.points[0].tables["cell_fall"] == pytest.approx(20.0)
+    assert not deck.points[0].supply_settled
+
+    # Measured before the last attempt, it had to settle
+    with pytest.raises(NgspiceError, match="attempt 1 was measured but had not settled"):
+        read_deck(setting, UNSETTLED_SUPPLY, unsettled_point)
+    with pytest.raises(NgspiceError, match="its last attempt settled but printed no measurements"):
         read_deck(setting, *[UNSETTLED_SUPPLY] * 4)
 
 

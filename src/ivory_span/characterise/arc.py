@@ -6,7 +6,7 @@ from .. import kits
 from ..liberty.header import TableGrid
 from ..liberty.model import POWER_TABLES, TIMING_TABLES
 from ..spice.ngspice import NgspiceError
-from . import grid, heldout, timing
+from . import grid, heldout, supply, timing
 from .heldout import HeldOut
 from .logic import Arc, SideState
 from .setting import Setting
@@ -36,6 +36,13 @@ class ArcResult:
     worst: grid.MidpointError | None
     capped: list[str]
     heldout: list[HeldOut] = field(default_factory=list)
+    supply_share: float = 0.0     # the largest of supply.excess_share over its grid points
+
+    @property
+    def power_settled(self) -> bool:
+        """Whether the supply current was back at leakage at every grid point of every
+        side state, so that the arc's internal_power groups can be written."""
+        return self.supply_share <= supply.SETTLE_SHARE
 
     def written_tables(self) -> dict[str, tuple[list[float], list[float], list[list[float]]]]:
         """Every table that the library holds for this arc, named as point_values names them."""
@@ -183,8 +190,9 @@ class ArcRefinement:
 
         # Pin capacitance at the first grid point, with the first sensitising side state
         reference = measured[(index_1[0], index_2[0])][self.arc.states[0]]
+        share = max(measured[(x, y)][state].supply_share for x in index_1 for y in index_2 for state in states)
         return ArcResult(self.arc, default, conditional, reference.rise_capacitance, reference.fall_capacitance,
-                         refinement.rounds, refinement.worst, refinement.capped)
+                         refinement.rounds, refinement.worst, refinement.capped, supply_share=share)
 
 
 def check_capacitance(result: ArcResult, label: str) -> None:

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from .. import kits
 from ..liberty import model
 from ..liberty.header import Header
-from . import heldout, logic
+from . import heldout, logic, supply
 from .arc import ArcResult, ArcTables
 from .input_power import InputPower
 
@@ -84,7 +84,8 @@ def cell_group(result: CellResult, header: Header) -> model.Cell:
         input_pin = model.Pin(pin, "input", power, ground, capacitance=(rise + fall) / 2,
                               rise_capacitance=rise, fall_capacitance=fall,
                               max_transition=min(found.default.index_1[-1] for found in arcs))
-        input_pin.internal_powers = [input_power_group(found) for found in result.input_powers if found.pin == pin]
+        input_pin.internal_powers = [input_power_group(found) for found in result.input_powers
+                                     if found.pin == pin and found.supply_settled]
         cell.pins.append(input_pin)
 
     # Output pins hold the timing and internal_power groups, a default one an arc and one a
@@ -98,11 +99,13 @@ def cell_group(result: CellResult, header: Header) -> model.Cell:
             if not written(found, header):
                 continue
             pin.timings.append(timing_group(found.arc.related_pin, found.arc.timing_sense, found.default))
-            pin.internal_powers.append(output_power(found.arc.related_pin, found.default))
             for state, tables in found.conditional:
                 pin.timings.append(timing_group(found.arc.related_pin, state.sense, tables,
                                                 state.when, state.sdf_cond))
-                pin.internal_powers.append(output_power(found.arc.related_pin, tables, state.when))
+            if found.power_settled:
+                pin.internal_powers.append(output_power(found.arc.related_pin, found.default))
+                pin.internal_powers += [output_power(found.arc.related_pin, tables, state.when)
+                                        for state, tables in found.conditional]
         cell.pins.append(pin)
     return cell
 
@@ -122,6 +125,12 @@ def heldout_summary(found: ArcResult, header: Header) -> dict:
             "written": written(found, header)}
 
 
+def power_summary(share: float, written_: bool) -> dict:
+    """The supply current's largest excess over leakage as a share of the internal
+    energies, against its bound, and whether the power groups are written."""
+    return {"supply_share": share, "bound": supply.SETTLE_SHARE, "written": written_}
+
+
 def summary(result: CellResult, header: Header) -> dict:
     arcs = []
     for (output, related_pin), found in result.arcs.items():
@@ -135,7 +144,10 @@ def summary(result: CellResult, header: Header) -> dict:
                 "table": worst.table, "slew": worst.point[0], "load": worst.point[1],
                 "error": worst.error, "percent": worst.percent},
             "heldout": heldout_summary(found, header),
+            "power": power_summary(found.supply_share, found.power_settled),
         })
+    inputs = [{"pin": found.pin, "when": found.state.when}
+              | power_summary(found.supply_share, found.supply_settled) for found in result.input_powers]
     return {"cell": result.facts.name, "time_unit": header.time_unit,
             "capacitive_load_unit": list(header.capacitive_load_unit), "functions": result.functions,
-            "arcs": arcs}
+            "arcs": arcs, "input_power": inputs}

@@ -31,6 +31,7 @@ class QuietPoint:
     tables: dict[str, float]
     supply_energy: dict[str, float]
     window: float
+    supply_share: float = 0.0     # as supply.excess_share gives it
 
 
 @dataclass
@@ -40,6 +41,11 @@ class InputPower:
     state: SideState
     index_1: list[float]
     tables: dict[str, list[float]]
+    supply_share: float = 0.0     # the largest of its points
+
+    @property
+    def supply_settled(self) -> bool:
+        return self.supply_share <= supply.SETTLE_SHARE
 
 
 def settled_name(edge: int, output: str) -> str:
@@ -107,36 +113,42 @@ def input_edges(report: Report, setting: Setting) -> list[supply.Edge | None]:
     return [supply.edge_of(report, setting.files.name, setting.vdd, edge) for edge in supply.EDGES]
 
 
-def accepted(report: Report, request: QuietRequest, setting: Setting) -> bool:
-    edges = input_edges(report, setting)
+def input_share(report: Report, setting: Setting) -> float:
+    return supply.excess_share([(edge, 0.0) for edge in input_edges(report, setting)])
+
+
+def accepted(report: Report, request: QuietRequest, setting: Setting, last: bool) -> bool:
+    """Whether the deck measures an attempt: the outputs at their rails, and the supply
+    current back at leakage unless it is the last attempt."""
     return (outputs_settled(report, request, setting.vdd)
-            and supply.settled_at_leakage([(edge, 0.0) for edge in edges]))
+            and (last or input_share(report, setting) <= supply.SETTLE_SHARE))
 
 
 def reduce_quiet(report: Report, request: QuietRequest, setting: Setting) -> QuietPoint | None:
     """rise_power and fall_power of an accepted point: the supply energy of each input
-    edge less leakage, since no load is charged. None where a figure is missing or the
-    point did not settle."""
+    edge less leakage, since no load is charged. None where a figure is missing or an
+    output left its rail. Whether the supply current was back at leakage is kept with
+    the point."""
     if any(report.get(name) is None for name in attempt_names(setting, request)):
         return None
-    if not accepted(report, request, setting):
+    if not outputs_settled(report, request, setting.vdd):
         return None
     rise, fall = input_edges(report, setting)
     header = setting.header
     return QuietPoint({"rise_power": header.to_energy_unit(rise.internal(0.0)),
                        "fall_power": header.to_energy_unit(fall.internal(0.0))},
-                      {"rise": rise.energy, "fall": fall.energy}, report["window"])
+                      {"rise": rise.energy, "fall": fall.energy}, report["window"], input_share(report, setting))
 
 
 def read_quiet(output: str, request: QuietRequest, setting: Setting, label: str) -> tuple[list[QuietPoint], int]:
     def describe(last: Report) -> str:
         rails = "at" if outputs_settled(last, request, setting.vdd) else "not at"
-        current = "back" if accepted(last, request, setting) else "not back"
+        current = "back" if input_share(last, setting) <= supply.SETTLE_SHARE else "not back"
         return f"outputs {rails} their rails, supply current {current} at leakage"
 
     names = attempt_names(setting, request)
     return read_attempts(output, len(request.index_1), label, names, names,
-                         lambda report: accepted(report, request, setting),
+                         lambda report, last: accepted(report, request, setting, last),
                          lambda report: reduce_quiet(report, request, setting), describe)
 
 
@@ -153,4 +165,5 @@ def input_power(request: QuietRequest, points: list[QuietPoint]) -> InputPower:
     if len(points) != len(request.index_1):
         raise ValueError(f"input {request.pin}: {len(points)} points for {len(request.index_1)} slews")
     return InputPower(request.pin, request.state, list(request.index_1),
-                      {name: [point.tables[name] for point in points] for name in POWER_TABLES})
+                      {name: [point.tables[name] for point in points] for name in POWER_TABLES},
+                      max(point.supply_share for point in points))

@@ -1,31 +1,31 @@
 # Supply charge, energy and the settle test of the supply current
 
+import math
 from dataclasses import dataclass
 
 from .. import kits
 from ..spice.deck import number
 
-# A point counts only when the supply power, averaged over the last TAIL_SHARE of each
-# interval, is back at the DC leakage of the state after the edge: its excess, carried over
-# the whole interval, must be within SETTLE_SHARE of the point's internal energy, or within
-# SETTLE_JOULES where the point draws almost nothing. The excess is about what one doubling
-# of the window would add. The share is taken of both edges' magnitudes together, because
-# one edge can return to the supply nearly what the other draws: sky130_fd_sc_hd__nand2_1
-# with A rising and B low gave -3.2 fJ, and A falling +3.8 fJ. 1e-19 J is less than a
-# ten-thousandth of the C*V^2 of the smallest load index of either kit (0.5 fF at 1.8 V,
-# 1 fF at 1.2 V).
+# The supply power, averaged over the last TAIL_SHARE of each interval, must be back at the
+# DC leakage of the state after the edge: its excess, carried over the whole interval, must be
+# within SETTLE_SHARE of the point's internal energy, or within SETTLE_JOULES where the point
+# draws almost nothing. The excess is about what one doubling of the window would add. The
+# share is taken of both edges' magnitudes together, because one edge can return to the
+# supply nearly what the other draws: sky130_fd_sc_hd__nand2_1 with A rising and B low gave
+# -3.2 fJ, and A falling +3.8 fJ. 1e-19 J is less than a ten-thousandth of the C*V^2 of the
+# smallest load index of either kit (0.5 fF at 1.8 V, 1 fF at 1.2 V).
 #
-# SETTLE_SHARE is half the 5% bound of the tables, as in refinement. A node that an NMOS
-# charges towards VDD less its threshold draws a subthreshold current that falls as 1/t, so
-# its excess stays level as the window doubles: sg13g2_nand2_1 with A rising and B low at
-# typ_1p20V_25C stayed at 1.0% to 1.4% of both edges from 2 ns to 100 ns, and a 1% share
-# failed it at every window.
+# A node that an NMOS charges towards VDD less its threshold draws a subthreshold current
+# that falls as 1/t, so its excess stays level as the window doubles and retries cannot
+# settle it: sg13g2_nand3_1 C to Y with A&B at slow_1p08V_125C stayed at 1.5% from 2 ns to
+# 16 ns. Such a point still gives its delays and transitions, and its power tables are
+# left out of the library with the share that was measured.
 #
 # The current is averaged, not sampled with find at=, because a sample carries the
 # integration's step-to-step ripple: sky130_fd_sc_hd__inv_1 at tt_025C_1v80 gave samples of
 # -280 to +200 nW against a leakage of 6 pW, while the average over the tail was within
 # 0.1 nW of it.
-SETTLE_SHARE = 0.025
+SETTLE_SHARE = 0.01
 SETTLE_JOULES = 1e-19
 TAIL_SHARE = 0.1
 EDGES = (1, 2)
@@ -148,11 +148,20 @@ def edge_of(report: dict[str, float | None], kit: str, vdd: float, edge: int) ->
                 length=report[length_name(edge)])
 
 
+def excess_share(edges: list[tuple[Edge | None, float]]) -> float:
+    """The largest excess of an edge's tail over leakage, carried over its interval, as a
+    share of both edges' internal energies, given each edge with its load energy. A
+    missing edge, or an excess with no energy to share it, gives infinity."""
+    if not edges or any(edge is None for edge, _ in edges):
+        return math.inf
+    scale = sum(abs(edge.internal(load_energy)) for edge, load_energy in edges)
+    excess = max(abs(edge.tail_power - edge.leakage) * edge.length for edge, _ in edges)
+    if excess <= SETTLE_JOULES:
+        return 0.0
+    return excess / scale if scale > 0 else math.inf
+
+
 def settled_at_leakage(edges: list[tuple[Edge | None, float]]) -> bool:
     """Whether the supply current was back at leakage at the end of every edge's interval,
     given each edge with its load energy. A missing edge has not settled."""
-    if not edges or any(edge is None for edge, _ in edges):
-        return False
-    scale = sum(abs(edge.internal(load_energy)) for edge, load_energy in edges)
-    bound = max(SETTLE_SHARE * scale, SETTLE_JOULES)
-    return all(abs(edge.tail_power - edge.leakage) * edge.length <= bound for edge, _ in edges)
+    return excess_share(edges) <= SETTLE_SHARE

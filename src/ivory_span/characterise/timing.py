@@ -1,5 +1,6 @@
 # Delay, transition and pin capacitance
 
+import math
 from dataclasses import dataclass, field
 from typing import Callable
 from functools import partial
@@ -79,6 +80,11 @@ class Measured:
     window: float
     span: float                   # seconds, as the deck measured it, for the next seed
     supply_energy: dict[str, float] = field(default_factory=dict)   # joules, by output edge
+    supply_share: float = 0.0     # the supply current's excess over leakage, as supply.excess_share gives it
+
+    @property
+    def supply_settled(self) -> bool:
+        return self.supply_share <= supply.SETTLE_SHARE
 
 
 @dataclass(frozen=True)
@@ -178,25 +184,32 @@ def supply_edges(report: dict[str, float | None], state: SideState,
     return found
 
 
+def supply_share(report: dict[str, float | None], state: SideState, setting: Setting) -> float:
+    """The supply current's excess over leakage at the end of both intervals, as a share
+    of the edges' internal energies."""
+    if report.get("load") is None:
+        return math.inf
+    return supply.excess_share([(edge, load_energy) for _, edge, load_energy in supply_edges(report, state, setting)])
+
+
 def supply_settled(report: dict[str, float | None], state: SideState, setting: Setting) -> bool:
     """Whether the supply current was back at leakage at the end of both intervals."""
-    if report.get("load") is None:
-        return False
-    return supply.settled_at_leakage([(edge, load_energy) for _, edge, load_energy
-                                      in supply_edges(report, state, setting)])
+    return supply_share(report, state, setting) <= supply.SETTLE_SHARE
 
 
-def accepted_attempt(report: dict[str, float | None], state: SideState, setting: Setting) -> bool:
-    return attempt_settled(report, state, setting.vdd) and supply_settled(report, state, setting)
+def accepted_attempt(report: dict[str, float | None], state: SideState, setting: Setting, last: bool) -> bool:
+    """Whether the deck measures an attempt: the output at its rails, and the supply
+    current back at leakage unless it is the last attempt."""
+    return attempt_settled(report, state, setting.vdd) and (last or supply_settled(report, state, setting))
 
 
 def reduce_point(report: dict[str, float | None], state: SideState, setting: Setting) -> Measured | None:
     """Turns an accepted point's report into table values, or None where a measurement
-    failed or is missing, the output had not settled to its rail before the next edge,
-    or the supply current was not back at leakage."""
+    failed or is missing, or the output had not settled to its rail before the next
+    edge. Whether the supply current was back at leakage is kept with the point."""
     if any(report.get(name) is None for name in point_names(setting)):
         return None
-    if not accepted_attempt(report, state, setting):
+    if not attempt_settled(report, state, setting.vdd):
         return None
 
     # Name each edge's delay and transition by the output edge
@@ -219,18 +232,19 @@ def reduce_point(report: dict[str, float | None], state: SideState, setting: Set
         fall_capacitance=header.to_cap_unit(report["charge2"] / setting.vdd),
         window=report["window"],
         span=max(report["delay1"] + report["transition1"], report["delay2"] + report["transition2"]),
-        supply_energy=drawn)
+        supply_energy=drawn, supply_share=supply_share(report, state, setting))
 
 
 Report = dict[str, float | None]
 
 
 def read_attempts(output: str, count: int, label: str, attempted: dict[str, str], reported: dict[str, str],
-                  accepted_attempt: Callable[[Report], bool], reduce: Callable[[Report], object | None],
+                  accepted_attempt: Callable[[Report, bool], bool], reduce: Callable[[Report], object | None],
                   describe: Callable[[Report], str]) -> tuple[list, int]:
     """Reads a deck's attempts and accepted points, and reduces each point. Every point
     must end in one accepted attempt after at most ATTEMPTS, each rejected one unsettled.
-    describe names what kept the last attempt of an unsettled point from counting."""
+    accepted_attempt is told whether an attempt is the last of ATTEMPTS, and describe
+    names what kept the last attempt of an unsettled point from counting."""
     attempts: dict[int, list[Report]] = {}
     for index, report in ngspice.read_lines(output, "attempt", list(attempted), label):
         attempts.setdefault(index, []).append(report)
@@ -247,11 +261,13 @@ def read_attempts(output: str, count: int, label: str, attempted: dict[str, str]
         if len(tried) > ATTEMPTS:
             raise NgspiceError(f"{where} ran {len(tried)} attempts, more than {ATTEMPTS}")
         for number_, attempt in enumerate(tried[:-1], start=1):
-            if accepted_attempt(attempt):
+            if accepted_attempt(attempt, False):
                 raise NgspiceError(f"{where}: attempt {number_} settled but was not measured")
         last = tried[-1]
+        if index in accepted and not accepted_attempt(last, len(tried) == ATTEMPTS):
+            raise NgspiceError(f"{where}: its attempt {len(tried)} was measured but had not settled")
         if index not in accepted:
-            if accepted_attempt(last):
+            if accepted_attempt(last, len(tried) == ATTEMPTS):
                 raise NgspiceError(f"{where}: its last attempt settled but printed no measurements")
             if len(tried) < ATTEMPTS:
                 raise NgspiceError(f"{where} stopped after {len(tried)} of {ATTEMPTS} attempts")
@@ -270,14 +286,14 @@ def read_attempts(output: str, count: int, label: str, attempted: dict[str, str]
 
 def read_points(output: str, count: int, state: SideState, setting: Setting, label: str) -> Deck:
     """Reads a timing deck, whose attempts count when the output reached its rails and
-    the supply current was back at leakage."""
+    the supply current was back at leakage, or reached its rails on the last attempt."""
     def describe(last: Report) -> str:
         current = "back" if supply_settled(last, state, setting) else "not back"
         return f"settled1 {last['settled1']}, settled2 {last['settled2']}, supply current {current} at leakage"
 
     points, attempts = read_attempts(
         output, count, label, attempt_names(setting), point_names(setting),
-        lambda report: accepted_attempt(report, state, setting),
+        lambda report, last: accepted_attempt(report, state, setting, last),
         lambda report: reduce_point(report, state, setting), describe)
     return Deck(points, attempts)
 

@@ -3,10 +3,13 @@ let win = @first_window@
 let pwl_corners[4] = @t_start@ + @ramp_rise@
 let t_step = (pwl_corners[4] + 2 * win + @ramp_fall@) / 500
 
-* Each attempt runs the point with twice the window of the one before. Only an
-* attempt whose outputs stayed at their rails, with the supply current back at
-* leakage before the second edge and at the end, counts.
+* Each attempt runs the point with twice the window of the one before. An attempt
+* whose outputs stayed at their rails counts when the supply current is back at
+* leakage before the second edge and at the end, or when it is the last, whose
+* supply_settled then tells that the state's power is left out.
+let attempt_count = 0
 repeat @attempts@
+  let attempt_count = attempt_count + 1
   let t_edge2 = pwl_corners[4] + win
   let t_fall_end = t_edge2 + @ramp_fall@
   let t_stop = t_fall_end + win
@@ -20,7 +23,7 @@ repeat @attempts@
 @supply_measures@
 @supply_settle@
   echo "attempt @index@ @attempt_report@"
-  if @outputs_settled@ & supply_settled = 1
+  if @outputs_settled@ & (supply_settled = 1 | const.attempt_count = @attempts@)
     echo "point @index@ @report@"
     destroy all
     break

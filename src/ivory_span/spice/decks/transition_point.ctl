@@ -9,9 +9,12 @@ let pwl_corners[4] = @t_start@ + @ramp_rise@
 let t_step = (pwl_corners[4] + 2 * win + @ramp_fall@) / 500
 
 * Each attempt runs the point with twice the window of the one before, at the step
-* of the first. Only an attempt whose output reached its rail before the second edge
-* and at the end, with the supply current back at leakage there, is measured.
+* of the first. An attempt whose output reached its rail before the second edge and at
+* the end is measured when the supply current is back at leakage there too, or when it
+* is the last, whose supply_settled then tells that its power is left out.
+let attempt_count = 0
 repeat @attempts@
+  let attempt_count = attempt_count + 1
   let t_edge2 = pwl_corners[4] + win
   let t_fall_end = t_edge2 + @ramp_fall@
   let t_stop = t_fall_end + win
@@ -26,7 +29,7 @@ repeat @attempts@
 @supply_measures@
 @supply_settle@
   echo "attempt @index@ @attempt_report@"
-  if abs(settled1 - @rail1@) <= @tolerance@ & abs(settled2 - @rail2@) <= @tolerance@ & supply_settled = 1
+  if abs(settled1 - @rail1@) <= @tolerance@ & abs(settled2 - @rail2@) <= @tolerance@ & (supply_settled = 1 | const.attempt_count = @attempts@)
     meas tran delay1 trig v(@pin@) val=@input_rise_v@ rise=1 targ v(@output@) val=@output1_v@ @edge1@=1
     meas tran transition1 trig v(@output@) val=@slew1_from_v@ @edge1@=1 targ v(@output@) val=@slew1_to_v@ @edge1@=1
     meas tran delay2 trig v(@pin@) val=@input_fall_v@ fall=1 targ v(@output@) val=@output2_v@ @edge2@=1
