@@ -186,10 +186,14 @@ Cases from the second review
        with a first window of 7 ns: the output was 1.2316 V before the end, 48 mV short of its 1.28 V
        rail against a bound of 6.4 mV, so that attempt was rejected, and the second at 14 ns was
        accepted. Its values agree with a run whose first window is 140 ns within 0.1% (cell_rise
-       2983.53 ps against 2986.17 ps). A point also counts only when the supply current, averaged over
-       the last tenth of each interval, is back at the DC leakage of the state after the edge, within
-       2.5% of both edges' internal energies. ``tests/characterise/test_timing.py`` and
-       ``tests/characterise/test_power.py`` check that bound just inside and just past it, both ways.
+       2983.53 ps against 2986.17 ps). For its power, a point must also have the supply current,
+       averaged over the last tenth of each interval, back at the DC leakage of the state after the
+       edge, within 1% of both edges' internal energies, or it is run again with twice the window. A
+       point whose current is still off leakage on its last attempt keeps its delays and transitions,
+       and the power groups of its arc or input state are left out of the library and stand in
+       ``signoff/pending`` as ``ivory-span:power`` rows with the share measured.
+       ``tests/characterise/test_timing.py`` and ``tests/characterise/test_power.py`` check that bound
+       just inside and just past it, both ways, and ``tests/test_pending.py`` the rows.
    * - 2
      - The libraries stated no load or slew limit, and reduced-supply tables kept the nominal slew range.
      - Output pins carry ``max_capacitance`` and input pins ``max_transition`` from the last simulated

@@ -43,12 +43,18 @@ def kit_and_corner(spec_path: str, kit_name: str, corner_name: str):
     return kit, kit.corner(corner_name)
 
 
-def char(args) -> int:
-    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
-    names = args.cells.split(",") if args.cells else list(kit.cells)
+def cell_names(cells: str | None, kit) -> list[str]:
+    """The cells of --cells, or else every cell of the kit's list."""
+    names = cells.split(",") if cells else list(kit.cells)
     unknown = [name for name in names if name not in kit.cells]
     if unknown:
         raise UsageError(f"--cells: {', '.join(unknown)} not in the cell list of {kit.name}")
+    return names
+
+
+def char(args) -> int:
+    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
+    names = cell_names(args.cells, kit)
     if args.workers is not None and args.workers < 1:
         raise UsageError(f"--workers {args.workers}: must be at least 1")
     characterise(kit, corner, names, Path(args.out), args.workers or os.cpu_count())
@@ -143,10 +149,7 @@ def write_report(args) -> int:
 
 def datasheet(args) -> int:
     kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
-    names = args.cells.split(",") if args.cells else list(kit.cells)
-    unknown = [name for name in names if name not in kit.cells]
-    if unknown:
-        raise UsageError(f"--cells: {', '.join(unknown)} not in the cell list of {kit.name}")
+    names = cell_names(args.cells, kit)
     skipped = pending.left_out(pending.read_pending(args.pending), kit.name, corner.name)
     for name in names:
         if name in skipped:

@@ -2,6 +2,7 @@
 
 import json
 import re
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,36 +75,48 @@ def arc_key(kit: str, corner: str, cell: str, related_pin: str, output: str) -> 
     return f"{kit}/{corner}/{cell}/{related_pin}->{output}"
 
 
-def heldout_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[str]]:
-    """Checks the held-out record of every arc of the cell summaries under each
-    fragments folder (KIT/CORNER/cells/CELL.json). A written arc must be within the
-    bound, and an arc left out must be past it and stand on the list as
-    ivory-span:arc:KIT/CORNER/CELL/PIN->OUTPUT, whose rows must all name such an arc.
-    Returns the count of arcs read and the findings."""
-    findings, left_out, count = [], set(), 0
+@contextmanager
+def garbled(path: Path):
+    """Turns a summary that cannot be read or lacks a field into one error naming it."""
+    try:
+        yield
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PendingError(f"{path}: garbled cell summary ({error!r})") from None
+
+
+def summaries(fragments: list[Path]):
+    """Each cell summary under the fragments folders (KIT/CORNER/cells/CELL.json), as
+    its path, kit, corner and contents."""
     for folder in fragments:
         for path in sorted(Path(folder).glob("*/*/cells/*.json")):
-            kit, corner = path.parts[-4], path.parts[-3]
-            try:
+            with garbled(path):
                 summary = json.loads(path.read_text())
-                cell = summary["cell"]
-                for arc in summary["arcs"]:
-                    key = arc_key(kit, corner, cell, arc["related_pin"], arc["output"])
-                    record = arc.get("heldout")
-                    count += 1
-                    if record is None:
-                        findings.append(f"{path}: {key} has no held-out points")
-                        continue
-                    ratio, written = float(record["worst"]["ratio"]), record["written"]
-                    if written and not ratio <= 1.0:
-                        findings.append(f"{path}: {key} is in the library with a held-out error "
-                                        f"{ratio:.3g} times the bound")
-                    if not written:
-                        left_out.add(key)
-                        if ratio <= 1.0:
-                            findings.append(f"{path}: {key} is left out with a held-out error within the bound")
-            except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
-                raise PendingError(f"{path}: garbled cell summary ({error!r})") from None
+            yield path, path.parts[-4], path.parts[-3], summary
+
+
+def heldout_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[str]]:
+    """Checks the held-out record of every arc of the cell summaries under each
+    fragments folder. A written arc must be within the bound, and an arc left out must
+    be past it and stand on the list as ivory-span:arc:KIT/CORNER/CELL/PIN->OUTPUT, whose
+    rows must all name such an arc. Returns the count of arcs read and the findings."""
+    findings, left_out, count = [], set(), 0
+    for path, kit, corner, summary in summaries(fragments):
+        with garbled(path):
+            for arc in summary["arcs"]:
+                key = arc_key(kit, corner, summary["cell"], arc["related_pin"], arc["output"])
+                record = arc.get("heldout")
+                count += 1
+                if record is None:
+                    findings.append(f"{path}: {key} has no held-out points")
+                    continue
+                ratio, written = float(record["worst"]["ratio"]), record["written"]
+                if written and not ratio <= 1.0:
+                    findings.append(f"{path}: {key} is in the library with a held-out error "
+                                    f"{ratio:.3g} times the bound")
+                if not written:
+                    left_out.add(key)
+                    if ratio <= 1.0:
+                        findings.append(f"{path}: {key} is left out with a held-out error within the bound")
     return count, findings + listing_findings(rows, ARC_ROW, left_out)
 
 
@@ -146,23 +159,17 @@ def power_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[st
     ivory-span:power:KIT/CORNER/CELL/PIN->OUTPUT or KIT/CORNER/CELL/PIN(WHEN), whose rows
     must all name power left out. Returns the count of records read and the findings."""
     findings, left_out, count = [], set(), 0
-    for folder in fragments:
-        for path in sorted(Path(folder).glob("*/*/cells/*.json")):
-            kit, corner = path.parts[-4], path.parts[-3]
-            try:
-                summary = json.loads(path.read_text())
-                cell = summary["cell"]
-                for arc in summary["arcs"]:
-                    key = arc_key(kit, corner, cell, arc["related_pin"], arc["output"])
-                    count += 1
-                    if "power" not in arc:
-                        findings.append(f"{path}: {key} has no power record")
-                        continue
-                    findings += power_verdict(path, key, arc["power"], left_out)
-                for record in summary["input_power"]:
-                    count += 1
-                    key = input_power_key(kit, corner, cell, record["pin"], record["when"])
-                    findings += power_verdict(path, key, record, left_out)
-            except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
-                raise PendingError(f"{path}: garbled cell summary ({error!r})") from None
+    for path, kit, corner, summary in summaries(fragments):
+        with garbled(path):
+            for arc in summary["arcs"]:
+                key = arc_key(kit, corner, summary["cell"], arc["related_pin"], arc["output"])
+                count += 1
+                if "power" not in arc:
+                    findings.append(f"{path}: {key} has no power record")
+                    continue
+                findings += power_verdict(path, key, arc["power"], left_out)
+            for record in summary["input_power"]:
+                count += 1
+                key = input_power_key(kit, corner, summary["cell"], record["pin"], record["when"])
+                findings += power_verdict(path, key, record, left_out)
     return count, findings + listing_findings(rows, POWER_ROW, left_out)

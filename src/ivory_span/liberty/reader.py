@@ -188,20 +188,25 @@ def table(timing: Scope, group: Group, templates: dict[str, model.TableTemplate]
     return model.Table(template_name, index_1, index_2, values)
 
 
-def timing(pin: Scope, group: Group, number: int, templates: dict[str, model.TableTemplate]) -> model.Timing:
-    pin.unnamed(group)
-    scope = Scope(pin.path, group, f"{pin.where} timing {number}", TIMING_ATTRIBUTES, model.TIMING_TABLES)
-
-    # Keep the tables in file order
+def group_tables(scope: Scope, group: Group, templates: dict[str, model.TableTemplate],
+                 names: tuple[str, ...]) -> dict[str, model.Table]:
+    """The tables of a timing or internal_power group in file order, each named once and
+    none of names missing."""
     tables = {}
     for inner in group.groups:
         if inner.group_name in tables:
             raise scope.error(f"{inner.group_name} is given twice")
         tables[inner.group_name] = table(scope, inner, templates)
-    for name in model.TIMING_TABLES:
+    for name in names:
         if name not in tables:
             raise scope.error(f"{name} is missing")
+    return tables
 
+
+def timing(pin: Scope, group: Group, number: int, templates: dict[str, model.TableTemplate]) -> model.Timing:
+    pin.unnamed(group)
+    scope = Scope(pin.path, group, f"{pin.where} timing {number}", TIMING_ATTRIBUTES, model.TIMING_TABLES)
+    tables = group_tables(scope, group, templates, model.TIMING_TABLES)
     return model.Timing(scope.text("related_pin"), scope.text("timing_sense"), tables,
                         timing_type=scope.text("timing_type"), when=scope.text("when", required=False) or "",
                         sdf_cond=scope.text("sdf_cond", required=False) or "")
@@ -211,16 +216,7 @@ def internal_power(pin: Scope, group: Group, number: int,
                    templates: dict[str, model.TableTemplate]) -> model.InternalPower:
     pin.unnamed(group)
     scope = Scope(pin.path, group, f"{pin.where} internal_power {number}", POWER_ATTRIBUTES, model.POWER_TABLES)
-
-    # Keep the tables in file order
-    tables = {}
-    for inner in group.groups:
-        if inner.group_name in tables:
-            raise scope.error(f"{inner.group_name} is given twice")
-        tables[inner.group_name] = table(scope, inner, templates)
-    for name in model.POWER_TABLES:
-        if name not in tables:
-            raise scope.error(f"{name} is missing")
+    tables = group_tables(scope, group, templates, model.POWER_TABLES)
     return model.InternalPower(tables, related_pin=scope.text("related_pin", required=False) or "",
                                when=scope.text("when", required=False) or "")
 

@@ -1,7 +1,7 @@
 # ivory-span
 
 ivory-span characterises standard cells of sky130_fd_sc_hd and sg13g2_stdcell with ngspice and writes
-Liberty that you can read into OpenSTA and Yosys. Every delay, transition, capacitance and leakage figure
+Liberty that you can read into OpenSTA and Yosys. Every delay, transition, capacitance, leakage and energy figure
 comes from its own ngspice runs on the kits' transistor netlists. Only the header facts (thresholds,
 derate, units, nominal voltage) and the starting index grids are read from the kits' shipped Liberty.
 
@@ -63,6 +63,33 @@ sky130_fd_sc_hd__mux2i_1 A0 to Y (tt_025C_1v80, 1.5 ns, 1.136 fF) the greatest c
 `!A1&!S` and the greatest fall_transition from `A1&!S` (`tests/characterise/test_default_arcs.py`).
 Refinement judges every table that is written, each side state's own and the default group's maxima,
 so a bend where two states cross gets grid points like any other.
+
+## Internal power
+
+Every output arc has `internal_power` groups with `rise_power` and `fall_power` on the grid of its
+timing tables, measured in the same transient as its delays. A figure is the energy that the supplies
+deliver over one output edge, less the load's C·V² where the supply charges the load (the rising
+output) and less the DC leakage of the state after the edge over the same interval. It is written in
+`capacitive_load_unit` times `voltage_unit` squared (1 pJ in both kits). An arc with several side
+states has one group a state with `when`, and a default group that holds the mean over the states,
+not the greatest, because OpenSTA's `report_power` averages every group of a related pin with equal
+weight.
+
+An input pin has a group for every side state in which it switches no output (input A of a nand2
+with B low), on a one-axis table of `input_transition_time`, with `when` set to the state. A state in
+which the pin switches an output has its energy in the arc's tables already, so it gets no input
+group. The inverter and buffer inputs therefore have none.
+
+The energy of a point counts only when the supply current, averaged over the last tenth of each
+interval, is back at the DC leakage of the state after the edge, within 1% of both edges' internal
+energies. Otherwise the point is run again with twice the window, as for the output rails. A point
+whose current is still off leakage on its last attempt keeps its delays and transitions, but the power
+groups of its arc (or its input pin's state) are left out of the library. They must stand in
+`signoff/pending` as `ivory-span:power:KIT/CORNER/CELL/PIN->OUT` or
+`ivory-span:power:KIT/CORNER/CELL/PIN(WHEN)` with the share measured, and `make check` fails when
+the list and the cell summaries disagree. An internal node that an NMOS charges towards VDD less its
+threshold keeps drawing a subthreshold current that falls as 1/t, which no window doubling settles,
+and this is what leaves power out at the hot corners.
 
 ## Held-out points
 
