@@ -177,3 +177,39 @@ def test_a_garbled_power_record_fails(tmp_path, damage):
         return
     with pytest.raises(PendingError, match="sg13g2_nand2_1.json: garbled"):
         pending.power_findings(rows(tmp_path), [tmp_path / "lib"])
+
+
+def test_left_out_rows_name_each_part_with_its_figure(tmp_path):
+    path = write_summary(tmp_path / "lib", {"A": (0.2, True), "B": (1.4, False)},
+                         power={"A": power_record(0.0158, False)},
+                         inputs=[{"pin": "A", "when": "!B"} | power_record(0.0494, False),
+                                 {"pin": "B", "when": "!A"} | power_record(0.002, True)])
+    summary = json.loads(path.read_text())
+    summary["arcs"][1]["heldout"] = {"percent": 5.0, "picoseconds": 2.0, "written": False,
+                                     "worst": {"ratio": 1.4, "percent": 7.0, "table": "default/cell_rise",
+                                               "slew": 0.5, "load": 0.02}}
+    path.write_text(json.dumps(summary))
+    found = pending.left_out_rows([tmp_path / "lib"], "make lib at abc1234")
+    for row in found:
+        print(row)
+    arc_a = KEY.replace("B->Y", "A->Y")
+    assert found == [
+        f"ivory-span:power:{arc_a}  left out: the supply current was still 1.58% of the internal energies "
+        "off leakage after the last window, against 1% (make lib at abc1234)",
+        f"ivory-span:arc:{KEY}  left out: held-out error 7.00% in default/cell_rise at slew 0.5 and load 0.02 "
+        "against 5% or 2 ps (make lib at abc1234)",
+        f"ivory-span:power:{INPUT_KEY}  left out: the supply current was still 4.94% of the internal energies "
+        "off leakage after the last window, against 1% (make lib at abc1234)"]
+
+    # The rows it prints satisfy the gates
+    listed = rows(tmp_path, *found)
+    assert pending.power_findings(listed, [tmp_path / "lib"])[1] == []
+    assert pending.heldout_findings(listed, [tmp_path / "lib"])[1] == []
+
+
+def test_left_out_command(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, power={"A": power_record(0.0158, False)})
+    result = ivory(tmp_path, "left-out", "--fragments", "lib", "--run", "make lib at abc1234")
+    assert result.returncode == 0 and result.stdout.count("ivory-span:power:") == 1
+    result = ivory(tmp_path, "left-out", "--fragments", "absent", "--run", "x")
+    assert result.returncode == 2 and "no folder absent" in result.stderr

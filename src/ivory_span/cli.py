@@ -137,6 +137,16 @@ def gates(args) -> int:
     return 1 if found or findings or power_findings else 0
 
 
+def left_out(args) -> int:
+    folders = [Path(folder) for folder in args.fragments]
+    missing = [str(folder) for folder in folders if not folder.is_dir()]
+    if missing:
+        raise UsageError(f"--fragments: no folder {', '.join(missing)}")
+    for row in pending.left_out_rows(folders, args.made_by):
+        print(row)
+    return 0
+
+
 def write_report(args) -> int:
     fragments = Path(args.fragments) / args.kit / args.corner / "cells"
     text = report.corner_report(args.kit, args.corner, fragments, Path(args.signoff_report), Path(args.out))
@@ -214,6 +224,12 @@ def main(argv=None) -> int:
     command.add_argument("--fragments", action="append", default=[],
                          help="a folder of KIT/CORNER/cells/CELL.json summaries whose held-out records are judged")
     command.set_defaults(run=gates)
+
+    command = commands.add_parser("left-out", parents=[common],
+                                  help="print the pending rows that the arcs and power groups left out need")
+    command.add_argument("--fragments", action="append", required=True, help="a folder of KIT/CORNER/cells")
+    command.add_argument("--run", dest="made_by", required=True, help="the run that made the fragments, named in each row")
+    command.set_defaults(run=left_out)
 
     command = commands.add_parser("report", parents=[common], help="write reports/KIT/CORNER.md")
     command.add_argument("--kit", required=True)

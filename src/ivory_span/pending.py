@@ -173,3 +173,32 @@ def power_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[st
                 key = input_power_key(kit, corner, summary["cell"], record["pin"], record["when"])
                 findings += power_verdict(path, key, record, left_out)
     return count, findings + listing_findings(rows, POWER_ROW, left_out)
+
+
+def left_out_rows(fragments: list[Path], run: str) -> list[str]:
+    """The pending rows that the arcs and power groups left out of the libraries under
+    the fragments folders need, each with its measured figure and the run that made it."""
+    rows = []
+    for path, kit, corner, summary in summaries(fragments):
+        with garbled(path):
+            for arc in summary["arcs"]:
+                key = arc_key(kit, corner, summary["cell"], arc["related_pin"], arc["output"])
+                record = arc["heldout"]
+                if not record["written"]:
+                    worst = record["worst"]
+                    rows.append(f"ivory-span:arc:{key}  left out: held-out error {worst['percent']:.2f}% in "
+                                f"{worst['table']} at slew {worst['slew']:.6g} and load {worst['load']:.6g} "
+                                f"against {record['percent']:g}% or {record['picoseconds']:g} ps ({run})")
+                if not arc["power"]["written"]:
+                    rows.append(power_row(key, arc["power"], run))
+            for record in summary["input_power"]:
+                if not record["written"]:
+                    key = input_power_key(kit, corner, summary["cell"], record["pin"], record["when"])
+                    rows.append(power_row(key, record, run))
+    return rows
+
+
+def power_row(key: str, record: dict, run: str) -> str:
+    return (f"ivory-span:power:{key}  left out: the supply current was still "
+            f"{100 * float(record['supply_share']):.2f}% of the internal energies off leakage after the "
+            f"last window, against {100 * float(record['bound']):g}% ({run})")
