@@ -449,3 +449,46 @@ def test_read_points_keeps_the_order_of_points(setting):
 def test_read_points_faults(setting, lines, message):
     with pytest.raises(NgspiceError, match=message):
         read_deck(setting, *lines)
+
+
+# The deck's verdict against the reader's digits
+
+def test_the_reader_takes_the_decks_verdict_within_rounding_of_the_bound(setting):
+    # Put edge 2's tail just past the bound and just inside it, by a share of the bound
+    # smaller than VERDICT_MARGIN, so that either verdict of the deck stands
+    bound = supply.SETTLE_SHARE * (INTERNAL["rise"] + INTERNAL["fall"])
+    def attempt(share, window):
+        tail = -LEAKAGE_AMPERES - share * bound / (VDD * INTERVAL)
+        return attempt_line(0, window=window, supply_tail2_vdd=tail)
+
+    # Rejected by the deck at 0.99995 of the bound, then measured: no fault
+    past = 1 - 0.5 * supply.VERDICT_MARGIN
+    deck = read_deck(setting, attempt(past, 2e-09), SETTLED, point_line(0, window=4e-09))
+    assert deck.points[0].supply_settled
+
+    # Measured by the deck at 1.00005 of the bound before the last attempt: held at the bound
+    inside = 1 + 0.5 * supply.VERDICT_MARGIN
+    measured = point_line(0, window=2e-09, supply_tail2_vdd=-LEAKAGE_AMPERES - inside * bound / (VDD * INTERVAL))
+    deck = read_deck(setting, attempt(inside, 2e-09), measured)
+    assert deck.points[0].supply_share == supply.SETTLE_SHARE and deck.points[0].supply_settled
+
+    # Past the margin either way, the reader and the deck disagree, which fails
+    clearly = 1 - 2 * supply.VERDICT_MARGIN
+    with pytest.raises(NgspiceError, match="attempt 1 settled but was not measured"):
+        read_deck(setting, attempt(clearly, 2e-09), SETTLED, point_line(0, window=4e-09))
+    beyond = 1 + 2 * supply.VERDICT_MARGIN
+    measured = point_line(0, window=2e-09, supply_tail2_vdd=-LEAKAGE_AMPERES - beyond * bound / (VDD * INTERVAL))
+    with pytest.raises(NgspiceError, match="was measured but had not settled"):
+        read_deck(setting, attempt(beyond, 2e-09), measured)
+
+
+@pytest.mark.parametrize("share, verdicts", [
+    (-2.0, (True, True, True)),
+    (-0.5, (True, True, False)),
+    (0.5, (False, True, False)),
+    (2.0, (False, False, False)),
+])
+def test_within_bound_lenience(share, verdicts):
+    # share is the distance from the bound in margins: exact, the deck's pass, the deck's fail
+    value = supply.SETTLE_SHARE * (1 + share * supply.VERDICT_MARGIN)
+    assert (supply.within_bound(value), supply.within_bound(value, 1), supply.within_bound(value, -1)) == verdicts

@@ -10,8 +10,8 @@ from ..spice.deck import number, render, template
 from . import supply
 from .logic import SideState
 from .setting import Setting, deck_head
-from .timing import (ATTEMPTS, MIN_WINDOW, SETTLE_FRACTION, START_TIME, WINDOW_FACTOR, Report, ramp_seconds,
-                     read_attempts, report_text)
+from .timing import (ATTEMPTS, MIN_WINDOW, SETTLE_FRACTION, START_TIME, WINDOW_FACTOR, Report, deck_share,
+                     ramp_seconds, read_attempts, report_text)
 
 
 @dataclass(frozen=True)
@@ -117,14 +117,15 @@ def input_share(report: Report, setting: Setting) -> float:
     return supply.excess_share([(edge, 0.0) for edge in input_edges(report, setting)])
 
 
-def accepted(report: Report, request: QuietRequest, setting: Setting, last: bool) -> bool:
+def accepted(report: Report, request: QuietRequest, setting: Setting, last: bool, lenience: int = 0) -> bool:
     """Whether the deck measures an attempt: the outputs at their rails, and the supply
-    current back at leakage unless it is the last attempt."""
+    current back at leakage unless it is the last attempt (see supply.within_bound for
+    lenience)."""
     return (outputs_settled(report, request, setting.vdd)
-            and (last or input_share(report, setting) <= supply.SETTLE_SHARE))
+            and (last or supply.within_bound(input_share(report, setting), lenience)))
 
 
-def reduce_quiet(report: Report, request: QuietRequest, setting: Setting) -> QuietPoint | None:
+def reduce_quiet(report: Report, request: QuietRequest, setting: Setting, judged: bool = False) -> QuietPoint | None:
     """rise_power and fall_power of an accepted point: the supply energy of each input
     edge less leakage, since no load is charged. None where a figure is missing or an
     output left its rail. Whether the supply current was back at leakage is kept with
@@ -137,7 +138,8 @@ def reduce_quiet(report: Report, request: QuietRequest, setting: Setting) -> Qui
     header = setting.header
     return QuietPoint({"rise_power": header.to_energy_unit(rise.internal(0.0)),
                        "fall_power": header.to_energy_unit(fall.internal(0.0))},
-                      {"rise": rise.energy, "fall": fall.energy}, report["window"], input_share(report, setting))
+                      {"rise": rise.energy, "fall": fall.energy}, report["window"],
+                      deck_share(input_share(report, setting), judged))
 
 
 def read_quiet(output: str, request: QuietRequest, setting: Setting, label: str) -> tuple[list[QuietPoint], int]:
@@ -148,8 +150,8 @@ def read_quiet(output: str, request: QuietRequest, setting: Setting, label: str)
 
     names = attempt_names(setting, request)
     return read_attempts(output, len(request.index_1), label, names, names,
-                         lambda report, last: accepted(report, request, setting, last),
-                         lambda report: reduce_quiet(report, request, setting), describe)
+                         lambda report, last, lenience: accepted(report, request, setting, last, lenience),
+                         lambda report, judged: reduce_quiet(report, request, setting, judged), describe)
 
 
 def measure(setting: Setting, cell: kits.CellFacts, request: QuietRequest, cache_folder=None,

@@ -26,6 +26,13 @@ from ..spice.deck import number
 # -280 to +200 nW against a leakage of 6 pW, while the average over the tail was within
 # 0.1 nW of it.
 SETTLE_SHARE = 0.01
+
+# The deck judges the settle test at full precision and the reader again from the echoed
+# six digits, in which the internal energy of a rising output, the supply energy less
+# C*V^2, loses digits: sky130_fd_sc_hd__a21oi_2 A1 at tt_025C_1v20 had an attempt that the
+# deck rejected and the reader put at 0.9999996% against 1%. The reader takes the deck's
+# verdict where the two lie within VERDICT_MARGIN of the bound, as a share of it.
+VERDICT_MARGIN = 1e-3
 SETTLE_JOULES = 1e-19
 TAIL_SHARE = 0.1
 EDGES = (1, 2)
@@ -159,6 +166,12 @@ def excess_share(edges: list[tuple[Edge | None, float]]) -> float:
     if excess <= SETTLE_JOULES:
         return 0.0
     return excess / scale if scale > 0 else math.inf
+
+
+def within_bound(share: float, lenience: int = 0) -> bool:
+    """Whether a share passes the settle test, with lenience 1 where the deck passed it
+    and -1 where the deck failed it, so that the reader disagrees only past rounding."""
+    return share <= SETTLE_SHARE * (1.0 + lenience * VERDICT_MARGIN)
 
 
 def settled_at_leakage(edges: list[tuple[Edge | None, float]]) -> bool:

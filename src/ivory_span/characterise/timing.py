@@ -192,21 +192,32 @@ def supply_share(report: dict[str, float | None], state: SideState, setting: Set
     return supply.excess_share([(edge, load_energy) for _, edge, load_energy in supply_edges(report, state, setting)])
 
 
+def deck_share(share: float, judged: bool) -> float:
+    """A point's share, held at the bound where the deck judged it settled and the
+    reader's digits put it just past."""
+    return min(share, supply.SETTLE_SHARE) if judged else share
+
+
 def supply_settled(report: dict[str, float | None], state: SideState, setting: Setting) -> bool:
     """Whether the supply current was back at leakage at the end of both intervals."""
     return supply_share(report, state, setting) <= supply.SETTLE_SHARE
 
 
-def accepted_attempt(report: dict[str, float | None], state: SideState, setting: Setting, last: bool) -> bool:
+def accepted_attempt(report: dict[str, float | None], state: SideState, setting: Setting, last: bool,
+                     lenience: int = 0) -> bool:
     """Whether the deck measures an attempt: the output at its rails, and the supply
-    current back at leakage unless it is the last attempt."""
-    return attempt_settled(report, state, setting.vdd) and (last or supply_settled(report, state, setting))
+    current back at leakage unless it is the last attempt (see supply.within_bound for
+    lenience)."""
+    return attempt_settled(report, state, setting.vdd) and (
+        last or supply.within_bound(supply_share(report, state, setting), lenience))
 
 
-def reduce_point(report: dict[str, float | None], state: SideState, setting: Setting) -> Measured | None:
+def reduce_point(report: dict[str, float | None], state: SideState, setting: Setting,
+                 judged: bool = False) -> Measured | None:
     """Turns an accepted point's report into table values, or None where a measurement
     failed or is missing, or the output had not settled to its rail before the next
-    edge. Whether the supply current was back at leakage is kept with the point."""
+    edge. Whether the supply current was back at leakage is kept with the point, as the
+    deck judged it where it was measured before the last attempt (judged)."""
     if any(report.get(name) is None for name in point_names(setting)):
         return None
     if not attempt_settled(report, state, setting.vdd):
@@ -232,19 +243,22 @@ def reduce_point(report: dict[str, float | None], state: SideState, setting: Set
         fall_capacitance=header.to_cap_unit(report["charge2"] / setting.vdd),
         window=report["window"],
         span=max(report["delay1"] + report["transition1"], report["delay2"] + report["transition2"]),
-        supply_energy=drawn, supply_share=supply_share(report, state, setting))
+        supply_energy=drawn, supply_share=deck_share(supply_share(report, state, setting), judged))
 
 
 Report = dict[str, float | None]
 
 
 def read_attempts(output: str, count: int, label: str, attempted: dict[str, str], reported: dict[str, str],
-                  accepted_attempt: Callable[[Report, bool], bool], reduce: Callable[[Report], object | None],
+                  accepted_attempt: Callable[[Report, bool, int], bool],
+                  reduce: Callable[[Report, bool], object | None],
                   describe: Callable[[Report], str]) -> tuple[list, int]:
     """Reads a deck's attempts and accepted points, and reduces each point. Every point
     must end in one accepted attempt after at most ATTEMPTS, each rejected one unsettled.
-    accepted_attempt is told whether an attempt is the last of ATTEMPTS, and describe
-    names what kept the last attempt of an unsettled point from counting."""
+    accepted_attempt is told whether an attempt is the last of ATTEMPTS and the lenience
+    of supply.within_bound, and reduce whether the deck judged the point settled before
+    its last attempt. describe names what kept the last attempt of an unsettled point
+    from counting."""
     attempts: dict[int, list[Report]] = {}
     for index, report in ngspice.read_lines(output, "attempt", list(attempted), label):
         attempts.setdefault(index, []).append(report)
@@ -261,13 +275,13 @@ def read_attempts(output: str, count: int, label: str, attempted: dict[str, str]
         if len(tried) > ATTEMPTS:
             raise NgspiceError(f"{where} ran {len(tried)} attempts, more than {ATTEMPTS}")
         for number_, attempt in enumerate(tried[:-1], start=1):
-            if accepted_attempt(attempt, False):
+            if accepted_attempt(attempt, False, -1):
                 raise NgspiceError(f"{where}: attempt {number_} settled but was not measured")
-        last = tried[-1]
-        if index in accepted and not accepted_attempt(last, len(tried) == ATTEMPTS):
+        last, final = tried[-1], len(tried) == ATTEMPTS
+        if index in accepted and not accepted_attempt(last, final, 1):
             raise NgspiceError(f"{where}: its attempt {len(tried)} was measured but had not settled")
         if index not in accepted:
-            if accepted_attempt(last, len(tried) == ATTEMPTS):
+            if accepted_attempt(last, final, -1):
                 raise NgspiceError(f"{where}: its last attempt settled but printed no measurements")
             if len(tried) < ATTEMPTS:
                 raise NgspiceError(f"{where} stopped after {len(tried)} of {ATTEMPTS} attempts")
@@ -276,7 +290,7 @@ def read_attempts(output: str, count: int, label: str, attempted: dict[str, str]
         report = accepted[index]
         if any(report[name] != last[name] for name in attempted):
             raise NgspiceError(f"{where}: its measurements do not repeat its last attempt")
-        measured = reduce(report)
+        measured = reduce(report, not final)
         if measured is None:
             failed = sorted(name for name, value in report.items() if value is None)
             raise NgspiceError(f"{where}: measurement {', '.join(failed) or 'settling'} failed")
@@ -293,8 +307,8 @@ def read_points(output: str, count: int, state: SideState, setting: Setting, lab
 
     points, attempts = read_attempts(
         output, count, label, attempt_names(setting), point_names(setting),
-        lambda report, last: accepted_attempt(report, state, setting, last),
-        lambda report: reduce_point(report, state, setting), describe)
+        lambda report, last, lenience: accepted_attempt(report, state, setting, last, lenience),
+        lambda report, judged: reduce_point(report, state, setting, judged), describe)
     return Deck(points, attempts)
 
 
