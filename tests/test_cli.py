@@ -196,3 +196,23 @@ def test_speed_usage(tmp_path, arguments, message):
     assert result.returncode == 2
     assert result.stderr.splitlines() == [f"ivory-span speed: {message}"]
     assert_nothing_made(tmp_path)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--cells", "sg13g2_inv_1,nokit_inv_1"], "--cells: nokit_inv_1 not in the cell list of ihp-sg13g2"),
+    (["--cells", "sg13g2_inv_1", "--workers", "0"], "--workers 0: must be at least 1"),
+    (["--cells", "sg13g2_inv_1", "--workers", "-1"], "--workers -1: must be at least 1"),
+])
+def test_batching_usage(tmp_path, arguments, message):
+    result = ivory(tmp_path, "batching", "--spec", str(SPEC), *IHP, *arguments)
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == [f"ivory-span batching: {message}"]
+    assert_nothing_made(tmp_path)
+
+
+def test_batching_on_an_unknown_kit(tmp_path):
+    result = ivory(tmp_path, "batching", "--spec", str(SPEC), "--kit", "nokit", "--corner", "tt_025C_1v80",
+                   "--cells", "sg13g2_inv_1", "--workers", "2")
+    assert result.returncode == 2
+    assert len(result.stderr.splitlines()) == 1 and "--kit nokit" in result.stderr
+    assert_nothing_made(tmp_path)

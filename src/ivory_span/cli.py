@@ -10,7 +10,7 @@ from .characterise.grid import GridError
 from .characterise.heldout import HeldOutError
 from .characterise.logic import LogicError
 from .characterise.run import characterise
-from .characterise.speed import SpeedError, first_round
+from .characterise.speed import SpeedError, compare_modes, first_round
 from .liberty import writer
 from .liberty.header import HeaderError
 from .liberty.merge import MergeError, merge as merge_fragments
@@ -42,15 +42,20 @@ def kit_and_corner(spec_path: str, kit_name: str, corner_name: str):
     return kit, kit.corner(corner_name)
 
 
-def char(args) -> int:
-    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
+def cells_and_workers(args, kit) -> tuple[list[str], int]:
     names = args.cells.split(",") if args.cells else list(kit.cells)
     unknown = [name for name in names if name not in kit.cells]
     if unknown:
         raise UsageError(f"--cells: {', '.join(unknown)} not in the cell list of {kit.name}")
     if args.workers is not None and args.workers < 1:
         raise UsageError(f"--workers {args.workers}: must be at least 1")
-    characterise(kit, corner, names, Path(args.out), args.workers or os.cpu_count())
+    return names, args.workers or os.cpu_count()
+
+
+def char(args) -> int:
+    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
+    names, workers = cells_and_workers(args, kit)
+    characterise(kit, corner, names, Path(args.out), workers, one_process_a_point=args.one_process_a_point)
     return 0
 
 
@@ -67,6 +72,26 @@ def speed(args) -> int:
           f"{' '.join(f'{cpu:.2f}' for cpu in double)} twice (medians {found.single:.2f} and {found.double:.2f})")
     print(f"  transient analysis {found.transient:.2f} CPU s, {100 * found.share:.1f}% of the deck; "
           f"the rest {found.load:.2f} CPU s; {found.per_transient:.4f} CPU s a transient")
+    return 0
+
+
+def batching(args) -> int:
+    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
+    names, workers = cells_and_workers(args, kit)
+    found = compare_modes(kit, corner, names, workers, Path("build"))
+    print(f"{kit.name} {corner.name}, {', '.join(names)}, {workers} workers, each mode from an empty cache:")
+    for mode, cost in (("batched", found.batched), ("one process a point", found.single)):
+        print(f"  {mode}: {cost.decks} decks, {cost.cpu:.1f} CPU s, {cost.table_points} table points, "
+              f"{cost.per_point:.4f} CPU s a table point, {cost.wall:.1f} s")
+    print(f"  ratio: {found.ratio:.2f} (CPU s a table point one process a point over batched)")
+    difference = found.difference
+    grids = (f"all {difference.tables} tables have the same grid" if not difference.regridded else
+             f"{len(difference.regridded)} of {difference.tables} tables have other grids "
+             f"({', '.join(difference.regridded)})")
+    print(f"  tables: {grids}, and of {difference.entries} entries on both grids the largest difference "
+          f"is {100 * difference.relative:.3f}% ({difference.where}), and {difference.absolute:.6f} "
+          f"at most in the time unit {found.time_unit}")
+    print(f"  fragments of both modes in {found.folder}")
     return 0
 
 
@@ -149,6 +174,8 @@ def main(argv=None) -> int:
     command.add_argument("--cells", help="comma-separated cell names (default: the kit's cell list)")
     command.add_argument("--out", default="build/lib")
     command.add_argument("--workers", type=int)
+    command.add_argument("--one-process-a-point", action="store_true",
+                         help="run every point in a deck and ngspice process of its own")
     command.set_defaults(run=char)
 
     command = commands.add_parser("speed", parents=[common],
@@ -160,6 +187,16 @@ def main(argv=None) -> int:
     command.add_argument("--repeats", type=int, default=3)
     command.add_argument("--runs", default="build/runs")
     command.set_defaults(run=speed)
+
+    command = commands.add_parser("batching", parents=[common],
+                                  help="compare the CPU s a table point of batched decks with one ngspice "
+                                       "process a point")
+    command.add_argument("--spec", default="spec/ivory.toml")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--cells", required=True, help="comma-separated cell names")
+    command.add_argument("--workers", type=int)
+    command.set_defaults(run=batching)
 
     command = commands.add_parser("merge", parents=[common], help="merge the fragments of one kit and corner")
     command.add_argument("--cells-file", required=True)

@@ -13,7 +13,7 @@ from ..liberty.header import HeaderError, read_grids
 from ..spice import cache
 from ..spec import Corner, Kit
 from . import heldout, logic, timing
-from .arc import ArcRefinement, ArcResult, check_capacitance
+from .arc import ArcRefinement, ArcResult, DeckRequest, check_capacitance
 from .cell import CellResult, cell_group, summary, templates
 from .library import library_group
 from .setting import Setting, setting_of
@@ -28,6 +28,7 @@ class Usage:
     points: int = 0
     transients: int = 0
     cpu: float = 0.0
+    table_points: int = 0
 
     def add(self, outcome: cache.Outcome, points: int = 0, transients: int = 0) -> None:
         self.decks += 1
@@ -37,42 +38,56 @@ class Usage:
         self.cpu += outcome.cpu
 
 
+def split_request(request: DeckRequest) -> list[DeckRequest]:
+    """A request of n points as n requests of one point each, in order, with its side state and seed."""
+    return [DeckRequest(request.state, [point], request.seed) for point in request.points]
+
+
 def run_requests(parallel: Parallel, setting: Setting, requests: list, cache_folder: Path, runs: Path,
-                 usage: Usage) -> dict[ArcRefinement, list[list[timing.Measured]]]:
+                 usage: Usage, one_process_a_point: bool = False) -> dict[ArcRefinement, list[list[timing.Measured]]]:
     """Runs (refinement, request) pairs in one pool pass, the longest deck first, and
-    returns each refinement's decks in the order of its requests."""
-    order = sorted(range(len(requests)), key=lambda index: -len(requests[index][1].points))
+    returns each refinement's decks in the order of its requests. With one_process_a_point
+    every point of a request runs in a deck and ngspice process of its own, and the
+    request's points are put back together in their order."""
+    parts = [(number, part) for number, (_, request) in enumerate(requests)
+             for part in (split_request(request) if one_process_a_point else [request])]
+    order = sorted(range(len(parts)), key=lambda index: -len(parts[index][1].points))
     outcomes = dict(zip(order, parallel(
-        delayed(timing.measure)(setting, requests[index][0].facts, requests[index][0].arc,
-                                requests[index][1].state, requests[index][1].points,
-                                requests[index][1].seed, cache_folder, runs) for index in order)))
-    taken: dict[ArcRefinement, list[list[timing.Measured]]] = {}
-    for index, (refinement, request) in enumerate(requests):
+        delayed(timing.measure)(setting, requests[parts[index][0]][0].facts, requests[parts[index][0]][0].arc,
+                                parts[index][1].state, parts[index][1].points,
+                                parts[index][1].seed, cache_folder, runs) for index in order)))
+    joined: list[list[timing.Measured]] = [[] for _ in requests]
+    for index, (number, part) in enumerate(parts):
         outcome = outcomes[index]
-        usage.add(outcome, len(request.points), outcome.value.attempts)
-        taken.setdefault(refinement, []).append(outcome.value.points)
+        usage.add(outcome, len(part.points), outcome.value.attempts)
+        joined[number].extend(outcome.value.points)
+    taken: dict[ArcRefinement, list[list[timing.Measured]]] = {}
+    for (refinement, _), points in zip(requests, joined):
+        taken.setdefault(refinement, []).append(points)
     return taken
 
 
 def refine_arcs(setting: Setting, refinements: list[ArcRefinement], workers: int, cache_folder: Path,
-                runs: Path, usage: Usage) -> list[ArcResult]:
+                runs: Path, usage: Usage, one_process_a_point: bool = False) -> list[ArcResult]:
     """Refines every arc a round at a time, and then simulates every arc's held-out
     points, which the refinement never saw. A round's decks, a side state of an arc
-    each, go to the pool together."""
+    each (a point each with one_process_a_point), go to the pool together."""
     with Parallel(n_jobs=workers, backend="loky") as parallel:
         while True:
             requests = [(refinement, request) for refinement in refinements if not refinement.done
                         for request in refinement.requests()]
             if not requests:
                 break
-            for refinement, decks in run_requests(parallel, setting, requests, cache_folder, runs, usage).items():
+            for refinement, decks in run_requests(parallel, setting, requests, cache_folder, runs, usage,
+                                                 one_process_a_point).items():
                 refinement.take(decks)
         results = {refinement: refinement.result() for refinement in refinements}
 
         # Held-out points of every settled grid
         requests = [(refinement, request) for refinement in refinements
                     for request in refinement.heldout_requests()]
-        for refinement, decks in run_requests(parallel, setting, requests, cache_folder, runs, usage).items():
+        for refinement, decks in run_requests(parallel, setting, requests, cache_folder, runs, usage,
+                                                 one_process_a_point).items():
             refinement.take_heldout(results[refinement], decks)
 
     absolute = setting.header.to_time_unit(heldout.HELDOUT_PICOSECONDS * 1e-12)
@@ -93,10 +108,13 @@ def table_points(result: ArcResult) -> int:
     return len(result.default.index_1) * len(result.default.index_2) * len(result.arc.states)
 
 
-def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers: int) -> list[Path]:
-    """Writes a fragment and a summary a cell into out/KIT/CORNER/cells."""
+def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers: int, *,
+                 one_process_a_point: bool = False, cache_folder: Path | None = None,
+                 usage: Usage | None = None) -> list[Path]:
+    """Writes a fragment and a summary a cell into out/KIT/CORNER/cells, and adds the
+    cost of its runs to usage where one is given."""
     setting = setting_of(kit, corner)
-    cache_folder, runs = cache.default_cache(), cache.default_runs()
+    cache_folder, runs = cache_folder or cache.default_cache(), cache.default_runs()
     folder = out / kit.name / corner.name / "cells"
 
     # Read every kit fact, grid and loaded file before the first run
@@ -108,7 +126,7 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
           f"on {workers} workers", flush=True)
 
     # Find functions, arcs and leakage
-    usage = Usage()
+    usage = Usage() if usage is None else usage
     began = time.time()
     outcomes = Parallel(n_jobs=workers, backend="loky")(
         delayed(run_states)(setting, facts[name], cache_folder, runs) for name in names)
@@ -133,10 +151,11 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
 
     # Refine every arc's grid
     refinements = [ArcRefinement(setting, facts[name], arc, start) for name, arc, start in tasks]
-    refined = refine_arcs(setting, refinements, workers, cache_folder, runs, usage)
+    refined = refine_arcs(setting, refinements, workers, cache_folder, runs, usage, one_process_a_point)
     for (name, arc, _), found in zip(tasks, refined):
         results[name].arcs[(arc.output, arc.related_pin)] = found
     tabled = sum(table_points(found) for found in refined)
+    usage.table_points += tabled
     print(f"ngspice: {usage.decks} decks ({usage.cached} from the cache), {usage.points} points in "
           f"{usage.transients} transients, {tabled} table points, {usage.cpu:.1f} CPU s, "
           f"{usage.cpu / tabled:.4f} CPU s a table point, {time.time() - began:.1f} s", flush=True)
