@@ -78,20 +78,21 @@ def speed(args) -> int:
 def batching(args) -> int:
     kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
     names, workers = cells_and_workers(args, kit)
-    found = compare_modes(kit, corner, names, workers, Path("build"))
+    found = compare_modes(kit, corner, names, workers, Path(args.out))
     print(f"{kit.name} {corner.name}, {', '.join(names)}, {workers} workers, each mode from an empty cache:")
     for mode, cost in (("batched", found.batched), ("one process a point", found.single)):
-        print(f"  {mode}: {cost.decks} decks, {cost.cpu:.1f} CPU s, {cost.table_points} table points, "
-              f"{cost.per_point:.4f} CPU s a table point, {cost.wall:.1f} s")
+        print(f"  {mode}: {cost.decks} decks, {cost.points} points in {cost.transients} transients, "
+              f"{cost.cpu:.1f} CPU s, {cost.table_points} table points, {cost.per_point:.4f} CPU s a table point, "
+              f"{cost.wall:.1f} s")
     print(f"  ratio: {found.ratio:.2f} (CPU s a table point one process a point over batched)")
     difference = found.difference
     grids = (f"all {difference.tables} tables have the same grid" if not difference.regridded else
              f"{len(difference.regridded)} of {difference.tables} tables have other grids "
              f"({', '.join(difference.regridded)})")
-    print(f"  tables: {grids}, and of {difference.entries} entries on both grids the largest difference "
-          f"is {100 * difference.relative:.3f}% ({difference.where}), and {difference.absolute:.6f} "
-          f"at most in the time unit {found.time_unit}")
-    print(f"  fragments of both modes in {found.folder}")
+    print(f"  tables: {grids}; of {difference.entries} entries on both grids the largest difference is "
+          f"{100 * difference.relative:.3f}% ({difference.where}) and the largest absolute one "
+          f"{difference.absolute:.6f} (time unit {found.time_unit})")
+    print(f"  fragments: {found.identical} of {len(names)} equal byte for byte, both modes' in {found.folder}")
     return 0
 
 
@@ -196,6 +197,7 @@ def main(argv=None) -> int:
     command.add_argument("--corner", required=True)
     command.add_argument("--cells", required=True, help="comma-separated cell names")
     command.add_argument("--workers", type=int)
+    command.add_argument("--out", default="build/batching", help="a new folder for both modes is made here")
     command.set_defaults(run=batching)
 
     command = commands.add_parser("merge", parents=[common], help="merge the fragments of one kit and corner")

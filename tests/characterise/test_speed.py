@@ -117,7 +117,7 @@ def test_one_process_a_point_refines_like_the_batched_decks(setting, monkeypatch
 
 
 def cost(cpu: float, table_points: int) -> ModeCost:
-    return ModeCost(decks=1, cpu=cpu, table_points=table_points, wall=1.0)
+    return ModeCost(decks=1, points=1, transients=1, cpu=cpu, table_points=table_points, wall=1.0)
 
 
 def test_ratio_is_one_process_a_point_over_batched():

@@ -1,5 +1,6 @@
 # What a table point costs
 
+import math
 import shutil
 import statistics
 import tempfile
@@ -108,6 +109,8 @@ def first_round(kit: Kit, corner: Corner, cell: str, repeats: int, runs: Path) -
 class ModeCost:
     """What characterising the cells cost in one mode, from an empty cache."""
     decks: int
+    points: int
+    transients: int
     cpu: float               # ngspice CPU s
     table_points: int
     wall: float              # s
@@ -119,13 +122,15 @@ class ModeCost:
 
 def mode_cost(mode: str, usage: Usage, wall: float) -> ModeCost:
     """Fails where a run came from the cache or a figure is missing, since the cost is then not the mode's."""
+    if usage.decks < 1:
+        raise SpeedError(f"{mode}: no ngspice run was made")
     if usage.cached:
         raise SpeedError(f"{mode}: {usage.cached} of {usage.decks} decks came from the cache")
     if usage.table_points < 1:
         raise SpeedError(f"{mode}: no table point was written")
-    if usage.cpu <= 0:
+    if not (math.isfinite(usage.cpu) and usage.cpu > 0):
         raise SpeedError(f"{mode}: the ngspice runs took {usage.cpu:g} CPU s")
-    return ModeCost(usage.decks, usage.cpu, usage.table_points, wall)
+    return ModeCost(usage.decks, usage.points, usage.transients, usage.cpu, usage.table_points, wall)
 
 
 def cost_ratio(batched: ModeCost, single: ModeCost) -> float:
@@ -221,6 +226,7 @@ class Comparison:
     single: ModeCost
     difference: TableDifference
     time_unit: str
+    identical: int           # fragments equal byte for byte
     folder: Path             # the fragments of both modes
 
     @property
@@ -236,16 +242,17 @@ def compare_modes(kit: Kit, corner: Corner, names: list[str], workers: int, base
     empty cache of its own in a new folder under base, on the same number of workers."""
     base.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="batching-", dir=base))
-    costs, written = [], []
+    costs, written, paths = [], [], []
     for mode, one_process_a_point in MODES:
         place = folder / mode.replace(" ", "-")
         print(f"{mode}: characterising into {place}", flush=True)
         usage = Usage()
         began = time.monotonic()
-        paths = characterise(kit, corner, names, place / "lib", workers, one_process_a_point=one_process_a_point,
-                             cache_folder=place / "cache", usage=usage)
+        fragments = characterise(kit, corner, names, place / "lib", workers,
+                                 one_process_a_point=one_process_a_point, cache_folder=place / "cache", usage=usage)
         costs.append(mode_cost(mode, usage, time.monotonic() - began))
-        written.append(written_cells(mode, names, paths))
+        written.append(written_cells(mode, names, fragments))
+        paths.append(fragments)
 
         # Drop the cache, which was there only to start empty
         shutil.rmtree(place / "cache")
@@ -254,4 +261,6 @@ def compare_modes(kit: Kit, corner: Corner, names: list[str], workers: int, base
     (batched_unit, batched_cells), (single_unit, single_cells) = written
     if batched_unit != single_unit:
         raise SpeedError(f"the modes wrote the time units {batched_unit} and {single_unit}")
-    return Comparison(costs[0], costs[1], table_difference(batched_cells, single_cells), batched_unit, folder)
+    identical = sum(first.read_bytes() == second.read_bytes() for first, second in zip(*paths, strict=True))
+    return Comparison(costs[0], costs[1], table_difference(batched_cells, single_cells), batched_unit, identical,
+                      folder)
