@@ -1,5 +1,7 @@
 # What a table point costs
 
+from pathlib import Path
+
 import pytest
 
 from ivory_span import kits
@@ -9,14 +11,18 @@ from ivory_span.characterise.logic import SideState
 from ivory_span.characterise.run import Usage, refine_arcs, split_request
 from ivory_span.characterise.setting import Setting
 from ivory_span.characterise.speed import (ModeCost, SpeedError, cost_ratio, median, mode_cost, relative_difference,
-                                           table_difference, transient_share)
+                                           table_difference, transient_share, written_cells)
 from ivory_span.characterise.timing import Measured, TimingPoint
 from ivory_span.liberty import model
 from ivory_span.liberty.header import TableGrid, read_header
+from ivory_span.liberty.reader import LibertyError
 from ivory_span.spice.cache import Outcome
 
 from .test_arc import a21oi_b1_arc
 from .test_timing import CASES, VDD
+
+ROOT = Path(__file__).resolve().parents[2]
+FRAGMENTS = ROOT / "lib/ihp-sg13g2/typ_1p20V_25C/cells"
 
 
 def test_share_by_hand():
@@ -130,9 +136,12 @@ def test_ratio_is_one_process_a_point_over_batched():
 
 
 @pytest.mark.parametrize("usage, message", [
+    (Usage(decks=0, cpu=9.0, table_points=12), "no ngspice run"),
     (Usage(decks=3, cached=1, cpu=9.0, table_points=12), "1 of 3 decks came from the cache"),
     (Usage(decks=3, cpu=9.0, table_points=0), "no table point"),
     (Usage(decks=3, cpu=0.0, table_points=12), "took 0 CPU s"),
+    (Usage(decks=3, cpu=float("nan"), table_points=12), "took nan CPU s"),
+    (Usage(decks=3, cpu=float("inf"), table_points=12), "took inf CPU s"),
 ])
 def test_mode_cost_faults(usage, message):
     with pytest.raises(SpeedError, match=message):
@@ -140,7 +149,8 @@ def test_mode_cost_faults(usage, message):
 
 
 def test_mode_cost_of_one_table_point():
-    assert mode_cost("batched", Usage(decks=1, cpu=0.5, table_points=1), 2.0).per_point == 0.5
+    found = mode_cost("batched", Usage(decks=1, points=3, transients=4, cpu=0.5, table_points=1), 2.0)
+    assert (found.decks, found.points, found.transients, found.per_point, found.wall) == (1, 3, 4, 0.5, 2.0)
 
 
 def inverter(rise: list[list[float]], index_1=(10.0, 100.0), index_2=(1.0, 8.0), when: str = "") -> model.Cell:
@@ -153,17 +163,21 @@ def inverter(rise: list[list[float]], index_1=(10.0, 100.0), index_2=(1.0, 8.0),
 
 
 @pytest.mark.parametrize("swapped", [False, True])
-def test_table_difference_picks_the_largest_in_either_order(swapped):
+@pytest.mark.parametrize("rise, other, where", [
+    ([[10.0, 100.0], [50.0, 60.0]], [[10.2, 100.5], [50.0, 60.0]], "at 10, 1,"),
+    ([[100.0, 10.0], [50.0, 60.0]], [[100.5, 10.2], [50.0, 60.0]], "at 10, 8,"),
+])
+def test_table_difference_picks_the_largest_in_either_order(swapped, rise, other, where):
     # 2% at the small entry, 0.5% but 0.5 absolute at the large one
-    batched = inverter([[10.0, 100.0], [50.0, 60.0]])
-    single = inverter([[10.2, 100.5], [50.0, 60.0]])
+    batched, single = inverter(rise), inverter(other)
     if swapped:
         batched, single = single, batched
     found = table_difference([batched], [single])
+    print(f"\nlargest {100 * found.relative:.3f}% {found.where}")
     assert (found.tables, found.entries, found.regridded) == (4, 16, [])
     assert found.relative == pytest.approx(0.2 / 10.2)
     assert found.absolute == pytest.approx(0.5)
-    assert "sg13g2_inv_1 A->Y default cell_rise at 10, 1," in found.where
+    assert f"sg13g2_inv_1 A->Y default cell_rise {where}" in found.where
 
 
 def test_table_difference_names_other_grids_and_compares_the_shared_points():
@@ -189,3 +203,46 @@ def test_relative_difference_of_zero_and_of_opposite_signs():
 def test_table_difference_faults(single, message):
     with pytest.raises(SpeedError, match=message):
         table_difference([inverter([[10.0, 100.0], [50.0, 60.0]])], single)
+
+
+# Fragments that a mode wrote
+
+def test_written_cells_reads_the_time_unit_and_each_cell():
+    names = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    unit, cells = written_cells("batched", names, [FRAGMENTS / f"{name}.lib" for name in names])
+    assert unit == "1ns"
+    assert [cell.name for cell in cells] == names
+
+
+def copied(tmp_path: Path, name: str, old: str = "", new: str = "", keep: float = 1.0) -> Path:
+    text = (FRAGMENTS / f"{name}.lib").read_text()
+    assert old in text
+    text = text.replace(old, new, 1)[:int(keep * len(text))]
+    path = tmp_path / f"{name}.lib"
+    path.write_text(text)
+    return path
+
+
+def test_written_cells_fails_on_another_cell(tmp_path):
+    path = copied(tmp_path, "sg13g2_inv_1")
+    with pytest.raises(SpeedError, match="holds 0 cells named sg13g2_nand2_1"):
+        written_cells("batched", ["sg13g2_nand2_1"], [path])
+
+
+def test_written_cells_fails_on_two_time_units(tmp_path):
+    first = copied(tmp_path, "sg13g2_inv_1")
+    second = copied(tmp_path, "sg13g2_nand2_1", 'time_unit : "1ns"', 'time_unit : "1ps"')
+    with pytest.raises(SpeedError, match="time units"):
+        written_cells("batched", ["sg13g2_inv_1", "sg13g2_nand2_1"], [first, second])
+
+
+@pytest.mark.parametrize("keep", [0.5, 0.999])
+def test_written_cells_fails_on_a_cut_fragment(tmp_path, keep):
+    path = copied(tmp_path, "sg13g2_inv_1", keep=keep)
+    with pytest.raises(LibertyError):
+        written_cells("batched", ["sg13g2_inv_1"], [path])
+
+
+def test_written_cells_fails_on_a_missing_fragment(tmp_path):
+    with pytest.raises(LibertyError, match="cannot read"):
+        written_cells("batched", ["sg13g2_inv_1"], [tmp_path / "sg13g2_inv_1.lib"])
