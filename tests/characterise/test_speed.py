@@ -3,12 +3,13 @@
 from pathlib import Path
 
 import pytest
+from joblib import Parallel
 
 from ivory_span import kits
 from ivory_span.characterise import timing
 from ivory_span.characterise.arc import ArcRefinement, DeckRequest
 from ivory_span.characterise.logic import SideState
-from ivory_span.characterise.run import Usage, refine_arcs, split_request
+from ivory_span.characterise.run import Usage, refine_arcs, run_requests, split_request
 from ivory_span.characterise.setting import Setting
 from ivory_span.characterise.speed import (ModeCost, SpeedError, cost_ratio, median, mode_cost, relative_difference,
                                            table_difference, transient_share, written_cells)
@@ -19,6 +20,7 @@ from ivory_span.liberty.reader import LibertyError
 from ivory_span.spice.cache import Outcome
 
 from .test_arc import a21oi_b1_arc
+from .test_runs import inverter_points
 from .test_timing import CASES, VDD
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -246,3 +248,30 @@ def test_written_cells_fails_on_a_cut_fragment(tmp_path, keep):
 def test_written_cells_fails_on_a_missing_fragment(tmp_path):
     with pytest.raises(LibertyError, match="cannot read"):
         written_cells("batched", ["sg13g2_inv_1"], [tmp_path / "sg13g2_inv_1.lib"])
+
+
+@pytest.mark.ngspice
+def test_one_process_a_point_runs_the_same_points_in_ngspice(tmp_path):
+    setting, facts, arc = inverter_points("ihp-sg13g2")
+    start = TableGrid((0.0186, 0.3294), (0.001, 0.039))
+    found, usages = [], []
+    with Parallel(n_jobs=2, backend="loky") as parallel:
+        for one_process_a_point in (False, True):
+            refinement = ArcRefinement(setting, facts, arc, start)
+            requests = [(refinement, request) for request in refinement.requests()]
+            usage = Usage()
+            decks = run_requests(parallel, setting, requests, tmp_path / f"cache-{one_process_a_point}",
+                                 tmp_path / "runs", usage, one_process_a_point)
+            found.append(decks[refinement])
+            usages.append(usage)
+    (batched,), (single,) = found
+    worst = max(relative_difference(first.tables[name], second.tables[name])
+                for first, second in zip(batched, single, strict=True) for name in model.TIMING_TABLES)
+    print(f"\n{len(batched)} points, {usages[0].decks} and {usages[1].decks} decks, "
+          f"{usages[0].cpu:.2f} and {usages[1].cpu:.2f} CPU s, largest difference {100 * worst:.3f}%")
+    assert (usages[0].decks, usages[1].decks) == (1, len(batched))
+    assert usages[0].points == usages[1].points == len(batched) == 9
+    assert usages[0].cached == usages[1].cached == 0
+
+    # Allow 0.5%, because a point alone starts from a window of its own and ngspice steps differently
+    assert worst < 0.005

@@ -93,6 +93,11 @@ is three times the delay plus transition at the largest load already run, scaled
 that reaches it fails. `char` prints what its runs cost: decks, points, transients, table points and
 ngspice CPU seconds.
 
+`char --one-process-a-point` writes every point of a deck into a deck of its own, so each point runs
+in an ngspice process of its own and the pool gets all of a round's points at once. It uses the same
+template, seeds and checks as the normal mode and is there only to measure what batching saves (see
+Speed). Its tables differ slightly from the normal mode's, so `make lib` never uses it.
+
 ## Speed
 
 These figures come from runs of commit 66d4f5b on this project's machine (8 cores, ngspice 45) from an
@@ -152,7 +157,7 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 
 | module | what you find there |
 |---|---|
-| `cli.py` | the command line (`char`, `speed`, `merge`, `built`, `gates`, `report`), which parses arguments and maps errors to exit statuses |
+| `cli.py` | the command line (`char`, `speed`, `batching`, `merge`, `built`, `gates`, `report`), which parses arguments and maps errors to exit statuses |
 | `spec.py` | the spec file reader, which names the file, line and key of every error |
 | `pending.py` | the pending list reader and the accuracy gates |
 | `report.py` | the corner reports |
