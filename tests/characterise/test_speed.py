@@ -201,6 +201,8 @@ def test_relative_difference_of_zero_and_of_opposite_signs():
     ([], "wrote cells"),
     ([inverter([[10.0, 100.0], [50.0, 60.0]], when="B")], "different timing groups"),
     ([inverter([[10.0], [50.0]], index_2=(2.0,))], "no table entry"),
+    ([inverter([[10.0, 100.0], [float("nan"), 60.0]])], "cell_rise at 100, 1: 50 and nan"),
+    ([inverter([[10.0, float("inf")], [50.0, 60.0]])], "cell_rise at 10, 8: 100 and inf"),
 ])
 def test_table_difference_faults(single, message):
     with pytest.raises(SpeedError, match=message):

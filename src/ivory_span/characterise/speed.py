@@ -194,6 +194,9 @@ def table_difference(batched: list[model.Cell], single: list[model.Cell]) -> Tab
                 for i, k in rows:
                     for j, m in columns:
                         value, other = first.values[i][j], second.values[k][m]
+                        if not (math.isfinite(value) and math.isfinite(other)):
+                            raise SpeedError(f"{label} at {first.index_1[i]:g}, {first.index_2[j]:g}: "
+                                             f"{value:g} and {other:g}")
                         entries += 1
                         absolute = max(absolute, abs(value - other))
                         if not where or relative_difference(value, other) > relative:
