@@ -127,6 +127,49 @@ transients, mostly loading the models, costs 2.99 CPU s here and a transient 0.0
 points spend 5.19 CPU s in transients. In sg13g2 the rest is 0.19 CPU s. The missed aim stands in
 `signoff/pending` as `ivory-span:build:transient_share`.
 
+### Batched decks against one process a point
+
+A deck batches every point of one side state and round into one ngspice process, because a process
+spends its first CPU seconds loading the models. `python -m ivory_span batching` measures what that
+saves. It characterises the cells you name at one corner twice, on the same number of workers and each
+time from an empty cache of its own: first in the normal mode of `char`, then with
+`char --one-process-a-point`. For each mode it prints the decks, points, transients, ngspice CPU
+seconds and table points, then the ratio of the CPU seconds a table point. It also compares the two
+modes' timing tables at every point that both grids hold and prints the largest difference. The
+fragments of both modes are kept in a new folder under `build/batching`. A mode with a deck from the
+cache, no table point or no CPU time fails the command, and so do fragments that differ in cells or
+timing groups.
+
+| figure | sky130hd tt_025C_1v80 | ihp-sg13g2 typ_1p20V_25C |
+|---|---|---|
+| cells | inv_1, nand2_1 | inv_1, nand2_1 |
+| table points (both modes) | 405 | 261 |
+| batched: decks, transients, CPU s | 14, 1163, 96.2 | 16, 745, 23.5 |
+| one process a point: decks, transients, CPU s | 1165, 1269, 5503.3 | 747, 859, 150.9 |
+| CPU s a table point, batched | 0.2376 | 0.0899 |
+| CPU s a table point, one process a point | 13.5884 | 0.5780 |
+| ratio, one process a point over batched | 57.19 | 6.43 |
+| largest table difference, relative | 0.088% (inv_1 A to Y fall_transition, 0.6507 ns, 0.1246 pF) | 0.149% (nand2_1 B to Y cell_rise, 0.0186 ns, 0.108 pF) |
+| largest table difference, absolute | 0.85 ps | 1.78 ps |
+
+Both columns come from `python -m ivory_span batching --kit KIT --corner CORNER --cells CELLS
+--workers 2`, with the full cell names, the sky130hd column at commit 91de197 and the ihp-sg13g2
+column at commit fd5fff8, whose sources are the same. Both ran while a `make lib` used five other
+cores of the machine. The decks include one states deck a cell and the held-out points in both modes.
+The figures of the table above were made before held-out points were simulated.
+
+A sky130 process alone costs 4.7 CPU s, almost all of it loading the models, against 0.20 CPU s in
+sg13g2, so batching saves far more in sky130. The one-process mode also runs more transients, because
+a point alone sizes its first window from the earlier round only and not from the heavier loads
+already run in its deck, so more points need a second window. Every table had the same grid in both
+modes. The entries differ slightly, because the first windows differ and ngspice chooses its time
+steps from them, so no fragment was equal byte for byte.
+
+Note that the CPU seconds of a run vary with the load on a shared machine. The same batched sky130
+work took 76.9 CPU s in a later run at the branch's base commit 553b0a0, a fifth less than in the
+table, so the ratio carries that uncertainty. In that run, the normal mode at the base commit wrote
+fragments and summaries of all four cells byte-identical to the batched mode of both columns.
+
 ## Tools and packages
 
 `signoff` is a tool that the project needs. It is the project's sign-off, and only a last line of
