@@ -11,6 +11,7 @@ from .characterise.heldout import HeldOutError
 from .characterise.logic import LogicError
 from .characterise.run import characterise
 from .characterise.speed import SpeedError, compare_modes, first_round
+from .datasheet import DatasheetError, read_corner, write_page
 from .liberty import writer
 from .liberty.header import HeaderError
 from .liberty.merge import MergeError, merge as merge_fragments
@@ -26,7 +27,7 @@ class UsageError(ValueError):
 
 # Bad input ends with status 2, a failed run with status 1
 INPUT_ERRORS = (UsageError, SpecError, kits.KitError, HeaderError, pending.PendingError, MergeError,
-                LibertyError, GridError, LoadError, report.ReportError)
+                LibertyError, GridError, LoadError, report.ReportError, DatasheetError)
 RUN_ERRORS = (NgspiceError, LogicError, SpeedError, HeldOutError)
 
 
@@ -42,11 +43,17 @@ def kit_and_corner(spec_path: str, kit_name: str, corner_name: str):
     return kit, kit.corner(corner_name)
 
 
-def cells_and_workers(args, kit) -> tuple[list[str], int]:
-    names = args.cells.split(",") if args.cells else list(kit.cells)
+def cell_names(cells: str | None, kit) -> list[str]:
+    """The cells of --cells, or else every cell of the kit's list."""
+    names = cells.split(",") if cells else list(kit.cells)
     unknown = [name for name in names if name not in kit.cells]
     if unknown:
         raise UsageError(f"--cells: {', '.join(unknown)} not in the cell list of {kit.name}")
+    return names
+
+
+def cells_and_workers(args, kit) -> tuple[list[str], int]:
+    names = cell_names(args.cells, kit)
     if args.workers is not None and args.workers < 1:
         raise UsageError(f"--workers {args.workers}: must be at least 1")
     return names, args.workers or os.cpu_count()
@@ -146,10 +153,24 @@ def gates(args) -> int:
     for finding in findings:
         print(finding)
     print(f"{arcs} arcs of the cell summaries in {', '.join(args.fragments)}, {len(findings)} held-out findings")
-    if folders and not arcs:
-        print("no arc to judge: the held-out gate cannot pass on nothing")
+    records, power_findings = pending.power_findings(rows, folders)
+    for finding in power_findings:
+        print(finding)
+    print(f"{records} power records of the cell summaries, {len(power_findings)} power findings")
+    if folders and not (arcs and records):
+        print("no arc to judge: the held-out and power gates cannot pass on nothing")
         return 1
-    return 1 if found or findings else 0
+    return 1 if found or findings or power_findings else 0
+
+
+def left_out(args) -> int:
+    folders = [Path(folder) for folder in args.fragments]
+    missing = [str(folder) for folder in folders if not folder.is_dir()]
+    if missing:
+        raise UsageError(f"--fragments: no folder {', '.join(missing)}")
+    for row in pending.left_out_rows(folders, args.made_by):
+        print(row)
+    return 0
 
 
 def write_report(args) -> int:
@@ -159,6 +180,24 @@ def write_report(args) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"wrote {out}")
+    return 0
+
+
+def datasheet(args) -> int:
+    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
+    names = cell_names(args.cells, kit)
+    skipped = pending.left_out(pending.read_pending(args.pending), kit.name, corner.name)
+    for name in names:
+        if name in skipped:
+            print(f"  {name} is left out: it stands on {args.pending}")
+
+    # Read every input before the first page is written
+    sheets = read_corner(kit.name, corner.name, [name for name in names if name not in skipped],
+                         Path(args.fragments), Path(args.signoff))
+    for sheet in sheets:
+        path = Path(args.out) / kit.name / corner.name / f"{sheet.cell.name}.png"
+        write_page(sheet, path)
+        print(f"wrote {path}")
     return 0
 
 
@@ -225,6 +264,12 @@ def main(argv=None) -> int:
                          help="a folder of KIT/CORNER/cells/CELL.json summaries whose held-out records are judged")
     command.set_defaults(run=gates)
 
+    command = commands.add_parser("left-out", parents=[common],
+                                  help="print the pending rows that the arcs and power groups left out need")
+    command.add_argument("--fragments", action="append", required=True, help="a folder of KIT/CORNER/cells")
+    command.add_argument("--run", dest="made_by", required=True, help="the run that made the fragments, named in each row")
+    command.set_defaults(run=left_out)
+
     command = commands.add_parser("report", parents=[common], help="write reports/KIT/CORNER.md")
     command.add_argument("--kit", required=True)
     command.add_argument("--corner", required=True)
@@ -232,6 +277,18 @@ def main(argv=None) -> int:
     command.add_argument("--signoff-report", required=True)
     command.add_argument("--out", default="reports")
     command.set_defaults(run=write_report)
+
+    command = commands.add_parser("datasheet", parents=[common],
+                                  help="write a page of plots a cell of one kit and corner")
+    command.add_argument("--spec", default="spec/ivory.toml")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--cells", help="comma-separated cell names (default: the kit's cell list)")
+    command.add_argument("--fragments", default="lib")
+    command.add_argument("--signoff", default="build/signoff", help="signoff's output folder, with one folder a kit")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--out", default="build/datasheet")
+    command.set_defaults(run=datasheet)
 
     args = parser.parse_args(argv)
     try:

@@ -2,6 +2,7 @@
 
 import json
 import re
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,39 +75,130 @@ def arc_key(kit: str, corner: str, cell: str, related_pin: str, output: str) -> 
     return f"{kit}/{corner}/{cell}/{related_pin}->{output}"
 
 
-def heldout_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[str]]:
-    """Checks the held-out record of every arc of the cell summaries under each
-    fragments folder (KIT/CORNER/cells/CELL.json). A written arc must be within the
-    bound, and an arc left out must be past it and stand on the list as
-    ivory-span:arc:KIT/CORNER/CELL/PIN->OUTPUT, whose rows must all name such an arc.
-    Returns the count of arcs read and the findings."""
-    findings, left_out, count = [], set(), 0
+@contextmanager
+def garbled(path: Path):
+    """Turns a summary that cannot be read or lacks a field into one error naming it."""
+    try:
+        yield
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PendingError(f"{path}: garbled cell summary ({error!r})") from None
+
+
+def summaries(fragments: list[Path]):
+    """Each cell summary under the fragments folders (KIT/CORNER/cells/CELL.json), as
+    its path, kit, corner and contents."""
     for folder in fragments:
         for path in sorted(Path(folder).glob("*/*/cells/*.json")):
-            kit, corner = path.parts[-4], path.parts[-3]
-            try:
+            with garbled(path):
                 summary = json.loads(path.read_text())
-                cell = summary["cell"]
-                for arc in summary["arcs"]:
-                    key = arc_key(kit, corner, cell, arc["related_pin"], arc["output"])
-                    record = arc.get("heldout")
-                    count += 1
-                    if record is None:
-                        findings.append(f"{path}: {key} has no held-out points")
-                        continue
-                    ratio, written = float(record["worst"]["ratio"]), record["written"]
-                    if written and not ratio <= 1.0:
-                        findings.append(f"{path}: {key} is in the library with a held-out error "
-                                        f"{ratio:.3g} times the bound")
-                    if not written:
-                        left_out.add(key)
-                        if ratio <= 1.0:
-                            findings.append(f"{path}: {key} is left out with a held-out error within the bound")
-            except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
-                raise PendingError(f"{path}: garbled cell summary ({error!r})") from None
-    listed = {row.item: row for row in rows if (row.name, row.check) == ARC_ROW}
-    findings += [f"{key} is left out of the library but does not stand on the pending list"
-                 for key in sorted(left_out - set(listed))]
+            yield path, path.parts[-4], path.parts[-3], summary
+
+
+def heldout_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[str]]:
+    """Checks the held-out record of every arc of the cell summaries under each
+    fragments folder. A written arc must be within the bound, and an arc left out must
+    be past it and stand on the list as ivory-span:arc:KIT/CORNER/CELL/PIN->OUTPUT, whose
+    rows must all name such an arc. Returns the count of arcs read and the findings."""
+    findings, left_out, count = [], set(), 0
+    for path, kit, corner, summary in summaries(fragments):
+        with garbled(path):
+            for arc in summary["arcs"]:
+                key = arc_key(kit, corner, summary["cell"], arc["related_pin"], arc["output"])
+                record = arc.get("heldout")
+                count += 1
+                if record is None:
+                    findings.append(f"{path}: {key} has no held-out points")
+                    continue
+                ratio, written = float(record["worst"]["ratio"]), record["written"]
+                if written and not ratio <= 1.0:
+                    findings.append(f"{path}: {key} is in the library with a held-out error "
+                                    f"{ratio:.3g} times the bound")
+                if not written:
+                    left_out.add(key)
+                    if ratio <= 1.0:
+                        findings.append(f"{path}: {key} is left out with a held-out error within the bound")
+    return count, findings + listing_findings(rows, ARC_ROW, left_out)
+
+
+def listing_findings(rows: list[Row], kind: tuple[str, str], left_out: set[str]) -> list[str]:
+    """Every part left out must stand on the list under kind, and every row of that kind
+    must name a part left out."""
+    listed = {row.item: row for row in rows if (row.name, row.check) == kind}
+    findings = [f"{key} is left out of the library but does not stand on the pending list as {':'.join(kind)}"
+                for key in sorted(left_out - set(listed))]
     findings += [f"pending row {listed[key].line} names {key}, which is not left out"
                  for key in sorted(set(listed) - left_out)]
-    return count, findings
+    return findings
+
+
+POWER_ROW = ("ivory-span", "power")
+
+
+def input_power_key(kit: str, corner: str, cell: str, pin: str, when: str) -> str:
+    return f"{kit}/{corner}/{cell}/{pin}({when})"
+
+
+def power_verdict(path: Path, key: str, record: dict, left_out: set[str]) -> list[str]:
+    """Checks one power record: written exactly when its supply share is within its bound."""
+    share, bound, written = float(record["supply_share"]), float(record["bound"]), record["written"]
+    if not isinstance(written, bool):
+        raise TypeError(f"written is {written!r}")
+    if written and not share <= bound:
+        return [f"{path}: {key} has power groups with the supply current {100 * share:.3g}% off leakage, "
+                f"past {100 * bound:.3g}%"]
+    if not written:
+        left_out.add(key)
+        if share <= bound:
+            return [f"{path}: {key} has its power left out with the supply current within {100 * bound:.3g}%"]
+    return []
+
+
+def power_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[str]]:
+    """Checks the power records of every output arc and input pin state in the cell
+    summaries under each fragments folder. Power left out must stand on the list as
+    ivory-span:power:KIT/CORNER/CELL/PIN->OUTPUT or KIT/CORNER/CELL/PIN(WHEN), whose rows
+    must all name power left out. Returns the count of records read and the findings."""
+    findings, left_out, count = [], set(), 0
+    for path, kit, corner, summary in summaries(fragments):
+        with garbled(path):
+            for arc in summary["arcs"]:
+                key = arc_key(kit, corner, summary["cell"], arc["related_pin"], arc["output"])
+                count += 1
+                if "power" not in arc:
+                    findings.append(f"{path}: {key} has no power record")
+                    continue
+                findings += power_verdict(path, key, arc["power"], left_out)
+            for record in summary["input_power"]:
+                count += 1
+                key = input_power_key(kit, corner, summary["cell"], record["pin"], record["when"])
+                findings += power_verdict(path, key, record, left_out)
+    return count, findings + listing_findings(rows, POWER_ROW, left_out)
+
+
+def left_out_rows(fragments: list[Path], run: str) -> list[str]:
+    """The pending rows that the arcs and power groups left out of the libraries under
+    the fragments folders need, each with its measured figure and the run that made it."""
+    rows = []
+    for path, kit, corner, summary in summaries(fragments):
+        with garbled(path):
+            for arc in summary["arcs"]:
+                key = arc_key(kit, corner, summary["cell"], arc["related_pin"], arc["output"])
+                record = arc["heldout"]
+                if not record["written"]:
+                    worst = record["worst"]
+                    rows.append(f"ivory-span:arc:{key}  left out: held-out error {worst['percent']:.2f}% in "
+                                f"{worst['table']} at slew {worst['slew']:.6g} and load {worst['load']:.6g} "
+                                f"against {record['percent']:g}% or {record['picoseconds']:g} ps ({run})")
+                if not arc["power"]["written"]:
+                    rows.append(power_row(key, arc["power"], run))
+            for record in summary["input_power"]:
+                if not record["written"]:
+                    key = input_power_key(kit, corner, summary["cell"], record["pin"], record["when"])
+                    rows.append(power_row(key, record, run))
+    return rows
+
+
+def power_row(key: str, record: dict, run: str) -> str:
+    return (f"ivory-span:power:{key}  left out: the supply current was still "
+            f"{100 * float(record['supply_share']):.2f}% of the internal energies off leakage after the "
+            f"last window, against {100 * float(record['bound']):g}% ({run})")

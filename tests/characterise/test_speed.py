@@ -88,7 +88,7 @@ def curved(state_number: int, point: TimingPoint) -> Measured:
     """A delay that bends in load, different in each side state, so refinement takes several rounds."""
     delay = (1.0 + state_number) * point.slew + 40.0 * point.load ** 2 / (1.0 + state_number)
     tables = {"cell_rise": delay, "cell_fall": 0.5 * delay, "rise_transition": 1.0 + point.load,
-              "fall_transition": 2.0 + state_number}
+              "fall_transition": 2.0 + state_number, "rise_power": 0.004, "fall_power": -0.001}
     return Measured(tables, 2.0, 2.1, 2e-9, 1e-10 * (1.0 + point.load))
 
 

@@ -4,9 +4,9 @@ from dataclasses import dataclass, field
 
 from .. import kits
 from ..liberty.header import TableGrid
-from ..liberty.model import TIMING_TABLES
+from ..liberty.model import POWER_TABLES, TIMING_TABLES
 from ..spice.ngspice import NgspiceError
-from . import grid, heldout, timing
+from . import grid, heldout, supply, timing
 from .heldout import HeldOut
 from .logic import Arc, SideState
 from .setting import Setting
@@ -19,7 +19,7 @@ MAX_POINTS = 13
 
 @dataclass
 class ArcTables:
-    """Tables of one arc on one grid, keyed by table name."""
+    """Timing and power tables of one arc on one grid, keyed by table name."""
     index_1: list[float]
     index_2: list[float]
     tables: dict[str, list[list[float]]]
@@ -36,6 +36,13 @@ class ArcResult:
     worst: grid.MidpointError | None
     capped: list[str]
     heldout: list[HeldOut] = field(default_factory=list)
+    supply_share: float = 0.0     # the largest of supply.excess_share over its grid points
+
+    @property
+    def power_settled(self) -> bool:
+        """Whether the supply current was back at leakage at every grid point of every
+        side state, so that the arc's internal_power groups can be written."""
+        return self.supply_share <= supply.SETTLE_SHARE
 
     def written_tables(self) -> dict[str, tuple[list[float], list[float], list[list[float]]]]:
         """Every table that the library holds for this arc, named as point_values names them."""
@@ -51,22 +58,43 @@ class ArcError(ValueError):
     pass
 
 
-def greatest(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> float:
-    """The greatest value of one table over the side states of an arc. A default arc
-    holds it at every point, so its delay and its transition can come from different
-    states."""
+def state_values(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> list[float]:
+    """One table's value at one point for every side state of an arc."""
     if not states:
         raise ArcError("no side state to choose from")
     missing = [state.when or "(no side input)" for state in states if state not in per_state]
     if missing:
         raise ArcError(f"no {name} measured for side state {', '.join(missing)}")
-    return max(per_state[state].tables[name] for state in states)
+    return [per_state[state].tables[name] for state in states]
+
+
+def greatest(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> float:
+    """The greatest value of one table over the side states of an arc. A default arc
+    holds it at every point, so its delay and its transition can come from different
+    states."""
+    return max(state_values(per_state, states, name))
+
+
+def mean(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> float:
+    """The mean of one power table over the side states of an arc. A default
+    internal_power group holds it, because OpenSTA's report_power gives every group
+    of a related pin equal weight whatever its when."""
+    found = state_values(per_state, states, name)
+    return sum(found) / len(found)
+
+
+def default_value(per_state: dict[SideState, Measured], states: tuple[SideState, ...], name: str) -> float:
+    """The default arc's value of a table: the mean of a power table, else the greatest."""
+    return (mean if name in POWER_TABLES else greatest)(per_state, states, name)
 
 
 def point_values(per_state: dict[SideState, Measured], states: tuple[SideState, ...]) -> dict[str, float]:
     """Every value written at one point: each side state's own tables and the
-    default arc's maxima, so that refinement judges them all."""
+    default arc's maxima, so that refinement judges them all. An arc of one side
+    state is written as its default group alone."""
     maxima = {f"default/{name}": greatest(per_state, states, name) for name in TIMING_TABLES}
+    if len(states) == 1:
+        return maxima
     values = {f"{state.when}/{name}": per_state[state].tables[name] for state in states for name in TIMING_TABLES}
     return values | maxima
 
@@ -149,11 +177,12 @@ class ArcRefinement:
 
         def tables_of(pick) -> ArcTables:
             return ArcTables(index_1, index_2, {
-                name: [[pick(measured[(x, y)], name) for y in index_2] for x in index_1] for name in TIMING_TABLES})
+                name: [[pick(measured[(x, y)], name) for y in index_2] for x in index_1]
+                for name in TIMING_TABLES + POWER_TABLES})
 
         # A default arc, and a conditional arc a side state where there are several
         states = self.arc.states
-        default = tables_of(lambda per_state, name: greatest(per_state, states, name))
+        default = tables_of(lambda per_state, name: default_value(per_state, states, name))
         conditional = []
         if len(states) > 1:
             for state in states:
@@ -161,8 +190,9 @@ class ArcRefinement:
 
         # Pin capacitance at the first grid point, with the first sensitising side state
         reference = measured[(index_1[0], index_2[0])][self.arc.states[0]]
+        share = max(measured[(x, y)][state].supply_share for x in index_1 for y in index_2 for state in states)
         return ArcResult(self.arc, default, conditional, reference.rise_capacitance, reference.fall_capacitance,
-                         refinement.rounds, refinement.worst, refinement.capped)
+                         refinement.rounds, refinement.worst, refinement.capped, supply_share=share)
 
 
 def check_capacitance(result: ArcResult, label: str) -> None:

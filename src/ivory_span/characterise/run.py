@@ -9,10 +9,10 @@ from joblib import Parallel, delayed
 
 from .. import kits
 from ..liberty import writer
-from ..liberty.header import HeaderError, read_grids
+from ..liberty.header import Header, HeaderError, read_grids
 from ..spice import cache
 from ..spec import Corner, Kit
-from . import heldout, logic, timing
+from . import heldout, input_power, logic, timing
 from .arc import ArcRefinement, ArcResult, DeckRequest, check_capacitance
 from .cell import CellResult, cell_group, summary, templates
 from .library import library_group
@@ -97,10 +97,53 @@ def refine_arcs(setting: Setting, refinements: list[ArcRefinement], workers: int
         check_capacitance(result, setting.label(facts.name, arc.related_pin))
         worst = result.heldout_worst(absolute)
         verdict = "" if heldout.passes(worst, heldout.HELDOUT_PERCENT, absolute) else ", left out of the library"
+        power = "" if result.power_settled else (f", power left out (supply current "
+                                                 f"{100 * result.supply_share:.2f}% off leakage)")
         print(f"  {facts.name} {arc.related_pin}->{arc.output}: "
               f"{len(result.default.index_1)}x{len(result.default.index_2)} after {result.rounds} rounds, "
-              f"held-out worst {worst.percent:.2f}% in {worst.table}{verdict}", flush=True)
+              f"held-out worst {worst.percent:.2f}% in {worst.table}{verdict}{power}", flush=True)
     return [results[refinement] for refinement in refinements]
+
+
+def quiet_requests(result: CellResult, tables: dict[str, dict[logic.Vector, int]],
+                   header: Header) -> list[input_power.QuietRequest]:
+    """A deck for every input pin and side state in which the pin switches no output, at
+    the slews of the pin's arcs and with each output at its least load."""
+    facts = result.facts
+    inputs = list(facts.inputs)
+    loads = {output: header.farads(min(found.default.index_2[0] for (out, _), found in result.arcs.items()
+                                       if out == output))
+             for output in facts.outputs if any(out == output for out, _ in result.arcs)}
+    requests = []
+    for pin in inputs:
+        arcs = [found for (_, related), found in result.arcs.items() if related == pin]
+        slews = tuple(sorted({slew for found in arcs for slew in found.default.index_1}))
+        for state in logic.quiet_states(inputs, pin, tables, facts.name):
+            levels = logic.output_levels(inputs, pin, state, tables)
+            outputs = tuple((output, levels[output], loads[output]) for output in facts.outputs if output in loads)
+            requests.append(input_power.QuietRequest(pin, state, slews, outputs))
+    return requests
+
+
+def measure_input_powers(setting: Setting, results: dict[str, CellResult], truth: dict, workers: int,
+                         cache_folder: Path, runs: Path, usage: Usage) -> None:
+    """Adds the internal power of every input pin in every side state that switches no
+    output, a deck each, the longest first."""
+    requests = [(name, request) for name, result in results.items()
+                for request in quiet_requests(result, truth[name], setting.header)]
+    order = sorted(range(len(requests)), key=lambda index: -len(requests[index][1].index_1))
+    outcomes = dict(zip(order, Parallel(n_jobs=workers, backend="loky")(
+        delayed(input_power.measure)(setting, results[requests[index][0]].facts, requests[index][1],
+                                     cache_folder, runs) for index in order)))
+    for index, (name, request) in enumerate(requests):
+        points, attempts = outcomes[index].value
+        usage.add(outcomes[index], len(request.index_1), attempts)
+        found = input_power.input_power(request, points)
+        results[name].input_powers.append(found)
+        verdict = "" if found.supply_settled else (f", left out (supply current {100 * found.supply_share:.2f}% "
+                                                   f"off leakage)")
+        print(f"  {name} {request.pin} with {request.state.when}: internal power at {len(found.index_1)} slews"
+              f"{verdict}", flush=True)
 
 
 def table_points(result: ArcResult) -> int:
@@ -133,9 +176,11 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
     for outcome in outcomes:
         usage.add(outcome)
     results = {}
+    truth = {}
     tasks = []
     for name, outcome in zip(names, outcomes):
         found = outcome.value
+        truth[name] = found.tables
         outputs = facts[name].outputs
         inputs = list(facts[name].inputs)
         functions = {output: logic.function(inputs, found.tables[output], name) for output in outputs}
@@ -154,6 +199,9 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
     refined = refine_arcs(setting, refinements, workers, cache_folder, runs, usage, one_process_a_point)
     for (name, arc, _), found in zip(tasks, refined):
         results[name].arcs[(arc.output, arc.related_pin)] = found
+
+    # Measure the input pins where they switch no output
+    measure_input_powers(setting, results, truth, workers, cache_folder, runs, usage)
     tabled = sum(table_points(found) for found in refined)
     usage.table_points += tabled
     print(f"ngspice: {usage.decks} decks ({usage.cached} from the cache), {usage.points} points in "

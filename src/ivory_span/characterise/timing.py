@@ -1,14 +1,17 @@
 # Delay, transition and pin capacitance
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
+from typing import Callable
 from functools import partial
 
 from .. import kits
 from ..liberty.header import Header
-from ..liberty.model import TIMING_TABLES
+from ..liberty.model import POWER_TABLES, TIMING_TABLES
 from ..spice import cache, ngspice
 from ..spice.deck import number, render, template
 from ..spice.ngspice import NgspiceError
+from . import supply
 from .logic import Arc, SideState
 from .setting import Setting, deck_head
 
@@ -25,6 +28,7 @@ REPORTED = {
     "charge2": "$&charge2",
 }
 ATTEMPTED = {name: REPORTED[name] for name in ("window", "settled1", "settled2")}
+LOAD = {"load": "$&const.load_now"}
 
 
 def report_text(names: dict[str, str]) -> str:
@@ -36,6 +40,16 @@ ATTEMPTS = 4            # the first window and three doublings, all in one proce
 START_TIME = 1e-10
 WINDOW_FACTOR = 3
 MIN_WINDOW = 2e-9
+
+
+def point_names(setting: Setting) -> dict[str, str]:
+    """REPORTED with the load and the supply fields of the setting's kit."""
+    return REPORTED | LOAD | supply.reported(setting.files.name, setting.vdd)
+
+
+def attempt_names(setting: Setting) -> dict[str, str]:
+    """ATTEMPTED with what the settle test of the supply current needs."""
+    return ATTEMPTED | LOAD | supply.reported(setting.files.name, setting.vdd)
 
 
 def table_names(edge: str) -> tuple[str, str]:
@@ -60,11 +74,17 @@ class Seed:
 @dataclass(frozen=True)
 class Measured:
     """One point of one side state, in the library's units."""
-    tables: dict[str, float]      # keyed by TIMING_TABLES
+    tables: dict[str, float]      # keyed by TIMING_TABLES and POWER_TABLES
     rise_capacitance: float
     fall_capacitance: float
     window: float
     span: float                   # seconds, as the deck measured it, for the next seed
+    supply_energy: dict[str, float] = field(default_factory=dict)   # joules, by output edge
+    supply_share: float = 0.0     # the supply current's excess over leakage, as supply.excess_share gives it
+
+    @property
+    def supply_settled(self) -> bool:
+        return self.supply_share <= supply.SETTLE_SHARE
 
 
 @dataclass(frozen=True)
@@ -110,6 +130,9 @@ def timing_deck(setting: Setting, cell: kits.CellFacts, arc: Arc, state: SideSta
     level1, from1, to1 = thresholds(header, vdd, edge1)
     level2, from2, to2 = thresholds(header, vdd, edge2)
     rail1, rail2 = rails(state, vdd)
+    kit = setting.files.name
+    load_energy = tuple(f"const.load_now * {number(vdd * vdd)}" if edge == "rise" else "0"
+                        for edge in (edge1, edge2))
     point_template = template("transition_point.ctl")
     blocks = []
     for index, point in enumerate(points):
@@ -125,14 +148,17 @@ def timing_deck(setting: Setting, cell: kits.CellFacts, arc: Arc, state: SideSta
             input_fall_v=number(header.input_threshold_pct_fall * vdd / 100.0),
             output1_v=number(level1), slew1_from_v=number(from1), slew1_to_v=number(to1), edge1=edge1,
             output2_v=number(level2), slew2_from_v=number(from2), slew2_to_v=number(to2), edge2=edge2,
-            report=report_text(REPORTED), attempt_report=report_text(ATTEMPTED)))
+            supply_measures=supply.measure_lines(kit, vdd, number(START_TIME), "  "),
+            supply_settle=supply.settle_lines(kit, vdd, load_energy, "  "),
+            report=report_text(point_names(setting)), attempt_report=report_text(attempt_names(setting))))
     side_inputs = [f"vside_{pin} {pin} 0 {number(vdd * levels[pin])}" for pin in side_pins]
     return render(template("transition.sp"), pin=arc.related_pin, output=arc.output, state=state.when or "none",
                   t_start=number(START_TIME), ramp_end=number(2 * START_TIME),
                   fall_start=number(3 * START_TIME), fall_end=number(4 * START_TIME),
                   side_inputs="\n".join(side_inputs), first_load=number(header.farads(points[0].load)),
                   seed_load=number(seed.load) if seed else "0", seed_span=number(seed.span) if seed else "0",
-                  points="\n".join(blocks), **fields)
+                  leakage_vectors=supply.leakage_vectors(kit, vdd), leakage1=supply.leakage_lines(kit, vdd, 1),
+                  leakage2=supply.leakage_lines(kit, vdd, 2), points="\n".join(blocks), **fields)
 
 
 def settled(value: float, rail: float, vdd: float) -> bool:
@@ -146,10 +172,42 @@ def attempt_settled(report: dict[str, float | None], state: SideState, vdd: floa
             and settled(report["settled1"], rail1, vdd) and settled(report["settled2"], rail2, vdd))
 
 
+def supply_edges(report: dict[str, float | None], state: SideState,
+                 setting: Setting) -> list[tuple[str, supply.Edge | None, float]]:
+    """Each output edge with its supply figures and the load's energy, which the supply
+    delivers only where it charges the load."""
+    load = report.get("load")
+    found = []
+    for edge, number_ in zip(output_edges(state), supply.EDGES):
+        load_energy = load * setting.vdd ** 2 if edge == "rise" and load is not None else 0.0
+        found.append((edge, supply.edge_of(report, setting.files.name, setting.vdd, number_), load_energy))
+    return found
+
+
+def supply_share(report: dict[str, float | None], state: SideState, setting: Setting) -> float:
+    """The supply current's excess over leakage at the end of both intervals, as a share
+    of the edges' internal energies."""
+    if report.get("load") is None:
+        return math.inf
+    return supply.excess_share([(edge, load_energy) for _, edge, load_energy in supply_edges(report, state, setting)])
+
+
+def supply_settled(report: dict[str, float | None], state: SideState, setting: Setting) -> bool:
+    """Whether the supply current was back at leakage at the end of both intervals."""
+    return supply_share(report, state, setting) <= supply.SETTLE_SHARE
+
+
+def accepted_attempt(report: dict[str, float | None], state: SideState, setting: Setting, last: bool) -> bool:
+    """Whether the deck measures an attempt: the output at its rails, and the supply
+    current back at leakage unless it is the last attempt."""
+    return attempt_settled(report, state, setting.vdd) and (last or supply_settled(report, state, setting))
+
+
 def reduce_point(report: dict[str, float | None], state: SideState, setting: Setting) -> Measured | None:
     """Turns an accepted point's report into table values, or None where a measurement
-    failed or the output had not settled to its rail before the next edge."""
-    if any(value is None for value in report.values()):
+    failed or is missing, or the output had not settled to its rail before the next
+    edge. Whether the supply current was back at leakage is kept with the point."""
+    if any(report.get(name) is None for name in point_names(setting)):
         return None
     if not attempt_settled(report, state, setting.vdd):
         return None
@@ -162,21 +220,35 @@ def reduce_point(report: dict[str, float | None], state: SideState, setting: Set
         delay, transition = table_names(edge)
         tables[delay] = header.to_time_unit(report[f"delay{number_}"])
         tables[transition] = header.to_time_unit(report[f"transition{number_}"] / derate)
+
+    # Take the load's energy and leakage from the supply energy of each edge
+    drawn = {}
+    for edge, found, load_energy in supply_edges(report, state, setting):
+        tables[f"{edge}_power"] = header.to_energy_unit(found.internal(load_energy))
+        drawn[edge] = found.energy
     return Measured(
-        tables={name: tables[name] for name in TIMING_TABLES},
+        tables={name: tables[name] for name in TIMING_TABLES + POWER_TABLES},
         rise_capacitance=header.to_cap_unit(-report["charge1"] / setting.vdd),
         fall_capacitance=header.to_cap_unit(report["charge2"] / setting.vdd),
         window=report["window"],
-        span=max(report["delay1"] + report["transition1"], report["delay2"] + report["transition2"]))
+        span=max(report["delay1"] + report["transition1"], report["delay2"] + report["transition2"]),
+        supply_energy=drawn, supply_share=supply_share(report, state, setting))
 
 
-def read_points(output: str, count: int, state: SideState, setting: Setting, label: str) -> Deck:
-    """Reads a deck's attempts and accepted points. Every point must end in one accepted
-    attempt after at most ATTEMPTS, each rejected one short of its rail."""
-    attempts: dict[int, list[dict[str, float | None]]] = {}
-    for index, report in ngspice.read_lines(output, "attempt", list(ATTEMPTED), label):
+Report = dict[str, float | None]
+
+
+def read_attempts(output: str, count: int, label: str, attempted: dict[str, str], reported: dict[str, str],
+                  accepted_attempt: Callable[[Report, bool], bool], reduce: Callable[[Report], object | None],
+                  describe: Callable[[Report], str]) -> tuple[list, int]:
+    """Reads a deck's attempts and accepted points, and reduces each point. Every point
+    must end in one accepted attempt after at most ATTEMPTS, each rejected one unsettled.
+    accepted_attempt is told whether an attempt is the last of ATTEMPTS, and describe
+    names what kept the last attempt of an unsettled point from counting."""
+    attempts: dict[int, list[Report]] = {}
+    for index, report in ngspice.read_lines(output, "attempt", list(attempted), label):
         attempts.setdefault(index, []).append(report)
-    accepted = ngspice.read_reports(output, "point", list(REPORTED), label)
+    accepted = ngspice.read_reports(output, "point", list(reported), label)
     strays = sorted((set(attempts) | set(accepted)) - set(range(count)))
     if strays:
         raise NgspiceError(f"{label}: point {strays[0]} reported, but the deck has {count} points")
@@ -189,25 +261,41 @@ def read_points(output: str, count: int, state: SideState, setting: Setting, lab
         if len(tried) > ATTEMPTS:
             raise NgspiceError(f"{where} ran {len(tried)} attempts, more than {ATTEMPTS}")
         for number_, attempt in enumerate(tried[:-1], start=1):
-            if attempt_settled(attempt, state, setting.vdd):
+            if accepted_attempt(attempt, False):
                 raise NgspiceError(f"{where}: attempt {number_} settled but was not measured")
         last = tried[-1]
+        if index in accepted and not accepted_attempt(last, len(tried) == ATTEMPTS):
+            raise NgspiceError(f"{where}: its attempt {len(tried)} was measured but had not settled")
         if index not in accepted:
-            if attempt_settled(last, state, setting.vdd):
+            if accepted_attempt(last, len(tried) == ATTEMPTS):
                 raise NgspiceError(f"{where}: its last attempt settled but printed no measurements")
             if len(tried) < ATTEMPTS:
                 raise NgspiceError(f"{where} stopped after {len(tried)} of {ATTEMPTS} attempts")
             raise NgspiceError(f"{where} did not settle after {ATTEMPTS} windows, the last "
-                               f"{last['window']:g} s (settled1 {last['settled1']}, settled2 {last['settled2']})")
+                               f"{last['window']:g} s ({describe(last)})")
         report = accepted[index]
-        if any(report[name] != last[name] for name in ATTEMPTED):
+        if any(report[name] != last[name] for name in attempted):
             raise NgspiceError(f"{where}: its measurements do not repeat its last attempt")
-        measured = reduce_point(report, state, setting)
+        measured = reduce(report)
         if measured is None:
             failed = sorted(name for name, value in report.items() if value is None)
             raise NgspiceError(f"{where}: measurement {', '.join(failed) or 'settling'} failed")
         points.append(measured)
-    return Deck(points, sum(len(tried) for tried in attempts.values()))
+    return points, sum(len(tried) for tried in attempts.values())
+
+
+def read_points(output: str, count: int, state: SideState, setting: Setting, label: str) -> Deck:
+    """Reads a timing deck, whose attempts count when the output reached its rails and
+    the supply current was back at leakage, or reached its rails on the last attempt."""
+    def describe(last: Report) -> str:
+        current = "back" if supply_settled(last, state, setting) else "not back"
+        return f"settled1 {last['settled1']}, settled2 {last['settled2']}, supply current {current} at leakage"
+
+    points, attempts = read_attempts(
+        output, count, label, attempt_names(setting), point_names(setting),
+        lambda report, last: accepted_attempt(report, state, setting, last),
+        lambda report: reduce_point(report, state, setting), describe)
+    return Deck(points, attempts)
 
 
 def deck_order(points: list[TimingPoint]) -> list[int]:
