@@ -68,7 +68,7 @@ def test_same_template_in_two_fragments_is_kept_once(tmp_path):
     other = copy(tmp_path, INVERTER, "other.lib", {"cell (sg13g2_inv_1)": "cell (sg13g2_inv_2)"})
     merged = merge([INVERTER, other])
     assert [cell.name for cell in merged.cells] == ["sg13g2_inv_1", "sg13g2_inv_2"]
-    assert [template.name for template in merged.templates] == ["delay_template_9x10"]
+    assert [template.name for template in merged.templates] == ["delay_template_9x10", "power_template_9x10"]
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["first", "second"])

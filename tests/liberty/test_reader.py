@@ -19,11 +19,23 @@ CELL = "cell sg13g2_inv_1"
 PIN = f"{CELL} pin Y"
 TIMING = f"{PIN} timing 1"
 TABLE = f"{TIMING} cell_rise"
-THIRD_ROW = ('            "0.0318169, 0.0436915, 0.0521957, 0.0679622, 0.0992083, 0.142402, 0.213597, '
-             '0.332637, 0.53089, 0.861227", \\\n')
-TABLE_INDEX_1 = '          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");\n'
-TABLE_INDEX_2 = '          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");\n'
 
+
+def cell_rise_lines() -> dict[str, str]:
+    """The index and value lines of the inverter's first cell_rise table, as committed."""
+    lines = INVERTER.read_text().splitlines(keepends=True)
+    start = next(number for number, line in enumerate(lines) if "cell_rise (delay_template_9x10) {" in line)
+    return {"index_1": lines[start + 1], "index_2": lines[start + 2], "first_row": lines[start + 4],
+            "third_row": lines[start + 6]}
+
+
+COMMITTED = cell_rise_lines()
+THIRD_ROW = COMMITTED["third_row"]
+TABLE_INDEX_1 = COMMITTED["index_1"]
+TABLE_INDEX_2 = COMMITTED["index_2"]
+FIRST_VALUE = COMMITTED["first_row"].split('"')[1].split(", ")[0]
+LAST_OF_FIRST_ROW = ", " + COMMITTED["first_row"].split('"')[1].split(", ")[-1]
+AREA_LINE = 1 + next(number for number, line in enumerate(INVERTER.read_text().splitlines()) if "area : 5.4432;" in line)
 
 def edited(text: str, old: str, new: str) -> str:
     assert old in text, f"the fragment no longer holds {old!r}"
@@ -97,9 +109,9 @@ def test_table_order_is_kept(tmp_path):
 
 def test_number_in_exponent_form_is_read(tmp_path):
     path = tmp_path / INVERTER.name
-    path.write_text(edited(INVERTER.read_text(), '"0.0194164, ', '"1.94164e-02, '))
+    path.write_text(edited(INVERTER.read_text(), f'"{FIRST_VALUE}, ', f'"{float(FIRST_VALUE) * 100:g}e-02, '))
     table = read_library(path).cell("sg13g2_inv_1").pin("Y").timings[0].tables["cell_rise"]
-    assert table.values[0][0] == 0.0194164
+    assert table.values[0][0] == pytest.approx(float(FIRST_VALUE), rel=1e-12)
 
 
 # Strictness
@@ -112,8 +124,8 @@ BROKEN = {
 
     # Syntax
     "colon missing": (lambda text: edited(text, "area : 5.4432;", "area 5.4432;"),
-                      f"{CELL}: Liberty syntax error at line 37"),
-    "cut off in a table": (lambda text: text[:text.index("0.0318169")], f"{TABLE}: Liberty syntax error"),
+                      f"{CELL}: Liberty syntax error at line {AREA_LINE}"),
+    "cut off in a table": (lambda text: text[:text.index(THIRD_ROW.strip()[:10])], f"{TABLE}: Liberty syntax error"),
     "last brace missing": (lambda text: text[:-2], f"{LIBRARY}: Liberty syntax error"),
     "second library": (lambda text: text + "library (x) {\n}\n", "library: Liberty syntax error"),
 
@@ -185,8 +197,8 @@ BROKEN = {
     # Table shape
     "one row fewer": (lambda text: without(text, re.escape(THIRD_ROW)), f"{TABLE}: 8 rows, index_1 has 9"),
     "one row more": (lambda text: edited(text, THIRD_ROW, THIRD_ROW * 2), f"{TABLE}: 10 rows, index_1 has 9"),
-    "one value fewer": (lambda text: edited(text, ", 0.844276", ""), f"{TABLE}: row 1 has 9 values, index_2 has 10"),
-    "one value more": (lambda text: edited(text, ", 0.844276", ", 0.844276, 1"),
+    "one value fewer": (lambda text: edited(text, LAST_OF_FIRST_ROW, ""), f"{TABLE}: row 1 has 9 values, index_2 has 10"),
+    "one value more": (lambda text: edited(text, LAST_OF_FIRST_ROW, LAST_OF_FIRST_ROW + ", 1"),
                        f"{TABLE}: row 1 has 11 values, index_2 has 10"),
     "index_1 one point short of the template": (
         lambda text: edited(text, TABLE_INDEX_1, TABLE_INDEX_1.replace("0.0186, ", "")),
@@ -208,11 +220,11 @@ BROKEN = {
     "area is a word": (lambda text: edited(text, "area : 5.4432;", "area : big;"), f"{CELL}: area is not a number"),
     "area carries a unit": (lambda text: edited(text, "area : 5.4432;", "area : 5.4432x;"),
                             f"{CELL}: area is not a number"),
-    "table value garbled": (lambda text: edited(text, '"0.0194164, ', '"0.0194164x, '),
-                            f"{TABLE}: values row 1 holds '0.0194164x', which is not a number"),
-    "table value nan": (lambda text: edited(text, '"0.0194164, ', '"nan, '),
+    "table value garbled": (lambda text: edited(text, f'"{FIRST_VALUE}, ', f'"{FIRST_VALUE}x, '),
+                            f"{TABLE}: values row 1 holds '{FIRST_VALUE}x', which is not a number"),
+    "table value nan": (lambda text: edited(text, f'"{FIRST_VALUE}, ', '"nan, '),
                         f"{TABLE}: values row 1 holds 'nan', which is not a number"),
-    "table value empty": (lambda text: edited(text, '"0.0194164, ', '"0.0194164, , '),
+    "table value empty": (lambda text: edited(text, f'"{FIRST_VALUE}, ', f'"{FIRST_VALUE}, , '),
                           f"{TABLE}: values row 1 holds '', which is not a number"),
     "voltage_map garbled": (lambda text: edited(text, "voltage_map (VSS, 0);", "voltage_map (VSS, zero);"),
                             f"{LIBRARY}: voltage_map is not a number"),
