@@ -88,8 +88,10 @@ groups of its arc (or its input pin's state) are left out of the library. They m
 `signoff/pending` as `ivory-span:power:KIT/CORNER/CELL/PIN->OUT` or
 `ivory-span:power:KIT/CORNER/CELL/PIN(WHEN)` with the share measured, and `make check` fails when
 the list and the cell summaries disagree. An internal node that an NMOS charges towards VDD less its
-threshold keeps drawing a subthreshold current that falls as 1/t, which no window doubling settles,
-and this is what leaves power out at the hot corners.
+threshold keeps drawing a subthreshold current that falls as 1/t, which no window doubling settles.
+`make lib` at b9dcde3 left out the power of 21 output arcs and 30 input pin states in this way, at
+every corner, most of them between 1.0% and 1.8% and the worst at 4.94% (sg13g2_nand3_1 A with B&!C at
+slow_1p08V_125C). Most are at slow_1p08V_125C and typ_0p90V_25C (14 each) and ss_n40C_1v28 (8).
 
 ## Held-out points
 
@@ -154,6 +156,11 @@ sets `MPLCONFIGDIR` to `build/matplotlib`, so an empty HOME works. The tests rea
 fragment at typ_1p20V_25C, with kit, signoff and held-out values chosen so that every error can be
 checked by hand.
 
+Two pages are committed as samples in `doc/datasheet/`: sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 and
+sg13g2_nand2_1 at the reduced supply typ_0p90V_25C, where the kit comparison is absent. They were
+written by `python -m ivory_span datasheet --kit KIT --corner CORNER --cells CELL` after `make reports`
+at commit 9688421, from the fragments of `make lib` at b9dcde3.
+
 ## How the decks run
 
 A deck holds the points of one side state of one arc in one refinement round, and every round's
@@ -173,7 +180,29 @@ Speed). Its tables differ slightly from the normal mode's, so `make lib` never u
 
 ## Speed
 
-These figures come from runs of commit 66d4f5b on this project's machine (8 cores, ngspice 45) from an
+`make lib WORKERS=6` characterised every corner from an empty cache in two runs on this project's
+machine (8 cores, ngspice 45): the first four corners of the table in the run at commit 8d2ee13,
+while another job used two cores, and the others in the run at b9dcde3, whose characterisation code
+differs only in how the reader checks the deck's settle verdict. Each figure counts refinement, held-out
+points and internal power. The cache held the seven logic decks of each corner from an earlier run,
+which take well under a CPU second each. tt_025C_1v20 is not listed, because 20 of its 110 decks came
+from the cache of the first run.
+
+| kit | corner | ngspice CPU s | table points | CPU s a table point | wall s |
+|---|---|---|---|---|---|
+| sky130hd | tt_025C_1v80 | 1029.2 | 2644 | 0.389 | 222 |
+| sky130hd | ss_100C_1v60 | 1385.3 | 3237 | 0.428 | 443 |
+| sky130hd | ff_n40C_1v95 | 961.4 | 3278 | 0.293 | 198 |
+| sky130hd | ss_n40C_1v28 | 1072.4 | 1951 | 0.550 | 286 |
+| ihp-sg13g2 | typ_1p20V_25C | 547.8 | 1797 | 0.305 | 150 |
+| ihp-sg13g2 | slow_1p08V_125C | 859.4 | 1761 | 0.488 | 249 |
+| ihp-sg13g2 | fast_1p32V_m40C | 442.6 | 1884 | 0.235 | 85 |
+| ihp-sg13g2 | typ_0p90V_25C | 933.8 | 1679 | 0.556 | 251 |
+
+The slow and reduced corners cost most a table point, because a point whose supply current stays off
+leakage runs all four windows before its power is left out.
+
+The figures below come from runs of commit 66d4f5b, before held-out points and internal power, from an
 empty cache. A table point is a point of an arc's final grid for one side state, so the cost of the
 refinement midpoints that never reach a table is in the figure.
 
@@ -229,7 +258,10 @@ Both columns come from `python -m ivory_span batching --kit KIT --corner CORNER 
 --workers 2`, with the full cell names, the sky130hd column at commit 91de197 and the ihp-sg13g2
 column at commit fd5fff8, whose sources are the same. Both ran while a `make lib` used five other
 cores of the machine. The decks include one states deck a cell and the held-out points in both modes.
-The figures of the table above were made before held-out points were simulated.
+The figures of the table above were made before held-out points were simulated. Both columns were
+also measured before internal power was added to the decks, and the ratio has not been measured since.
+The comparison runs on two cells, not on the whole of `make lib`, because one process a point would
+take about 57 times the batched CPU at a sky130 corner, some 16 hours at tt_025C_1v80.
 
 A sky130 process alone costs 4.7 CPU s, almost all of it loading the models, against 0.20 CPU s in
 sg13g2, so batching saves far more in sky130. The one-process mode also runs more transients, because
@@ -262,7 +294,8 @@ spicelib, liberty-parser, matplotlib and pytest. None had to be replaced.
 | `spec/ivory.toml`, `cells/` | the spec file with every corner, and one cell list a kit |
 | `lib/KIT/CORNER/cells/` | committed Liberty fragments and cell summaries, one a cell, written by `make lib` |
 | `signoff/` | signoff configurations, locked limits and the pending list |
-| `reports/KIT/CORNER.md` | grid sizes and worst midpoint errors of every arc, and the kit median error, written by `make reports` |
+| `reports/KIT/CORNER.md` | grid sizes, worst midpoint and held-out errors of every arc, and the kit median error, written by `make reports` |
+| `doc/datasheet/` | two sample datasheet pages, written by `python -m ivory_span datasheet` |
 | `doc/design_review.rst` | the project's table of design-review findings and the measured CI step times |
 | `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes |
 
@@ -275,12 +308,12 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 |---|---|
 | `cli.py` | the command line (`char`, `speed`, `batching`, `merge`, `built`, `gates`, `left-out`, `report`, `datasheet`), which parses arguments and maps errors to exit statuses |
 | `spec.py` | the spec file reader, which names the file, line and key of every error |
-| `pending.py` | the pending list reader and the accuracy gates |
+| `pending.py` | the pending list reader, the accuracy gates and the checks of held-out and power records against the list |
 | `report.py` | the corner reports |
 | `kits/` | the one kit table (paths under the PDK root, pg pins, processes, Liberty folder) and the readers of the kit's SPICE netlist, Verilog and LEF |
 | `spice/` | running ngspice and reading its output, the reader of model files and `.spiceinit`, the cache and run folders, and the deck templates in `spice/decks/` |
-| `liberty/` | the Liberty model (library, cell, pin, timing group, table), the kit header reader, the writer, the fragment reader and merge |
-| `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, grid refinement a round at a time, the pool of decks, the speed measurement, and the phases that fill the Liberty model |
+| `liberty/` | the Liberty model (library, cell, pin, timing and internal_power groups, table), the kit header reader, the writer, the fragment reader and merge |
+| `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, supply energy and its settle test, input pin power, grid refinement a round at a time, held-out points, the pool of decks, the speed measurements, and the phases that fill the Liberty model |
 | `datasheet/` | the datasheet inputs and their checks, the error figures and the page |
 
 Characterisation fills a Liberty model for each cell and the writer prints it, so the merge and every
