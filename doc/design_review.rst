@@ -146,14 +146,17 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - The default ``internal_power`` group holds the mean over the side states.
      - ``tests/characterise/test_arc.py`` refines an a21oi B1 arc whose three states draw unequal
        energies, listed and reversed, and requires each default power table to equal the mean of the
-       states' tables while its delay is the greatest. inv_1 and nand2_1 were characterised at
-       tt_025C_1v80 and typ_1p20V_25C at commit 2f9f30e, which became f703aa0 when rebased onto 6c580fc
-       (``python -m ivory_span char ... --workers 2``),
-       merged, and judged by ``signoff run --only liberty,arcs`` on a configuration of that corner
-       alone. Every energy item passed. Against signoff's ngspice, the output pins were within 1.1%
-       and the nand2_1 A input within 13%, while the nand2_1 B input (0.076 fJ against 0.028 fJ on
-       sky130, 0.048 fJ against 0.011 fJ on sg13g2) lay outside the factor of 1.35 and was passed by
-       signoff all the same.
+       states' tables while its delay is the greatest. The libraries of ``make lib`` at b9dcde3, judged
+       by ``make reports`` at 9688421, passed every energy item of signoff's arcs check at every corner.
+       Against signoff's own ngspice figure the output pins lay within 18% at sg13g2 (sg13g2_a21oi_1 Y
+       at typ_1p20V_25C, 4.937 fJ against 4.212 fJ) and within a factor of 2.1 at sky130
+       (sky130_fd_sc_hd__xor2_1 X at ss_n40C_1v28, 5.842 fJ against 12 fJ), where the default group
+       holds the mean of side states whose energies differ up to tenfold (signoff gives a range of
+       1.97 to 19.18 fJ for the same arc at ss_100C_1v60). The input pins that switch no output lay far
+       apart (sg13g2_nand2_1 B with !A at typ_0p90V_25C, 0.02686 fJ against 0.0003994 fJ, and
+       sky130_fd_sc_hd__a21oi_2 B1 with A1&A2 at tt_025C_1v80, -0.00248 fJ against 1.776 fJ), which
+       signoff passed as a rough comparison. These stand in ``signoff/pending`` under
+       ``second_simulation``.
    * - R21
      - Judging only the maxima lets the faster state's conditional tables miss between points.
      - serious
