@@ -12,21 +12,23 @@ from ivory_span.report import ReportError
 CORNER = "typ_1p20V_25C"
 
 
-def arc(related_pin, capped=(), error=0.00123, percent=47.92, table="/cell_fall", written=True):
+def arc(related_pin, capped=(), error=0.00123, percent=47.92, table="/cell_fall", written=True,
+        power_share=0.004):
     worst = {"table": "default/cell_rise", "slew": 0.7, "load": 0.1, "simulated": 0.2,
              "interpolated": 0.2031, "percent": 1.55, "ratio": 0.31}
     return {"output": "Y", "related_pin": related_pin, "timing_sense": "negative_unate", "side_states": [""],
             "grid": [13 if capped else 9, 10], "rounds": 3, "capped": list(capped),
             "worst_midpoint": {"table": table, "slew": 0.5, "load": 0.01, "error": error, "percent": percent},
             "heldout": {"percent": 5.0, "picoseconds": 2.0, "points": [[0.7, 0.1]], "errors": [worst],
-                        "worst": worst, "written": written}}
+                        "worst": worst, "written": written},
+            "power": {"supply_share": power_share, "bound": 0.01, "written": power_share <= 0.01}}
 
 
-def write_case(tmp_path: Path, arcs: list[dict], time_unit: str = "1ns") -> tuple[Path, Path]:
+def write_case(tmp_path: Path, arcs: list[dict], time_unit: str = "1ns", inputs: list[dict] = ()) -> tuple[Path, Path]:
     fragments = tmp_path / "cells"
     fragments.mkdir()
     summary = {"cell": "sg13g2_nand2_1", "time_unit": time_unit, "capacitive_load_unit": [1, "pf"],
-               "functions": {"Y": "!A | !B"}, "arcs": arcs}
+               "functions": {"Y": "!A | !B"}, "arcs": arcs, "input_power": list(inputs)}
     (fragments / "sg13g2_nand2_1.json").write_text(json.dumps(summary))
     signoff = tmp_path / "report.json"
     signoff.write_text(json.dumps({"verdict": "OPEN", "checks": {"reference": {"items": [
@@ -44,6 +46,7 @@ def test_rule_and_error_in_picoseconds(tmp_path):
     assert ("| sg13g2_nand2_1 | A to Y | negative_unate | 1 | 9 x 10 | 3 | 47.92% (1.23 ps) | /cell_fall | "
             "1.55% (3.10 ps) in default/cell_rise |") in text
     assert "Every arc is within the bound" in text
+    assert "Every arc and input state settled" in text
     assert "Signoff's reference check gives 2.5 % (at most 25) (pass)." in text
     assert "`make reports`" in text
 
@@ -143,3 +146,27 @@ def test_a_summary_without_heldout_points_fails(tmp_path, damage):
         del record["heldout"]["worst"]
     with pytest.raises(ReportError, match="sg13g2_nand2_1.json"):
         report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, [record]))
+
+
+def test_power_left_out_is_listed_with_its_share(tmp_path):
+    inputs = [{"pin": "A", "when": "!B", "supply_share": 0.0147, "bound": 0.01, "written": False},
+              {"pin": "B", "when": "!A", "supply_share": 0.002, "bound": 0.01, "written": True}]
+    arcs = [arc("A", power_share=0.0101), arc("B")]
+    text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, arcs, inputs=inputs))
+    print(text)
+    assert "within 1% of the edges' internal energies" in text
+    assert "| sg13g2_nand2_1 | A to Y | 1.01% |" in text
+    assert "| sg13g2_nand2_1 | A with !B | 1.47% |" in text
+    assert "B to Y |" not in text.split("## Internal power")[1].split("## Arcs")[0]
+    assert "B with !A" not in text
+    assert "Every arc and input state settled" not in text
+
+
+def test_a_summary_without_power_records_fails(tmp_path):
+    fragments, signoff = write_case(tmp_path, [arc("A")])
+    path = fragments / "sg13g2_nand2_1.json"
+    summary = json.loads(path.read_text())
+    del summary["input_power"]
+    path.write_text(json.dumps(summary))
+    with pytest.raises(ReportError, match="lacks input_power"):
+        report.corner_report("ihp-sg13g2", CORNER, fragments, signoff)

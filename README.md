@@ -294,7 +294,7 @@ spicelib, liberty-parser, matplotlib and pytest. None had to be replaced.
 | `spec/ivory.toml`, `cells/` | the spec file with every corner, and one cell list a kit |
 | `lib/KIT/CORNER/cells/` | committed Liberty fragments and cell summaries, one a cell, written by `make lib` |
 | `signoff/` | signoff configurations, locked limits and the pending list |
-| `reports/KIT/CORNER.md` | grid sizes, worst midpoint and held-out errors of every arc, and the kit median error, written by `make reports` |
+| `reports/KIT/CORNER.md` | grid sizes, worst midpoint and held-out errors of every arc, the power groups left out, and the kit median error, written by `make reports` |
 | `doc/datasheet/` | two sample datasheet pages, written by `python -m ivory_span datasheet` |
 | `doc/design_review.rst` | the project's table of design-review findings and the measured CI step times |
 | `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes |
