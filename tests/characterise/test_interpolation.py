@@ -86,7 +86,7 @@ def test_hand_table_cells_differ():
 def test_bilinear_by_hand(x, y, interval, expected):
     assert (grid.bracket(INDEX_1, x), grid.bracket(INDEX_2, y)) == interval
     value = grid.bilinear(INDEX_1, INDEX_2, VALUES, x, y)
-    print(f"bilinear at ({x}, {y}) in interval {interval}: {value:.12g}, by hand {expected}")
+    print(f"bilinear at ({x}, {y}) in interval {interval}: {value:.12g}, hand calculation {expected}")
     assert value == pytest.approx(expected, rel=1e-12)
 
 

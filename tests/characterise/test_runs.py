@@ -143,7 +143,7 @@ def test_a_deck_alters_load_and_ramp_at_every_point(tmp_path):
 
 
 def rule_window(seed: timing.Seed, load: float) -> float:
-    """The first window by hand: three times the delay plus transition at the largest
+    """The first window from its rule: three times the delay plus transition at the largest
     load already run, scaled by the load ratio, and at least 2 ns."""
     return max(timing.MIN_WINDOW, timing.WINDOW_FACTOR * seed.span * load / seed.load)
 

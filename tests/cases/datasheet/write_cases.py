@@ -15,7 +15,7 @@ CELLS = CASES / "lib" / KIT / CORNER / "cells"
 SIGNOFF = CASES / "signoff" / KIT
 
 # Only own_ps and the grid-point table_ps come from the committed fragment. The kit, signoff and held-out
-# values are chosen so that the tests can check the errors by hand.
+# values are chosen so that each error in the tests has a short hand calculation.
 
 # Kit table points as (arc, table, index, kit value as a share of ours), an error of +25, -10, +50 and -40%
 KIT_POINTS = (("A-Y", "cell_rise", (0, 0), 0.8), ("A-Y", "cell_fall", (2, 3), 1 / 0.9),

@@ -153,8 +153,8 @@ The pages are drawn on matplotlib's Agg canvas in its default style, whatever yo
 says, and with no date or software entry, so the same inputs and matplotlib give the same bytes. make
 sets `MPLCONFIGDIR` to `build/matplotlib`, so an empty HOME works. The tests read the case in
 `tests/cases/datasheet/`, which `write_cases.py` there writes from the committed sg13g2_xnor2_1
-fragment at typ_1p20V_25C, with kit, signoff and held-out values chosen so that every error can be
-checked by hand.
+fragment at typ_1p20V_25C, with kit, signoff and held-out values chosen so that every error has a short hand calculation in
+the tests.
 
 Two pages are committed as samples in `doc/datasheet/`: sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 and
 sg13g2_nand2_1 at the reduced supply typ_0p90V_25C, where the kit comparison is absent. They were
