@@ -194,11 +194,11 @@ def test_left_out_rows_name_each_part_with_its_figure(tmp_path):
         print(row)
     arc_a = KEY.replace("B->Y", "A->Y")
     assert found == [
-        f"ivory-span:power:{arc_a}  left out: the supply current was still 1.58% of the internal energies "
+        f"ivory-span:power:{arc_a}  left out: the supply current was still 1.580% of the internal energies "
         "off leakage after the last window, against 1% (make lib at abc1234)",
         f"ivory-span:arc:{KEY}  left out: held-out error 7.00% in default/cell_rise at slew 0.5 and load 0.02 "
         "against 5% or 2 ps (make lib at abc1234)",
-        f"ivory-span:power:{INPUT_KEY}  left out: the supply current was still 4.94% of the internal energies "
+        f"ivory-span:power:{INPUT_KEY}  left out: the supply current was still 4.940% of the internal energies "
         "off leakage after the last window, against 1% (make lib at abc1234)"]
 
     # The rows it prints satisfy the gates

@@ -155,8 +155,8 @@ def test_power_left_out_is_listed_with_its_share(tmp_path):
     text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, arcs, inputs=inputs))
     print(text)
     assert "within 1% of the edges' internal energies" in text
-    assert "| sg13g2_nand2_1 | A to Y | 1.01% |" in text
-    assert "| sg13g2_nand2_1 | A with !B | 1.47% |" in text
+    assert "| sg13g2_nand2_1 | A to Y | 1.010% |" in text
+    assert "| sg13g2_nand2_1 | A with !B | 1.470% |" in text
     assert "B to Y |" not in text.split("## Internal power")[1].split("## Arcs")[0]
     assert "B with !A" not in text
     assert "Every arc and input state settled" not in text

@@ -200,5 +200,5 @@ def left_out_rows(fragments: list[Path], run: str) -> list[str]:
 
 def power_row(key: str, record: dict, run: str) -> str:
     return (f"ivory-span:power:{key}  left out: the supply current was still "
-            f"{100 * float(record['supply_share']):.2f}% of the internal energies off leakage after the "
+            f"{100 * float(record['supply_share']):.3f}% of the internal energies off leakage after the "
             f"last window, against {100 * float(record['bound']):g}% ({run})")
