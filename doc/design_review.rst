@@ -284,8 +284,11 @@ project's decks, at points on and between the grid lines.
 CI step times
 -------------
 
-Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit a5747b1
-(the two nominal corners, 459 tests and two listed misses).
+Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 1a34716
+(every corner of both kits, 927 tests and two listed misses). The whole run took 945 s of the 60
+minutes. The unit tests took 196 s against the 3 minutes of the earlier row, which was set when they
+took 92 s, before the ngspice tests of interpolation, held-out points and internal power. As R11 asks,
+the budgets below are restated from this run, and the sample's from nine corners instead of two.
 
 .. list-table::
    :header-rows: 1
@@ -295,19 +298,19 @@ Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clon
      - measured (s)
    * - install
      - 5
-     - 34
+     - 28
    * - unit tests
-     - 3
-     - 92
-   * - CI sample at the nominal corners
-     - 14
-     - 129
+     - 8
+     - 196
+   * - CI sample at every corner
+     - 30
+     - 647
    * - rebuilt fragments against the committed ones, byte for byte
      - 
      - 0
    * - merge
      - 
-     - 3
+     - 13
    * - signoff, both kits
      - 10
-     - 15
+     - 61
