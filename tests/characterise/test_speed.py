@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 from joblib import Parallel
 
-from ivory_span import kits
-from ivory_span.characterise import timing
+from ivory_span import cli, kits
+from ivory_span.characterise import speed, timing
 from ivory_span.characterise.arc import ArcRefinement, DeckRequest
 from ivory_span.characterise.logic import SideState
 from ivory_span.characterise.run import Usage, refine_arcs, run_requests, split_request
@@ -277,3 +277,14 @@ def test_one_process_a_point_runs_the_same_points_in_ngspice(tmp_path):
 
     # Allow 0.5%, because a point alone starts from a window of its own and ngspice steps differently
     assert worst < 0.005
+
+
+def test_compare_modes_reads_every_cell_before_making_a_folder(tmp_path, monkeypatch):
+    def refuse(files, name):
+        raise kits.KitError(f"{name}: no subcircuit in the kit's netlist")
+
+    kit, corner = cli.kit_and_corner(str(ROOT / "spec" / "ivory.toml"), "ihp-sg13g2", "typ_1p20V_25C")
+    monkeypatch.setattr(kits, "cell_facts", refuse)
+    with pytest.raises(kits.KitError, match="sg13g2_inv_1: no subcircuit"):
+        speed.compare_modes(kit, corner, ["sg13g2_inv_1"], 2, tmp_path / "batching")
+    assert not (tmp_path / "batching").exists()

@@ -243,6 +243,11 @@ MODES = (("batched", False), ("one process a point", True))
 def compare_modes(kit: Kit, corner: Corner, names: list[str], workers: int, base: Path) -> Comparison:
     """Characterises the cells batched and then one ngspice process a point, each from an
     empty cache of its own in a new folder under base, on the same number of workers."""
+    # Read the kit's facts of every cell before any folder is made
+    setting = setting_of(kit, corner)
+    for name in names:
+        kits.cell_facts(setting.files, name)
+
     base.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="batching-", dir=base))
     costs, written, paths = [], [], []
