@@ -28,17 +28,32 @@ def commit(outputs: Path | None = None) -> str:
     return result.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
-def reference_text(report: dict, corner: str) -> str:
-    """Signoff's kit median at a corner, or its note that the kit ships no table there."""
-    check = report["checks"]["reference"]
-    items = [item for item in check["items"] if item["name"].startswith(f"{corner}/")]
+class ReferenceCountError(ValueError):
+    pass
+
+
+def corner_reference(check: dict, corner: str) -> tuple[dict | None, str | None]:
+    """Signoff's one reference item for a corner, or else its one note that the kit ships
+    no table there."""
+    items = [item for item in check["items"]
+             if isinstance(item, dict) and isinstance(item.get("name"), str) and item["name"].startswith(f"{corner}/")]
     notes = [note for note in check.get("notes", []) if f"corner {corner} " in note]
     if len(items) == 1 and not notes:
-        return f"Signoff's reference check gives {items[0]['text']} ({items[0]['status']})."
+        return items[0], None
     if not items and len(notes) == 1:
-        return f"Signoff's reference check has no figure here: {notes[0]}."
-    raise ReportError(f"signoff's report has {len(items)} reference items and {len(notes)} notes "
-                      f"for {corner}, not one of either")
+        return None, notes[0]
+    raise ReferenceCountError(f"{len(items)} reference items and {len(notes)} notes for {corner}, not one of either")
+
+
+def reference_text(report: dict, corner: str) -> str:
+    """Signoff's kit median at a corner, or its note that the kit ships no table there."""
+    try:
+        item, note = corner_reference(report["checks"]["reference"], corner)
+    except ReferenceCountError as error:
+        raise ReportError(f"signoff's report has {error}") from None
+    if item is not None:
+        return f"Signoff's reference check gives {item['text']} ({item['status']})."
+    return f"Signoff's reference check has no figure here: {note}."
 
 
 def read_json(path: Path, what: str) -> dict:

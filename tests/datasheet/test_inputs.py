@@ -203,7 +203,7 @@ def test_a_report_with_a_reference_item_and_a_note_for_the_corner_fails(tmp_path
     case = copied(tmp_path)
     edit_json(case / REPORT, lambda report: report["checks"]["reference"]["notes"].append(
         f"corner {CORNER} was not compared: a second reason"))
-    with pytest.raises(DatasheetError, match=f"checks.reference has 1 items and 1 notes for {CORNER}"):
+    with pytest.raises(DatasheetError, match=f"checks.reference has 1 reference items and 1 notes for {CORNER}"):
         read_case(case)
 
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..liberty import model
+from ..report import ReferenceCountError, corner_reference
 
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 ARC = re.compile(r"^(?P<related_pin>[^-@/]+)-(?P<output>[^-@/]+)(?:@(?P<when>.+))?$")
@@ -217,15 +218,10 @@ def kit_note(report: dict, path: Path, corner: str) -> str | None:
     notes = check.get("notes", [])
     if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
         raise DatasheetError(f"{path}: checks.reference.notes is not a list of lines")
-    items = [item for item in check["items"] if isinstance(item, dict)
-             and isinstance(item.get("name"), str) and item["name"].startswith(f"{corner}/")]
-    notes = [note for note in notes if f"corner {corner} " in note]
-    if len(items) == 1 and not notes:
-        return None
-    if not items and len(notes) == 1:
-        return notes[0]
-    raise DatasheetError(f"{path}: checks.reference has {len(items)} items and {len(notes)} notes for "
-                         f"{corner}, not one of either")
+    try:
+        return corner_reference(check, corner)[1]
+    except ReferenceCountError as error:
+        raise DatasheetError(f"{path}: checks.reference has {error}") from None
 
 
 def read_signoff(path: Path, corner: str) -> SignoffReport:
