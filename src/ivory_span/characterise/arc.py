@@ -42,7 +42,7 @@ class ArcResult:
     def power_settled(self) -> bool:
         """Whether the supply current was back at leakage at every grid point of every
         side state, so that the arc's internal_power groups can be written."""
-        return self.supply_share <= supply.SETTLE_SHARE
+        return supply.within_bound(self.supply_share)
 
     def written_tables(self) -> dict[str, tuple[list[float], list[float], list[list[float]]]]:
         """Every table that the library holds for this arc, named as point_values names them."""

@@ -10,8 +10,8 @@ from ..spice.deck import number, render, template
 from . import supply
 from .logic import SideState
 from .setting import Setting, deck_head
-from .timing import (ATTEMPTS, MIN_WINDOW, SETTLE_FRACTION, START_TIME, WINDOW_FACTOR, Report, deck_share,
-                     ramp_seconds, read_attempts, report_text)
+from .timing import (ATTEMPTS, MIN_WINDOW, SETTLE_FRACTION, START_TIME, WINDOW_FACTOR, Report, ramp_seconds,
+                     read_attempts, report_text)
 
 
 @dataclass(frozen=True)
@@ -45,7 +45,7 @@ class InputPower:
 
     @property
     def supply_settled(self) -> bool:
-        return self.supply_share <= supply.SETTLE_SHARE
+        return supply.within_bound(self.supply_share)
 
 
 def settled_name(edge: int, output: str) -> str:
@@ -139,13 +139,13 @@ def reduce_quiet(report: Report, request: QuietRequest, setting: Setting, judged
     return QuietPoint({"rise_power": header.to_energy_unit(rise.internal(0.0)),
                        "fall_power": header.to_energy_unit(fall.internal(0.0))},
                       {"rise": rise.energy, "fall": fall.energy}, report["window"],
-                      deck_share(input_share(report, setting), judged))
+                      supply.deck_share(input_share(report, setting), judged))
 
 
 def read_quiet(output: str, request: QuietRequest, setting: Setting, label: str) -> tuple[list[QuietPoint], int]:
     def describe(last: Report) -> str:
         rails = "at" if outputs_settled(last, request, setting.vdd) else "not at"
-        current = "back" if input_share(last, setting) <= supply.SETTLE_SHARE else "not back"
+        current = "back" if supply.within_bound(input_share(last, setting)) else "not back"
         return f"outputs {rails} their rails, supply current {current} at leakage"
 
     names = attempt_names(setting, request)

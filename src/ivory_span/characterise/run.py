@@ -98,7 +98,7 @@ def refine_arcs(setting: Setting, refinements: list[ArcRefinement], workers: int
         worst = result.heldout_worst(absolute)
         verdict = "" if heldout.passes(worst, heldout.HELDOUT_PERCENT, absolute) else ", left out of the library"
         power = "" if result.power_settled else (f", power left out (supply current "
-                                                 f"{100 * result.supply_share:.2f}% off leakage)")
+                                                 f"{100 * result.supply_share:.3f}% off leakage)")
         print(f"  {facts.name} {arc.related_pin}->{arc.output}: "
               f"{len(result.default.index_1)}x{len(result.default.index_2)} after {result.rounds} rounds, "
               f"held-out worst {worst.percent:.2f}% in {worst.table}{verdict}{power}", flush=True)
@@ -140,7 +140,7 @@ def measure_input_powers(setting: Setting, results: dict[str, CellResult], truth
         usage.add(outcomes[index], len(request.index_1), attempts)
         found = input_power.input_power(request, points)
         results[name].input_powers.append(found)
-        verdict = "" if found.supply_settled else (f", left out (supply current {100 * found.supply_share:.2f}% "
+        verdict = "" if found.supply_settled else (f", left out (supply current {100 * found.supply_share:.3f}% "
                                                    f"off leakage)")
         print(f"  {name} {request.pin} with {request.state.when}: internal power at {len(found.index_1)} slews"
               f"{verdict}", flush=True)

@@ -177,4 +177,10 @@ def within_bound(share: float, lenience: int = 0) -> bool:
 def settled_at_leakage(edges: list[tuple[Edge | None, float]]) -> bool:
     """Whether the supply current was back at leakage at the end of every edge's interval,
     given each edge with its load energy. A missing edge has not settled."""
-    return excess_share(edges) <= SETTLE_SHARE
+    return within_bound(excess_share(edges))
+
+
+def deck_share(share: float, judged: bool) -> float:
+    """A point's share, held at the bound where the deck judged it settled and the
+    reader's digits put it just past."""
+    return min(share, SETTLE_SHARE) if judged else share

@@ -84,7 +84,7 @@ class Measured:
 
     @property
     def supply_settled(self) -> bool:
-        return self.supply_share <= supply.SETTLE_SHARE
+        return supply.within_bound(self.supply_share)
 
 
 @dataclass(frozen=True)
@@ -192,15 +192,9 @@ def supply_share(report: dict[str, float | None], state: SideState, setting: Set
     return supply.excess_share([(edge, load_energy) for _, edge, load_energy in supply_edges(report, state, setting)])
 
 
-def deck_share(share: float, judged: bool) -> float:
-    """A point's share, held at the bound where the deck judged it settled and the
-    reader's digits put it just past."""
-    return min(share, supply.SETTLE_SHARE) if judged else share
-
-
 def supply_settled(report: dict[str, float | None], state: SideState, setting: Setting) -> bool:
     """Whether the supply current was back at leakage at the end of both intervals."""
-    return supply_share(report, state, setting) <= supply.SETTLE_SHARE
+    return supply.within_bound(supply_share(report, state, setting))
 
 
 def accepted_attempt(report: dict[str, float | None], state: SideState, setting: Setting, last: bool,
@@ -243,7 +237,7 @@ def reduce_point(report: dict[str, float | None], state: SideState, setting: Set
         fall_capacitance=header.to_cap_unit(report["charge2"] / setting.vdd),
         window=report["window"],
         span=max(report["delay1"] + report["transition1"], report["delay2"] + report["transition2"]),
-        supply_energy=drawn, supply_share=deck_share(supply_share(report, state, setting), judged))
+        supply_energy=drawn, supply_share=supply.deck_share(supply_share(report, state, setting), judged))
 
 
 Report = dict[str, float | None]
