@@ -62,33 +62,33 @@ def table_lines(name: str, table: Table, indent: str) -> list[str]:
     return lines
 
 
-def timing_lines(timing: Timing) -> list[str]:
+def pin_group_lines(group: str, attributes: list[str], tables: dict) -> list[str]:
+    """A timing or internal_power group of a pin: its attribute lines, then its tables."""
     indent = "      "
-    lines = [f"{indent}timing () {{",
-             f'{indent}  related_pin : "{timing.related_pin}";',
-             f"{indent}  timing_type : {timing.timing_type};",
-             f"{indent}  timing_sense : {timing.timing_sense};"]
-    if timing.when:
-        lines.append(f'{indent}  when : "{timing.when}";')
-    if timing.sdf_cond:
-        lines.append(f'{indent}  sdf_cond : "{timing.sdf_cond}";')
-    for name, table in timing.tables.items():
+    lines = [f"{indent}{group} () {{"] + [f"{indent}  {line}" for line in attributes]
+    for name, table in tables.items():
         lines += table_lines(name, table, indent + "  ")
     lines.append(f"{indent}}}")
     return lines
+
+
+def timing_lines(timing: Timing) -> list[str]:
+    attributes = [f'related_pin : "{timing.related_pin}";', f"timing_type : {timing.timing_type};",
+                  f"timing_sense : {timing.timing_sense};"]
+    if timing.when:
+        attributes.append(f'when : "{timing.when}";')
+    if timing.sdf_cond:
+        attributes.append(f'sdf_cond : "{timing.sdf_cond}";')
+    return pin_group_lines("timing", attributes, timing.tables)
 
 
 def internal_power_lines(power: InternalPower) -> list[str]:
-    indent = "      "
-    lines = [f"{indent}internal_power () {{"]
+    attributes = []
     if power.related_pin:
-        lines.append(f'{indent}  related_pin : "{power.related_pin}";')
+        attributes.append(f'related_pin : "{power.related_pin}";')
     if power.when:
-        lines.append(f'{indent}  when : "{power.when}";')
-    for name, table in power.tables.items():
-        lines += table_lines(name, table, indent + "  ")
-    lines.append(f"{indent}}}")
-    return lines
+        attributes.append(f'when : "{power.when}";')
+    return pin_group_lines("internal_power", attributes, power.tables)
 
 
 def pin_lines(pin: Pin) -> list[str]:
