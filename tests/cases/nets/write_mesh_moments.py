@@ -45,6 +45,9 @@ def write(rows: int, ratio: Fraction) -> Path:
     g0, tau = network.elmore_scale(shape.driver)
     scaled = network.scaled(g0, tau)
 
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+
     # reduce on Fraction coefficients in production mode
     print(f"reducing {shape.name} on Fraction coefficients", flush=True)
     start = time.process_time()
@@ -53,8 +56,6 @@ def write(rows: int, ratio: Fraction) -> Path:
     transfers = reduction.transfer(shape.driver, shape.sinks)
     seconds = time.process_time() - start
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
     record = {
         "written_by": "tests/cases/nets/write_mesh_moments.py",
         "commit": commit,
