@@ -28,7 +28,7 @@ XOR_ihp-sg13g2 := typ_1p20V_25C sg13g2_xnor2_1
 sample_cells = $(SAMPLE_$(KIT))$(if $(filter $(CORNER),$(firstword $(XOR_$(KIT)))),$(comma)$(lastword $(XOR_$(KIT))))
 comma := ,
 
-.PHONY: setup lib sample sample-corner rebuilt merge reports datasheet unit signoff pending check clean
+.PHONY: setup lib sample sample-corner rebuilt merge reports datasheet reduce-report unit signoff pending check clean
 
 setup: $(VENV)/.installed
 
@@ -83,6 +83,10 @@ reports: sample
 datasheet: setup
 	$(call for_each_corner,$(PY) -m ivory_span datasheet --spec $(SPEC) --kit $$kit --corner $$corner \
 	  --fragments lib --signoff build/signoff --out build/datasheet)
+
+# reports/reduce.md, the float reduction path timed on 32x32 and 64x64 meshes on one thread
+reduce-report: setup
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PY) tests/cases/nets/write_reduce_report.py --out reports/reduce.md
 
 unit: setup
 	$(VENV)/bin/pytest -q tests

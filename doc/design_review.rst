@@ -34,8 +34,15 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
    * - R4
      - Truncated numerators leave a remainder under exact long division.
      - serious
-     - Power series modulo s^16 with ascending division in production.
-     - Not built yet (pending row ``reduce``).
+     - Power series modulo s^16 with ascending division in production. The remainder is checked only
+       in exact mode.
+     - ``tests/reduce/test_suppress.py::test_exact_and_production_agree_in_sixteen_coefficients`` runs the
+       three-sink tree (trunk of 10, branches of 6, 9 and 14) and the 30-node tree with leaves of 12 in both
+       modes on Fraction, and every determinant, numerator and transfer function agrees exactly in its
+       first sixteen coefficients. ``test_float_moments_agree_with_fraction`` holds the float64 moments of
+       every entry within 1e-9 of Fraction. The float64 coefficients themselves differ from about s^8
+       upward, a listed miss (``test_float_coefficients_agree_with_fraction``, pending row
+       ``float_coefficients``).
    * - R5
      - CI built too few cells and corners for signoff's lock.
      - serious
@@ -47,7 +54,11 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - A negative continued-fraction coefficient appears only at high orders.
      - serious
      - A requested order up to 15 uses the highest stable order.
-     - Not built yet (pending row ``reduce``).
+     - ``tests/reduce/test_hurwitz.py::test_order_15_on_the_30_node_tree_stops_below_the_first_nonpositive_coefficient``:
+       on Fraction, c1 to c13 are positive and c14 is the first that is not, at every sink, and order 13 is
+       used. In float64 the index is found and the order stops below it as well, but at sink a5 the index
+       is 10 (pending row ``float_coefficients``). The net playback of the case run at order 15 is not built
+       yet (pending row ``playback``).
    * - R7
      - A zero conductance row makes ``det(G_II)`` vanish.
      - serious
@@ -69,8 +80,13 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
    * - R10
      - Mesh determinants overflow float64.
      - serious
-     - Unit-constant factors with the scale as a logarithm.
-     - Not built yet (pending row ``reduce``).
+     - Unit-constant factors with the scale as a logarithm, numpy arrays of shape (boundary, boundary, 16)
+       with vectorised pivot updates, and the frequency scaled by the Elmore delay of the net's whole
+       capacitance behind the driver's conductance.
+     - ``tests/reduce/test_suppress.py::test_mesh_moments_are_finite_and_match_fraction``: 32x32 meshes at
+       segment ratios of 1 and 0.1 (log10 det(G) of 495.0 and -525.1) give finite moments within 1e-9 of
+       the Fraction path's, committed in ``tests/cases/nets/`` by ``write_mesh_moments.py``.
+       ``reports/reduce.md`` gives the float path's time on 32x32 and 64x64 meshes.
    * - R11
      - The CI budget was smaller than the measured rates.
      - minor

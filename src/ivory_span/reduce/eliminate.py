@@ -6,7 +6,7 @@ from itertools import combinations
 
 import numpy as np
 
-from .series import Arithmetic, LogScale, SeriesError
+from .series import Arithmetic, LogScale, exponential
 
 
 class SingularBlock(ArithmeticError):
@@ -23,16 +23,18 @@ class Scaled:
     def value(self) -> np.ndarray:
         """The polynomials themselves, which overflow float64 when the scale is large."""
         if isinstance(self.scale, LogScale):
-            factor = self.scale.sign * math.exp(self.scale.log)
-            if not math.isfinite(factor):
-                raise SeriesError(f"scale exp({self.scale.log:.4g}) is out of range of float64")
-            return self.mantissa * factor
+            return self.mantissa * (self.scale.sign * exponential(self.scale.log))
         return self.mantissa * self.scale
 
 
 def pivot_row(arithmetic: Arithmetic, block: np.ndarray, candidates: int) -> int | None:
-    """First of the candidate rows whose entry in column 0 can be a pivot: a nonzero constant
-    term, or in exact mode any nonzero polynomial."""
+    """A candidate row whose entry in column 0 can be a pivot. Float takes the largest constant
+    term, to keep rounding small. Fraction takes the first nonzero constant term, or in exact mode
+    the first nonzero polynomial."""
+    if arithmetic.field is float:
+        constants = np.abs(block[:candidates, 0, 0])
+        row = int(np.argmax(constants))
+        return row if constants[row] != 0 else None
     for row in range(candidates):
         if block[row, 0, 0] != 0:
             return row
@@ -44,7 +46,7 @@ def pivot_row(arithmetic: Arithmetic, block: np.ndarray, candidates: int) -> int
 
 
 def bareiss(arithmetic: Arithmetic, matrix: np.ndarray, pivots: int, scale=None,
-            divisor: Scaled | None = None) -> tuple[Scaled, Scaled]:
+            divisor: Scaled | None = None, degree: int | None = None) -> tuple[Scaled, Scaled]:
     """Eliminate the first pivots rows and columns of scale * matrix by Bareiss's fraction-free
     recurrence M' = (p M - c r) / p_previous.
 
@@ -53,6 +55,10 @@ def bareiss(arithmetic: Arithmetic, matrix: np.ndarray, pivots: int, scale=None,
     common factor from every product of two such admittances, so each step's result keeps the
     admittance order (the constant admittance strategy of "A General S-Domain Hierarchical Network
     Reduction Algorithm", section 4.2).
+
+    degree bounds the degree of every entry of the matrix. Each step raises it by one, and in
+    production the powers above it are set to zero, because float64 rounding would otherwise leave
+    small nonzero powers past the true degree.
 
     Returns the determinant of the pivot block (the last pivot) and the bordered minors of the
     remaining rows and columns. Row swaps among the pivot rows are allowed, and their sign is
@@ -79,12 +85,16 @@ def bareiss(arithmetic: Arithmetic, matrix: np.ndarray, pivots: int, scale=None,
         if constant != 0:
             block, factor = arithmetic.unit(block, constant)
             sigma = sigma * factor
-        pivot = block[0, 0]
+        pivot = arithmetic.fit(block[0, 0])
 
         # update the trailing block
         update = arithmetic.sub(arithmetic.mul(pivot, block[1:, 1:]),
                                 arithmetic.mul(block[1:, :1], block[:1, 1:]))
         block = arithmetic.divide(update, previous)
+        if degree is not None:
+            degree += 1
+            if not arithmetic.exact and degree + 1 < block.shape[-1]:
+                block[..., degree + 1:] = 0
         sigma, previous_scale, previous = sigma * sigma / previous_scale, sigma, pivot
 
     if swaps % 2:
@@ -95,6 +105,8 @@ def bareiss(arithmetic: Arithmetic, matrix: np.ndarray, pivots: int, scale=None,
 def determinant(arithmetic: Arithmetic, matrix: np.ndarray) -> Scaled:
     """In exact mode a column that is zero below the pivots gives the zero determinant."""
     size = matrix.shape[0]
+    if matrix.shape[:2] != (size, size):
+        raise SingularBlock(f"determinant of a matrix of shape {matrix.shape[:2]}: must be square")
     if size == 0:
         return Scaled(arithmetic.one(), arithmetic.scale(1))
     try:
@@ -115,6 +127,8 @@ def cofactor(arithmetic: Arithmetic, matrix: np.ndarray, rows, columns) -> Scale
     taken in the order given, so swapping two rows or two columns negates it."""
     rows, columns = list(rows), list(columns)
     size = matrix.shape[0]
+    if matrix.shape[:2] != (size, size):
+        raise SingularBlock(f"cofactor of a matrix of shape {matrix.shape[:2]}: must be square")
     if len(rows) != len(columns):
         raise SingularBlock(f"cofactor with {len(rows)} rows and {len(columns)} columns removed")
     if len(set(rows)) != len(rows) or len(set(columns)) != len(columns):

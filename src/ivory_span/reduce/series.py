@@ -58,7 +58,20 @@ def log10(scale) -> float:
 def sign(scale) -> int:
     if isinstance(scale, LogScale):
         return scale.sign
+    if scale == 0:
+        raise SeriesError("sign of a zero scale")
     return 1 if scale > 0 else -1
+
+
+def exponential(log: float) -> float:
+    """exp(log), failing where float64 overflows or underflows to zero."""
+    try:
+        value = math.exp(log)
+    except OverflowError:
+        value = math.inf
+    if not math.isfinite(value) or value == 0:
+        raise SeriesError(f"exp({log:.4g}) is out of range of float64")
+    return value
 
 
 class Arithmetic:
@@ -89,7 +102,10 @@ class Arithmetic:
             if isinstance(value, float):
                 raise SeriesError(f"coefficient {value!r}: a float cannot enter the exact field")
             return Fraction(value)
-        return float(value)
+        value = float(value)
+        if not math.isfinite(value):
+            raise SeriesError(f"coefficient {value!r}: must be finite")
+        return value
 
     def array(self, values) -> np.ndarray:
         values = np.asarray(values, dtype=object)
@@ -173,6 +189,8 @@ class Arithmetic:
             total = sum((d[k] * result[n - k] for k in range(1, n + 1)), self.coefficient(0))
             result[n] = -total / d[0]
         self.multiplications += ORDER * (ORDER - 1) // 2
+        if self.field is float and not np.all(np.isfinite(result)):
+            raise SeriesError(f"the reciprocal of a series with constant term {d[0]!r} overflows float64")
         return result
 
     def _long_division(self, a: np.ndarray, d: np.ndarray) -> np.ndarray:
@@ -209,10 +227,7 @@ class Arithmetic:
         if self.field is Fraction:
             return Fraction(numerator) / Fraction(denominator)
         quotient = numerator / denominator
-        value = quotient.sign * math.exp(quotient.log)
-        if not math.isfinite(value) or value == 0:
-            raise SeriesError(f"scale ratio exp({quotient.log:.4g}) is out of range of float64")
-        return value
+        return quotient.sign * exponential(quotient.log)
 
     def unit(self, a: np.ndarray, constant) -> tuple[np.ndarray, object]:
         """a divided by a nonzero constant, and that constant as a scale."""
@@ -245,5 +260,8 @@ class Arithmetic:
 
 def degree(polynomial: np.ndarray) -> int:
     """Highest power with a nonzero coefficient, -1 for the zero polynomial."""
-    nonzero = np.nonzero(np.asarray(polynomial) != 0)[0]
+    polynomial = np.asarray(polynomial)
+    if polynomial.ndim != 1:
+        raise SeriesError(f"degree of an array of shape {polynomial.shape}: must be one polynomial")
+    nonzero = np.nonzero(polynomial != 0)[0]
     return int(nonzero[-1]) if nonzero.size else -1

@@ -79,10 +79,14 @@ class Reduction:
         # eliminate the inner rows of the bordered matrix
         matrix, scale, divisor = self.assemble(inner + boundary, merged, corner=set(boundary))
         try:
-            determinant, corner = bareiss(self.arithmetic, matrix, len(inner), scale, divisor)
+            determinant, corner = bareiss(self.arithmetic, matrix, len(inner), scale, divisor,
+                                          self.degree(merged))
         except (SingularBlock, SeriesError) as error:
             raise SuppressionError(f"block {block.name} is singular at s = 0 ({error}), so one of "
                                    f"{', '.join(inner)} has no resistive path to a port") from error
+        if determinant.mantissa[0] == 0:
+            raise SuppressionError(f"block {block.name}: det(G) of its nodes is zero, so one of "
+                                   f"{', '.join(inner)} has no resistive path to a port")
         numerators = corner.mantissa * self.arithmetic.ratio(corner.scale, determinant.scale)
 
         # replace the merged components with the new one
@@ -98,6 +102,11 @@ class Reduction:
         for node in boundary:
             self.touching[node].add(key)
         return component
+
+    def degree(self, merged: list[int]) -> int:
+        """Bound on the degree of the assembled numerators: one power of s from the original entry
+        and one from each node of the merged components."""
+        return 1 + sum(len(self.components[key].nodes) for key in merged)
 
     def assemble(self, order: list[str], merged: list[int], corner: set[str] = frozenset()):
         """Numerators over the product of the merged components' determinants, for the entries of
@@ -146,6 +155,24 @@ class Reduction:
             matrix[np.ix_(index, index)] += arithmetic.pad(term, length)
         return arithmetic.fit(matrix), scale, Scaled(product, scale)
 
+    def admittance(self, row: str, column: str) -> tuple[np.ndarray, np.ndarray]:
+        """Y(row, column) of the nodes left, as numerator / denominator over the product of the
+        determinants of the components that touch both nodes."""
+        for node in (row, column):
+            if node not in self.live:
+                raise SuppressionError(f"{node} is suppressed or not a node")
+        arithmetic = self.arithmetic
+        g, c = self.network.entry(row, column)
+        numerator = arithmetic.array([g, c])
+        denominator = arithmetic.one()
+        for key in sorted(self.touching[row] & self.touching[column]):
+            component = self.components[key]
+            factor = component.determinant.mantissa
+            numerator = arithmetic.add(arithmetic.mul(numerator, factor),
+                                       arithmetic.mul(component.numerator(row, column), denominator))
+            denominator = arithmetic.mul(denominator, factor)
+        return numerator, denominator
+
     def transfer(self, driver: str, sinks: list[str]) -> list[Transfer]:
         """H(s) from the driver to each sink, with the driver's voltage forced, the sinks open and
         any other port held at ground."""
@@ -168,7 +195,7 @@ class Reduction:
             merged = sorted({key for node in order for key in self.touching[node]})
             matrix, scale, divisor = self.assemble(order, merged)
             try:
-                _, corner = bareiss(self.arithmetic, matrix, len(others), scale, divisor)
+                _, corner = bareiss(self.arithmetic, matrix, len(others), scale, divisor, self.degree(merged))
             except (SingularBlock, SeriesError) as error:
                 raise SuppressionError(f"sinks {', '.join(others)} are singular at s = 0 ({error})") from error
             denominator = corner.mantissa[0, 0]
@@ -176,7 +203,8 @@ class Reduction:
             constant = denominator[0]
             if constant == 0:
                 raise SuppressionError(f"sink {sink}: H(s) has a pole at s = 0")
-            result.append(Transfer(sink, numerator / constant, denominator / constant))
+            result.append(Transfer(sink, self.arithmetic.fit(numerator / constant),
+                                   self.arithmetic.fit(denominator / constant)))
         return result
 
 

@@ -161,6 +161,76 @@ sg13g2_nand2_1 at the reduced supply typ_0p90V_25C, where the kit comparison is 
 written by `python -m ivory_span datasheet --kit KIT --corner CORNER --cells CELL` after `make reports`
 at commit 9688421, from the fragments of `make lib` at b9dcde3.
 
+## Wire reduction
+
+Wire delays come from a reduced-order model of each net, built by the method of "A General S-Domain
+Hierarchical Network Reduction Algorithm" (Tan, ICCAD 2003), sections 2 to 4. The engine in
+`src/ivory_span/reduce/` works on the nodal matrices `G + sC` of an RC network and suppresses every node
+that is not a port. The SPEF reader, the sink response and the ngspice playback that will put it to work
+on real nets are not built yet (pending rows `parasitics`, `response` and `playback`), so for now you
+call it from Python.
+
+```python
+from ivory_span.reduce.hurwitz import approximate
+from ivory_span.reduce.network import Network
+from ivory_span.reduce.series import Arithmetic
+from ivory_span.reduce.suppress import reduce
+
+network = Network.from_elements(resistors, capacitors, ports=["drv", "s1", "s2"])
+scaled = network.scaled(*network.elmore_scale("drv"))
+numbers = Arithmetic(float)
+for transfer in reduce(scaled, numbers).transfer("drv", ["s1", "s2"]):
+    model = approximate(numbers, transfer, 15)
+```
+
+Resistors are given as `(a, b, conductance)` and capacitors as `(a, b, capacitance)`, with `"0"` for
+ground. `elmore_scale` returns the conductance at the driver and the Elmore delay of the net's whole
+capacitance behind it, and `scaled` divides the admittance and multiplies s by them, so every
+coefficient is of moderate size and the frequency variable is in units of that delay.
+
+The nodes are suppressed block by block. A block names its inner nodes and its child blocks, and
+children are suppressed before their parent. When you give no partition, recursive Kernighan-Lin
+bisection (networkx, seed 1) makes one, with the separator of each cut in the parent and at most 12
+inner nodes in a leaf. A node listed twice, a port listed as inner, a node the network lacks and a node
+that no block lists are errors that name the node. Each block is eliminated by Bareiss's fraction-free
+recurrence on its bordered matrix, which gives `det(A_II)` and every entry of
+`A_BB - A_BI adj(A_II) A_IB / det(A_II)` over it. The suppressed nodes form components, and each
+component keeps its determinant and the numerators of the admittances it adds between its boundary
+nodes. When a block touches components suppressed before it, their determinants multiply into the
+divisor of the first Bareiss step, which removes the common factor that every product of two of their
+admittances carries (the paper's Corollary 1). Every determinant is then `det(A_KK)` of the original
+matrix, of degree equal to the number of nodes it holds. A block whose nodes have no resistive path to
+a port is singular at s = 0 and fails with the block's nodes named.
+
+| mode | coefficients | polynomials | division |
+|---|---|---|---|
+| exact | Fraction | untruncated | long division, whose remainder must be zero |
+| production | Fraction or float64 | power series modulo s^16 | ascending series division |
+
+Production on float64 is the one for real nets. It holds every polynomial with a constant term of one
+and keeps the scale apart, as a logarithm, because the constant terms multiply up to `det(G)` of every
+suppressed node (1e495 for the 32x32 mesh of `reports/reduce.md`, past the range of float64). The pivot updates run on numpy
+arrays of shape (rows, rows, 16).
+
+`transfer` gives `H(s) = N(s)/D(s)` from the driver to each sink, with the sinks open and any other port
+held at ground, and the constant term of D one. `approximate` expands the odd and even parts of D into
+the continued fraction of the paper's equation 26, starting from the constant term, and keeps the
+coefficients c1, c2 and so on while they are positive. `D_k` is rebuilt from the first k of them, and
+`N_k` is chosen so that the first k moments of `H_k` are those of H. You ask for an order up to 15 and
+get the highest stable order at or below it, with the index of the first coefficient that is not positive
+in `first_nonpositive`.
+
+The tests run the engine in all three arithmetics on a three-sink tree (a trunk of 10 segments and
+branches of 6, 9 and 14) and a 30-node tree, both in `tests/cases/nets/shapes.py`. Exact and production
+agree exactly in the first sixteen coefficients of every determinant, numerator and transfer function,
+and the sixteen moments of every float64 entry are within 1e-9 of Fraction. The float64 coefficients
+themselves drift from about s^8 upward, because ascending division loses the high powers, and the
+continued fraction of one sink of the 30-node tree turns non-positive at c10 in float64 against c14 on
+Fraction. That stands in `signoff/pending` as `float_coefficients`. On the 32x32 meshes the float64
+moments are compared with those of a Fraction run committed in `tests/cases/nets/`, and
+`reports/reduce.md` (`make reduce-report`) gives the time and the count of coefficient products of the
+float64 path on 32x32 and 64x64 meshes.
+
 ## How the decks run
 
 A deck holds the points of one side state of one arc in one refinement round, and every round's
@@ -296,8 +366,9 @@ spicelib, liberty-parser, matplotlib and pytest. None had to be replaced.
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `reports/KIT/CORNER.md` | grid sizes, worst midpoint and held-out errors of every arc, the power groups left out, and the kit median error, written by `make reports` |
 | `doc/datasheet/` | two sample datasheet pages, written by `python -m ivory_span datasheet` |
+| `reports/reduce.md` | the float64 reduction of 32x32 and 64x64 meshes timed, written by `make reduce-report` |
 | `doc/design_review.rst` | the project's table of design-review findings and the measured CI step times |
-| `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes |
+| `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes (`tests/cases/nets/` holds the test nets and their generators) |
 
 ## Modules
 
@@ -315,6 +386,7 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 | `liberty/` | the Liberty model (library, cell, pin, timing and internal_power groups, table), the kit header reader, the writer, the fragment reader and merge |
 | `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, supply energy and its settle test, input pin power, grid refinement a round at a time, held-out points, the pool of decks, the speed measurements, and the phases that fill the Liberty model |
 | `datasheet/` | the datasheet inputs and their checks, the error figures and the page |
+| `reduce/` | the nodal matrices of an RC network, the series arithmetic, fraction-free elimination, the partition tree, suppression with de-cancellation, transfer functions and moments, and the Hurwitz approximation |
 
 Characterisation fills a Liberty model for each cell and the writer prints it, so the merge and every
 later writer read the model and never the characterisation results.
