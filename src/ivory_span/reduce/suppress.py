@@ -81,13 +81,13 @@ class Reduction:
         try:
             determinant, corner = bareiss(self.arithmetic, matrix, len(inner), scale, divisor,
                                           self.degree(merged))
+            numerators = corner.mantissa * self.arithmetic.ratio(corner.scale, determinant.scale)
         except (SingularBlock, SeriesError) as error:
             raise SuppressionError(f"block {block.name} is singular at s = 0 ({error}), so one of "
                                    f"{', '.join(inner)} has no resistive path to a port") from error
         if determinant.mantissa[0] == 0:
             raise SuppressionError(f"block {block.name}: det(G) of its nodes is zero, so one of "
                                    f"{', '.join(inner)} has no resistive path to a port")
-        numerators = corner.mantissa * self.arithmetic.ratio(corner.scale, determinant.scale)
 
         # replace the merged components with the new one
         nodes = frozenset(inner).union(*(self.components[key].nodes for key in merged))
