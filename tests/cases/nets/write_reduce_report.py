@@ -59,9 +59,11 @@ def measure(rows: int, ratio: Fraction) -> dict:
     found = {t.sink: moments(numbers, t) for t in transfers}
     finite = all(np.all(np.isfinite(values)) for values in found.values())
     agreement = None
+    fraction_seconds = None
     reference = CASES / f"{shape.name}_moments.json"
     if reference.is_file():
         record = json.loads(reference.read_text())
+        fraction_seconds = record["cpu_seconds"]
         agreement = max(abs(float((Fraction(value) - Fraction(exact)) / Fraction(exact)))
                         for sink, values in found.items()
                         for value, exact in zip(values, record["moments"][sink]))
@@ -70,7 +72,8 @@ def measure(rows: int, ratio: Fraction) -> dict:
             "largest": largest, "widest": widest,
             "log10": max(log10(c.determinant.scale) for c in reduction.components.values()),
             "partition": partitioned - start, "reduce": reduced - partitioned, "transfer": finished - reduced,
-            "products": numbers.multiplications, "finite": finite, "agreement": agreement}
+            "products": numbers.multiplications, "finite": finite, "agreement": agreement,
+            "fraction": fraction_seconds}
 
 
 def write(results: list[dict], path: Path, commit: str) -> None:
@@ -87,21 +90,22 @@ def write(results: list[dict], path: Path, commit: str) -> None:
         "float64 could not hold as a number past 308.",
         "",
         "| mesh | nodes | blocks | largest block | widest matrix | log10 det(G) | partition s | "
-        "reduction s | transfer s | products | moments finite | against Fraction |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "reduction s | transfer s | products | moments finite | against Fraction | Fraction s |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in results:
         agreement = "not run" if r["agreement"] is None else f"{r['agreement']:.1e}"
+        fraction = "not run" if r["fraction"] is None else f"{r['fraction']:.0f}"
         lines.append(f"| {r['case']} | {r['nodes']} | {r['blocks']} | {r['largest']} | {r['widest']} | "
                      f"{r['log10']:.1f} | {r['partition']:.2f} | {r['reduce']:.2f} | {r['transfer']:.3f} | "
-                     f"{r['products']:.3e} | {'yes' if r['finite'] else 'no'} | {agreement} |")
+                     f"{r['products']:.3e} | {'yes' if r['finite'] else 'no'} | {agreement} | {fraction} |")
     lines += [
         "",
         "The largest block is the most inner nodes that one block suppresses, and the widest matrix the",
         "most rows (inner and boundary) that one elimination works on. Against Fraction is the worst",
         "relative difference of the sixteen moments of every sink from those of the Fraction production",
-        "path in `tests/cases/nets/MESH_moments.json`, written by `write_mesh_moments.py`; the 64x64",
-        "meshes have no Fraction run.",
+        "path in `tests/cases/nets/MESH_moments.json`, written by `write_mesh_moments.py`, and Fraction s",
+        "is the CPU time of that run as its file records it. The 64x64 meshes have no Fraction run.",
         "",
     ]
     path.write_text("\n".join(lines))
