@@ -86,8 +86,8 @@ def write(results: list[dict], path: Path, commit: str) -> None:
         "Each mesh is fed at one corner through a 10 ohm driver-side segment, with mesh segments of the",
         "stated ratio times its conductance and 1 fF a node, and three sinks. The partition is recursive",
         "Kernighan-Lin bisection with leaves of at most 12 inner nodes. The products column counts every",
-        "coefficient product of the series arithmetic, and log10 det(G) is the scale of the last component, which",
-        "float64 could not hold as a number past 308.",
+        "coefficient product of the series arithmetic. log10 det(G) is the decimal logarithm of the last",
+        "component's scale, which float64 cannot hold as a number once it passes 308 either way.",
         "",
         "| mesh | nodes | blocks | largest block | widest matrix | log10 det(G) | partition s | "
         "reduction s | transfer s | products | moments finite | against Fraction | Fraction s |",
