@@ -87,7 +87,7 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
        segment ratios of 1 and 0.1 (log10 det(G) of 495.0 and -525.1) give finite moments within 1e-9 of
        the Fraction path's, committed in ``tests/cases/nets/`` by ``write_mesh_moments.py``.
        ``reports/reduce.md`` (``make reduce-report`` at the commit it names) gives the float path's time:
-       1.3 CPU s a 32x32 mesh and 12 CPU s a 64x64 mesh, where the review's Python-speed path took 170 s
+       1.3 to 1.4 CPU s a 32x32 mesh and 11 to 13 CPU s a 64x64 mesh, where the review's Python-speed path took 170 s
        and 23 min. The Fraction runs themselves took 5552 and 5523 CPU s at commit 65fb3a1.
    * - R11
      - The CI budget was smaller than the measured rates.
