@@ -302,11 +302,11 @@ project's decks, at points on and between the grid lines.
 CI step times
 -------------
 
-Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 1a34716
-(every corner of both kits, 927 tests and two listed misses). The whole run took 945 s of the 60
-minutes. The unit tests took 196 s against the 3 minutes of the earlier row, which was set when they
-took 92 s, before the ngspice tests of interpolation, held-out points and internal power. As R11 asks,
-the budgets below are restated from this run, and the sample's from nine corners instead of two.
+Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 94a86b8
+(every corner of both kits, 1134 tests and four listed misses). The whole run took 971 s of the 60
+minutes. The unit tests took 246 s, 50 s more than at commit 1a34716 (196 s), because the reduction
+tests of ``tests/reduce/`` came in. They still fit the budget of 8 minutes, and the other budgets stand
+as they were restated from the run at 1a34716.
 
 .. list-table::
    :header-rows: 1
@@ -319,16 +319,16 @@ the budgets below are restated from this run, and the sample's from nine corners
      - 28
    * - unit tests
      - 8
-     - 196
+     - 246
    * - CI sample at every corner
      - 30
-     - 647
+     - 616
    * - rebuilt fragments against the committed ones, byte for byte
      - 
      - 0
    * - merge
      - 
-     - 13
+     - 14
    * - signoff, both kits
      - 10
-     - 61
+     - 67
