@@ -12,14 +12,10 @@ import sympy
 from ivory_span.reduce.eliminate import Scaled, SingularBlock, bareiss, cofactor, determinant
 from ivory_span.reduce.series import Arithmetic, LogScale, SeriesError
 
+from .conftest import arithmetic as make
+
 MODES = ["exact", "production", "float"]
 S = sympy.Symbol("s")
-
-
-def make(mode: str) -> Arithmetic:
-    if mode == "exact":
-        return Arithmetic(Fraction, exact=True)
-    return Arithmetic(Fraction if mode == "production" else float)
 
 
 def integer_matrix(rng: random.Random, size: int, low: int = -5, high: int = 5) -> list[list[int]]:

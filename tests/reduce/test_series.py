@@ -342,22 +342,15 @@ def test_ratio_of_fraction_scales_is_exact():
     assert arithmetic.ratio(Fraction(10) ** 400, 2 * Fraction(10) ** 400) == Fraction(1, 2)
 
 
-def test_ratio_below_the_float64_range_fails():
+@pytest.mark.parametrize("order", ["below", "above"])
+def test_ratio_out_of_the_float64_range_fails(order):
     arithmetic = production(float)
     tiny = LogScale.of(1e-200) * LogScale.of(1e-200)
     huge = LogScale.of(1e200) * LogScale.of(1e200)
+    numerator, denominator = (tiny, huge) if order == "below" else (huge, tiny)
 
     with pytest.raises(SeriesError, match="out of range of float64"):
-        arithmetic.ratio(tiny, huge)
-
-
-def test_ratio_above_the_float64_range_fails():
-    arithmetic = production(float)
-    tiny = LogScale.of(1e-200) * LogScale.of(1e-200)
-    huge = LogScale.of(1e200) * LogScale.of(1e200)
-
-    with pytest.raises(SeriesError, match="out of range of float64"):
-        arithmetic.ratio(huge, tiny)
+        arithmetic.ratio(numerator, denominator)
 
 
 # degree

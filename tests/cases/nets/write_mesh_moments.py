@@ -2,8 +2,8 @@
 # Fraction moments of the 32x32 meshes
 
 import argparse
+import os
 import json
-import subprocess
 import sys
 import time
 from fractions import Fraction
@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
+from ivory_span import report  # noqa: E402
 from ivory_span.reduce import partition  # noqa: E402
 from ivory_span.reduce.series import ORDER, Arithmetic  # noqa: E402
 from ivory_span.reduce.suppress import moments, reduce  # noqa: E402
@@ -45,8 +46,7 @@ def write(rows: int, ratio: Fraction) -> Path:
     g0, tau = network.elmore_scale(shape.driver)
     scaled = network.scaled(g0, tau)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
+    commit = report.commit(Path("tests/cases/nets"))
 
     # reduce on Fraction coefficients in production mode
     print(f"reducing {shape.name} on Fraction coefficients", flush=True)
@@ -72,10 +72,13 @@ def write(rows: int, ratio: Fraction) -> Path:
 
 
 def main() -> None:
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write the Fraction moments of one mesh.")
     parser.add_argument("--rows", type=int, default=32)
     parser.add_argument("--ratio", type=Fraction, required=True)
     args = parser.parse_args()
+
+    # name the commit from the repository root, whatever folder the script is started in
+    os.chdir(ROOT)
     write(args.rows, args.ratio)
 
 

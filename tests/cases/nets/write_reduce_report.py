@@ -2,9 +2,9 @@
 # Mesh timing of the float reduction path
 
 import argparse
+import os
 import json
 import platform
-import subprocess
 import sys
 import time
 from fractions import Fraction
@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
+from ivory_span import report  # noqa: E402
 from ivory_span.reduce import partition  # noqa: E402
 from ivory_span.reduce.series import Arithmetic, log10  # noqa: E402
 from ivory_span.reduce.suppress import Reduction, moments  # noqa: E402
@@ -115,8 +116,10 @@ def main() -> None:
     parser = argparse.ArgumentParser(description="Time the float reduction path on meshes.")
     parser.add_argument("--out", type=Path, default=ROOT / "reports" / "reduce.md")
     args = parser.parse_args()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
+
+    # name the commit from the repository root, whatever folder the script is started in
+    os.chdir(ROOT)
+    commit = report.commit(Path("reports"))
     results = [measure(rows, ratio) for rows, ratio in MESHES]
     write(results, args.out, commit)
     print(f"wrote {args.out}", flush=True)
