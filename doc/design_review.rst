@@ -186,6 +186,30 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
        grid at every corner, and an arc past 5% or 2 ps there is left out of the library
        (``tests/characterise/test_heldout.py``, ``tests/characterise/test_cell.py``, and the held-out
        columns of the corner reports).
+   * - R22
+     - At tt_025C_1v20, sky130_fd_sc_hd__inv_1 Y rise_transition was 6.49 ns at its own
+       ``max_capacitance`` (0.181 pF) and 1.5 ns input, against a slew axis and ``max_transition`` of
+       1.5 ns. sg13g2_nand3_1 reached 5.23 ns at typ_0p90V_25C against 2.51 ns.
+     - serious
+     - At a reduced supply the slew axis ends at S, the nominal ``default_max_transition`` times the
+       greatest measured slowdown over the cell list, and ``max_transition`` is S. Each
+       ``max_capacitance`` is the greatest load where the pin's transitions at input S stay at most S,
+       and never more than the nominal one. A closure check leaves a cell with a transition past S
+       within these limits out of the library.
+     - ``tests/characterise/test_limits.py`` checks the stretched axes against the kit's own
+       ss_n40C_1v28 axes, the greatest slowdown and the greatest closure value with unequal values in
+       both orders, the search with two transition tables whose crossing loads differ in both orders,
+       and the closure check just past S, just inside and on garbled tables.
+       ``tests/characterise/test_committed_limits.py`` runs the closure check on every committed
+       reduced-supply fragment and compares the ratio that sets S at tt_025C_1v20 (xor2_1 B to X
+       rise_transition, 3.86187) with a hand calculation from two table entries (3.86293).
+       ``tests/liberty/test_limits_sta.py`` runs OpenSTA's ``report_check_types -max_slew
+       -max_capacitance`` on a chain of inv_1 and nand2_1, each loaded to its ``max_capacitance`` and
+       driven at S. The libraries rebuilt at both reduced corners report no violation, and the
+       library of 99f5629 reports u2/A at 6.490920 ns against 1.5 ns.
+       ``tests/characterise/test_review_cases.py`` runs inv_1 at its ``max_capacitance`` and input S in
+       ngspice and requires its transitions within the last slew index of every receiver, and
+       ``tests/test_pending.py`` checks the gate on closure records.
 
 
 Cases from the second review
@@ -218,11 +242,12 @@ Cases from the second review
    * - 2
      - The libraries stated no load or slew limit, and reduced-supply tables kept the nominal slew range.
      - Output pins carry ``max_capacitance`` and input pins ``max_transition`` from the last simulated
-       index. ``tests/characterise/test_review_cases.py`` shows the slew range case at sky130 tt_025C_1v20, where
-       inv_1 at the last point of its kit grid (1.5 ns, 0.181 pF) gives a rise_transition of 6.49 ns,
-       4.33 times the last slew index. That test is a listed miss until the slew axis is extended
-       (pending row ``reduced_slew_axis``). At sg13g2 typ_0p90V_25C, inv_1 gives 2.22 ns against a last
-       index of 2.51 ns. Only inv_1 was run as the driver.
+       index. At sky130 tt_025C_1v20, inv_1 at the last point of its kit grid (1.5 ns, 0.181 pF) gave a
+       rise_transition of 6.49 ns, 4.33 times the last slew index, until the reduced-supply limits of
+       R22 were built. ``tests/characterise/test_review_cases.py`` now runs inv_1 at its own
+       ``max_capacitance`` and input S at both reduced corners and requires its transitions within the
+       last slew index of the inv_1 and nand2_1 it drives. Only inv_1 was run as the driver there, and
+       the closure check of R22 covers every cell's tables.
    * - 3
      - One Verilog file a cell cannot hold the delays of every corner.
      - Not built yet. The pending row ``specify`` states one file a kit, corner and cell.

@@ -8,21 +8,31 @@ import pytest
 from ivory_span import pending
 from ivory_span.pending import PendingError
 
-from .test_cli import ivory
+from .test_cli import ROOT, ivory
 
 KEY = "ihp-sg13g2/typ_0p90V_25C/sg13g2_nand2_1/B->Y"
+SPEC = ROOT / "spec" / "ivory.toml"
+LOWERED = {("ihp-sg13g2", "typ_0p90V_25C")}
+CELL_ROW = "ihp-sg13g2:liberty:sg13g2_nand2_1/typ_0p90V_25C/present"
 
 
 SETTLED = {"supply_share": 0.002, "bound": 0.01, "written": True}
 
 
+CLOSED = {"slew_end": 5.2, "written": True, "closure": {"greatest": {"value": 5.19, "pin": "Y", "related_pin": "B",
+                                                                     "group": "default", "table": "fall_transition",
+                                                                     "slew": 5.2, "load": 0.21}}}
+
+
 def write_summary(root: Path, arcs: dict[str, tuple[float, bool] | None], power: dict[str, dict] | None = None,
-                  inputs: list[dict] = ()) -> Path:
+                  inputs: list[dict] = (), limits: dict | None = CLOSED) -> Path:
     """A cell summary of nand2 at the reduced supply, an arc a related pin, each with
     its worst held-out ratio and whether it is written (None: no held-out record), its
-    power record (settled unless power names the pin), and the input pins' records."""
+    power record (settled unless power names the pin), the input pins' records and its
+    limits record (none where limits is None), beside the corner's limits.json."""
     folder = root / "ihp-sg13g2" / "typ_0p90V_25C" / "cells"
     folder.mkdir(parents=True, exist_ok=True)
+    (folder.parent / "limits.json").write_text("{}\n")
     records = []
     for pin, held in arcs.items():
         record = {"output": "Y", "related_pin": pin, "power": (power or {}).get(pin, SETTLED)}
@@ -30,6 +40,8 @@ def write_summary(root: Path, arcs: dict[str, tuple[float, bool] | None], power:
             record["heldout"] = {"worst": {"ratio": held[0]}, "written": held[1]}
         records.append(record)
     summary = {"cell": "sg13g2_nand2_1", "arcs": records, "input_power": list(inputs)}
+    if limits is not None:
+        summary["limits"] = limits
     (folder / "sg13g2_nand2_1.json").write_text(json.dumps(summary))
     return folder / "sg13g2_nand2_1.json"
 
@@ -96,16 +108,21 @@ def test_gates_fail_on_nothing_to_judge_and_on_a_missing_folder(tmp_path):
     listed = tmp_path / "pending"
     listed.write_text("ivory-span:build:reduce  not built yet\n")
     (tmp_path / "empty").mkdir()
-    result = ivory(tmp_path, "gates", "--pending", str(listed), "--fragments", "empty")
+    result = ivory(tmp_path, "gates", "--pending", str(listed), "--fragments", "empty", "--spec", str(SPEC))
     print(result.stdout)
     assert result.returncode == 1 and "cannot pass on nothing" in result.stdout
-    result = ivory(tmp_path, "gates", "--pending", str(listed), "--fragments", "absent")
+    result = ivory(tmp_path, "gates", "--pending", str(listed), "--fragments", "absent", "--spec", str(SPEC))
     assert result.returncode == 2 and "no folder absent" in result.stderr
 
     # One arc in the bound passes
     write_summary(tmp_path / "lib", {"A": (0.5, True)})
-    result = ivory(tmp_path, "gates", "--pending", str(listed), "--fragments", "lib")
+    result = ivory(tmp_path, "gates", "--pending", str(listed), "--fragments", "lib", "--spec", str(SPEC))
     assert result.returncode == 0, result.stdout
+
+    # A transition past S in a written cell fails
+    write_summary(tmp_path / "lib", {"A": (0.5, True)}, limits=closure(5.2001, True))
+    result = ivory(tmp_path, "gates", "--pending", str(listed), "--fragments", "lib", "--spec", str(SPEC))
+    assert result.returncode == 1 and "1 closure findings" in result.stdout
 
 
 # Power records
@@ -213,3 +230,76 @@ def test_left_out_command(tmp_path):
     assert result.returncode == 0 and result.stdout.count("ivory-span:power:") == 1
     result = ivory(tmp_path, "left-out", "--fragments", "absent", "--run", "x")
     assert result.returncode == 2 and "no folder absent" in result.stderr
+
+
+# Closure records of reduced-supply cells
+
+def closure(greatest: float, written: bool) -> dict:
+    record = json.loads(json.dumps(CLOSED))
+    record["closure"]["greatest"]["value"] = greatest
+    record["written"] = written
+    return record
+
+
+def test_a_closed_cell_passes(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, limits=closure(5.2, True))
+    assert pending.closure_findings(rows(tmp_path), [tmp_path / "lib"], LOWERED) == (1, [])
+
+
+def test_a_written_cell_just_past_s_fails(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, limits=closure(5.2001, True))
+    count, findings = pending.closure_findings(rows(tmp_path), [tmp_path / "lib"], LOWERED)
+    print(findings)
+    assert count == 1 and len(findings) == 1 and "5.2001 past S = 5.2" in findings[0]
+
+
+def test_a_cell_left_out_must_stand_on_the_list(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, limits=closure(6.1, False))
+    _, findings = pending.closure_findings(rows(tmp_path), [tmp_path / "lib"], LOWERED)
+    assert findings == [f"{CELL_ROW} is left out for a transition past S but does not stand on the pending list"]
+    listed = rows(tmp_path, f"{CELL_ROW}  left out: its greatest transition is 6.1")
+    assert pending.closure_findings(listed, [tmp_path / "lib"], LOWERED) == (1, [])
+
+
+def test_a_cell_left_out_within_s_is_a_finding(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, limits=closure(5.2, False))
+    listed = rows(tmp_path, f"{CELL_ROW}  left out")
+    _, findings = pending.closure_findings(listed, [tmp_path / "lib"], LOWERED)
+    assert len(findings) == 1 and "left out with every transition within S = 5.2" in findings[0]
+
+
+def test_a_nominal_corner_has_no_closure_record(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, limits=None)
+    assert pending.closure_findings(rows(tmp_path), [tmp_path / "lib"], set()) == (0, [])
+
+
+@pytest.mark.parametrize("damage", ["no record", "no limits.json"])
+def test_a_reduced_corner_without_its_records_is_a_finding(tmp_path, damage):
+    path = write_summary(tmp_path / "lib", {"A": (0.2, True)}, limits=None if damage == "no record" else CLOSED)
+    if damage == "no limits.json":
+        (path.parent.parent / "limits.json").unlink()
+    _, findings = pending.closure_findings(rows(tmp_path), [tmp_path / "lib"], LOWERED)
+    assert len(findings) == 1
+    assert ("no limits record" if damage == "no record" else "without limits.json") in findings[0]
+
+
+@pytest.mark.parametrize("damage", ["written as text", "no greatest", "no end"])
+def test_a_garbled_closure_record_fails(tmp_path, damage):
+    record = closure(5.0, True)
+    if damage == "written as text":
+        record["written"] = "yes"
+    elif damage == "no greatest":
+        del record["closure"]["greatest"]
+    else:
+        del record["slew_end"]
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, limits=record)
+    with pytest.raises(PendingError, match="sg13g2_nand2_1.json: garbled"):
+        pending.closure_findings(rows(tmp_path), [tmp_path / "lib"], LOWERED)
+
+
+def test_left_out_rows_name_a_cell_past_s(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True)}, limits=closure(6.1, False))
+    found = pending.left_out_rows([tmp_path / "lib"], "make lib at abc1234")
+    assert found == [f"{CELL_ROW}  left out: its greatest transition is 6.1 in B->Y default/fall_transition at "
+                     "slew 5.2 and load 0.21, past S = 5.2 (make lib at abc1234)"]
+    assert pending.closure_findings(rows(tmp_path, *found), [tmp_path / "lib"], LOWERED)[1] == []

@@ -170,3 +170,61 @@ def test_a_summary_without_power_records_fails(tmp_path):
     path.write_text(json.dumps(summary))
     with pytest.raises(ReportError, match="lacks input_power"):
         report.corner_report("ihp-sg13g2", CORNER, fragments, signoff)
+
+
+# Reduced-supply limits
+
+LIMITS = {"nominal_corner": "typ_1p20V_25C", "nominal_vdd": 1.2, "vdd": 0.9, "time_unit": "1ns",
+          "default_max_transition": 2.5074, "ratio": 2.0, "slew_end": 5.0148,
+          "set_by": {"cell": "sg13g2_nand2_1", "related_pin": "B", "output": "Y", "table": "fall_transition",
+                     "nominal": 1.5, "reduced": 3.0, "ratio": 2.0},
+          "slowdowns": [{"cell": "sg13g2_nand2_1", "related_pin": "A", "output": "Y", "table": "rise_transition",
+                         "nominal": 1.0, "reduced": 1.5, "ratio": 1.5},
+                        {"cell": "sg13g2_nand2_1", "related_pin": "B", "output": "Y", "table": "fall_transition",
+                         "nominal": 1.5, "reduced": 3.0, "ratio": 2.0},
+                        {"cell": "sg13g2_inv_1", "related_pin": "A", "output": "Y", "table": "rise_transition",
+                         "nominal": 1.0, "reduced": 1.8, "ratio": 1.8}]}
+CELL_LIMITS = {"slew_end": 5.0148, "written": True,
+               "pins": {"Y": {"max_capacitance": 0.21, "nominal": 0.3, "trials": [[0.21, 5.0]], "rounds": 2}},
+               "closure": {"excesses": 0, "first": [],
+                           "greatest": {"value": 4.998, "pin": "Y", "related_pin": "B", "group": "default",
+                                        "table": "fall_transition", "slew": 5.0148, "load": 0.21}}}
+
+
+def limits_case(tmp_path: Path, record: dict | None = LIMITS) -> tuple[Path, Path]:
+    fragments, signoff = write_case(tmp_path, [arc("A"), arc("B")])
+    path = fragments / "sg13g2_nand2_1.json"
+    summary = json.loads(path.read_text())
+    summary["limits"] = CELL_LIMITS
+    path.write_text(json.dumps(summary))
+    if record is not None:
+        (tmp_path / "limits.json").write_text(json.dumps(record))
+    return fragments, signoff
+
+
+def test_reduced_corner_states_its_limits(tmp_path):
+    text = report.corner_report("ihp-sg13g2", CORNER, *limits_case(tmp_path))
+    print(text)
+    assert "ends at S = 5.0148 (time unit 1ns)" in text
+    assert "default_max_transition of 2.5074 times 2.0000" in text
+    assert "sg13g2_nand2_1 B to Y fall_transition sets it, at 3 against 1.5." in text
+    assert "| sg13g2_nand2_1 | 2.0000 | B to Y fall_transition |" in text
+    assert "| sg13g2_inv_1 | 1.8000 | A to Y rise_transition |" in text
+    assert ("| sg13g2_nand2_1 | Y | 0.21 | 0.3 | 2 | 4.998 in B to Y default/fall_transition | yes |") in text
+    assert "stretched on a log scale" in text
+
+
+def test_nominal_corner_has_no_limits_section(tmp_path):
+    text = report.corner_report("ihp-sg13g2", CORNER, *limits_case(tmp_path, None))
+    assert "## Slew and load limits" not in text and "stretched" not in text
+
+
+@pytest.mark.parametrize("damage", ["truncated", "no set_by"])
+def test_a_garbled_limits_record_fails(tmp_path, damage):
+    record = dict(LIMITS)
+    del record["set_by"]
+    fragments, signoff = limits_case(tmp_path, record)
+    if damage == "truncated":
+        (tmp_path / "limits.json").write_text(json.dumps(LIMITS)[:40])
+    with pytest.raises(ReportError, match="limits.json: garbled limits record"):
+        report.corner_report("ihp-sg13g2", CORNER, fragments, signoff)

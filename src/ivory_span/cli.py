@@ -8,6 +8,7 @@ from pathlib import Path
 from . import kits, pending, report
 from .characterise.grid import GridError
 from .characterise.heldout import HeldOutError
+from .characterise.limits import LimitError
 from .characterise.logic import LogicError
 from .characterise.run import characterise
 from .characterise.speed import SpeedError, compare_modes, first_round
@@ -28,7 +29,7 @@ class UsageError(ValueError):
 # Bad input ends with status 2, a failed run with status 1
 INPUT_ERRORS = (UsageError, SpecError, kits.KitError, HeaderError, pending.PendingError, MergeError,
                 LibertyError, GridError, LoadError, report.ReportError, DatasheetError)
-RUN_ERRORS = (NgspiceError, LogicError, SpeedError, HeldOutError)
+RUN_ERRORS = (NgspiceError, LogicError, SpeedError, HeldOutError, LimitError)
 
 
 def kit_and_corner(spec_path: str, kit_name: str, corner_name: str):
@@ -157,10 +158,16 @@ def gates(args) -> int:
     for finding in power_findings:
         print(finding)
     print(f"{records} power records of the cell summaries, {len(power_findings)} power findings")
+    spec = read_spec(args.spec)
+    lowered = {(kit.name, corner.name) for kit in spec.kits for corner in kit.corners if corner.supply != "nominal"}
+    cells, closure_findings = pending.closure_findings(rows, folders, lowered)
+    for finding in closure_findings:
+        print(finding)
+    print(f"{cells} closure records of reduced-supply cell summaries, {len(closure_findings)} closure findings")
     if folders and not (arcs and records):
         print("no arc to judge: the held-out and power gates cannot pass on nothing")
         return 1
-    return 1 if found or findings or power_findings else 0
+    return 1 if found or findings or power_findings or closure_findings else 0
 
 
 def left_out(args) -> int:
@@ -260,6 +267,7 @@ def main(argv=None) -> int:
                                   help="fail when an accuracy check stands on the pending list")
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--kits", default=",".join(kits.NAMES))
+    command.add_argument("--spec", default="spec/ivory.toml", help="the spec whose reduced-supply corners are judged")
     command.add_argument("--fragments", action="append", default=[],
                          help="a folder of KIT/CORNER/cells/CELL.json summaries whose held-out records are judged")
     command.set_defaults(run=gates)

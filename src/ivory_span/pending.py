@@ -175,6 +175,43 @@ def power_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[st
     return count, findings + listing_findings(rows, POWER_ROW, left_out)
 
 
+def cell_key(corner: str, cell: str) -> str:
+    return f"{cell}/{corner}/present"
+
+
+def closure_findings(rows: list[Row], fragments: list[Path],
+                     lowered: set[tuple[str, str]]) -> tuple[int, list[str]]:
+    """Checks the closure record of every cell summary of the reduced-supply corners, each
+    a (kit, corner) of lowered, whose folder must hold limits.json. A written cell must
+    have no transition past S within its limits, and a cell left out must have one and
+    stand on the list as KIT:liberty:CELL/CORNER/present. Returns the count of records
+    read and the findings."""
+    findings, count = [], 0
+    for path, kit, corner, summary in summaries(fragments):
+        if (kit, corner) not in lowered:
+            continue
+        if not (path.parent.parent / "limits.json").is_file():
+            findings.append(f"{path.parent.parent}: a reduced-supply corner without limits.json")
+        with garbled(path):
+            count += 1
+            record = summary.get("limits")
+            if record is None:
+                findings.append(f"{path}: a cell of a reduced-supply corner has no limits record")
+                continue
+            written, end = record["written"], float(record["slew_end"])
+            greatest = float(record["closure"]["greatest"]["value"])
+            if not isinstance(written, bool):
+                raise TypeError(f"written is {written!r}")
+        key = f"{kit}:liberty:{cell_key(corner, summary['cell'])}"
+        if written and not greatest <= end:
+            findings.append(f"{path}: {key} is written with a transition of {greatest:g} past S = {end:g}")
+        if not written and greatest <= end:
+            findings.append(f"{path}: {key} is left out with every transition within S = {end:g}")
+        if not written and summary["cell"] not in left_out(rows, kit, corner):
+            findings.append(f"{key} is left out for a transition past S but does not stand on the pending list")
+    return count, findings
+
+
 def left_out_rows(fragments: list[Path], run: str) -> list[str]:
     """The pending rows that the arcs and power groups left out of the libraries under
     the fragments folders need, each with its measured figure and the run that made it."""
@@ -195,7 +232,17 @@ def left_out_rows(fragments: list[Path], run: str) -> list[str]:
                 if not record["written"]:
                     key = input_power_key(kit, corner, summary["cell"], record["pin"], record["when"])
                     rows.append(power_row(key, record, run))
+            limits = summary.get("limits")
+            if limits is not None and not limits["written"]:
+                rows.append(closure_row(kit, corner, summary["cell"], limits, run))
     return rows
+
+
+def closure_row(kit: str, corner: str, cell: str, record: dict, run: str) -> str:
+    greatest = record["closure"]["greatest"]
+    return (f"{kit}:liberty:{cell_key(corner, cell)}  left out: its greatest transition is {greatest['value']:.6g} "
+            f"in {greatest['related_pin']}->{greatest['pin']} {greatest['group']}/{greatest['table']} at slew "
+            f"{greatest['slew']:.6g} and load {greatest['load']:.6g}, past S = {record['slew_end']:.6g} ({run})")
 
 
 def power_row(key: str, record: dict, run: str) -> str:

@@ -4,7 +4,7 @@ import json
 import subprocess
 from pathlib import Path
 
-from .characterise import heldout, supply
+from .characterise import heldout, limits, supply
 from .characterise.arc import MAX_POINTS, REFINE_PERCENT, REFINE_PICOSECONDS
 from .liberty.header import unit_scale
 
@@ -97,6 +97,53 @@ def capped_sentence(cell: str, arc: dict, error: str) -> str:
             f"coarser than the rule asks.")
 
 
+def limits_lines(fragments: Path, records: list[tuple[Path, dict]]) -> list[str]:
+    """The section on the slew and load limits of a reduced-supply corner, from its
+    limits.json and each cell summary's limits record."""
+    path = fragments.parent / "limits.json"
+    found = read_json(path, "limits record")
+    try:
+        worst, unit = found["set_by"], found["time_unit"]
+        ratios: dict[str, dict] = {}
+        for item in found["slowdowns"]:
+            if item["cell"] not in ratios or item["ratio"] > ratios[item["cell"]]["ratio"]:
+                ratios[item["cell"]] = item
+        lines = ["## Slew and load limits", "",
+                 f"At {found['vdd']:g} V the slew axis of every arc ends at S = {found['slew_end']:g} "
+                 f"(time unit {unit}), which is also the max_transition of every input pin. S is the "
+                 f"nominal header's default_max_transition of {found['default_max_transition']:g} times "
+                 f"{found['ratio']:.4f}, the greatest ratio over the cell list of a transition at {found['vdd']:g} V "
+                 f"to the same transition at {found['nominal_vdd']:g} V ({found['nominal_corner']}), both at "
+                 f"that slew and the nominal max_capacitance. {worst['cell']} {worst['related_pin']} to "
+                 f"{worst['output']} {worst['table']} sets it, at {worst['reduced']:.6g} against "
+                 f"{worst['nominal']:.6g}.", "",
+                 "| cell | greatest ratio | in |", "|---|---|---|"]
+        lines += [f"| {cell} | {item['ratio']:.4f} | {item['related_pin']} to {item['output']} {item['table']} |"
+                  for cell, item in ratios.items()]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{path}: garbled limits record ({error!r})") from None
+    lines += ["", f"Each output's max_capacitance is the nominal one where the pin's greatest transition at "
+              f"input S is at most {100 * limits.HIGHEST_SHARE:g}% of S there. Otherwise it is a load found "
+              f"by search at which that transition lies between {100 * limits.LOWEST_SHARE:g}% and "
+              f"{100 * limits.HIGHEST_SHARE:g}% of S, and the load axis ends there. The closure check then "
+              f"requires that no transition of the written tables exceeds S at a slew up to S and a load "
+              f"up to max_capacitance, or the cell is not written.", "",
+              "| cell | output | max_capacitance | nominal | search rounds | greatest transition within the "
+              "limits | written |", "|---|---|---|---|---|---|---|"]
+    for summary_path, summary in records:
+        record = field(summary, "limits", summary_path)
+        try:
+            greatest = record["closure"]["greatest"]
+            for output, pin in record["pins"].items():
+                lines.append(f"| {summary['cell']} | {output} | {pin['max_capacitance']:g} | {pin['nominal']:g} | "
+                             f"{pin['rounds']} | {greatest['value']:.6g} in {greatest['related_pin']} to "
+                             f"{greatest['pin']} {greatest['group']}/{greatest['table']} | "
+                             f"{'yes' if record['written'] else 'no'} |")
+        except (KeyError, TypeError, ValueError) as error:
+            raise ReportError(f"{summary_path}: garbled limits record ({error!r})") from None
+    return lines + [""]
+
+
 def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
                   outputs: Path | None = None) -> str:
     summaries = sorted(fragments.glob("*.json"))
@@ -106,9 +153,10 @@ def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
     reference = reference_text(report, corner)
 
     # Read every arc of every summary
-    rows, capped, left_out, power_out = [], [], [], []
+    rows, capped, left_out, power_out, records = [], [], [], [], []
     for path in summaries:
         summary = read_json(path, "cell summary")
+        records.append((path, summary))
         cell, time_unit = field(summary, "cell", path), field(summary, "time_unit", path)
         for arc in field(summary, "arcs", path):
             worst = arc["worst_midpoint"]
@@ -139,12 +187,17 @@ def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
              f"Sign-off: `signoff run signoff/{kit}.toml` (verdict {report['verdict']}) on the library merged "
              f"from these fragments, with the CI sample rebuilt, at commit {commit(outputs)}.", "",
              "## Kit median error", "",
-             reference, "",
-             "## Grids", "",
-             f"Each arc's grid started from the kit's grid of that cell. A midpoint whose bilinear estimate "
-             f"missed ngspice by more than {REFINE_PERCENT:g}% and by more than {REFINE_PICOSECONDS:g} ps became "
-             f"a grid point, up to {MAX_POINTS} points an axis. The worst midpoint error is that of the settled "
-             f"grid, as a share of the simulated value and in ps.", ""]
+             reference, ""]
+    start = "the kit's grid of that cell"
+    if (fragments.parent / "limits.json").is_file():
+        lines += limits_lines(fragments, records)
+        start += (", each axis stretched on a log scale from its first point to S or to max_capacitance with "
+                  "the same count of points")
+    lines += ["## Grids", "",
+              f"Each arc's grid started from {start}. A midpoint whose bilinear estimate "
+              f"missed ngspice by more than {REFINE_PERCENT:g}% and by more than {REFINE_PICOSECONDS:g} ps became "
+              f"a grid point, up to {MAX_POINTS} points an axis. The worst midpoint error is that of the settled "
+              f"grid, as a share of the simulated value and in ps.", ""]
     if capped:
         lines += capped + [""]
     else:

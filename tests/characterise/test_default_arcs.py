@@ -43,6 +43,17 @@ def cell_arcs(cell: model.Cell) -> list[logic.Arc]:
     return found
 
 
+# A fragment whose transitions fall with load, as ngspice gives them, stays a listed miss
+FALLING = {
+    "sky130hd/tt_025C_1v20/sky130_fd_sc_hd__a21oi_2": (
+        "pending ivory-span:build:transition_falls_with_load: B1->Y fall_transition at 5.79281 ns falls from "
+        "0.844594 at 0.0005 pF to 0.834442 at 0.00126022 pF (1.20%), and its A1&!A2 state falls alike at a "
+        "tenth of the deck's step (0.84401 to 0.83381)"),
+}
+FALL_CASES = [pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=FALLING[fragment_id(path)]))
+              if fragment_id(path) in FALLING else path for path in FRAGMENTS]
+
+
 def falling_steps(values: list[list[float]], time_scale: float) -> list[tuple[int, int, float, float]]:
     """Steps along index_2 where a table falls by more than FALL_PERCENT of its value
     or FALL_PICOSECONDS, whichever is larger; time_scale is seconds a table unit."""
@@ -68,7 +79,7 @@ def test_falling_steps_name_the_row_and_step():
     assert falling_steps([[1.0, 2.0, 3.0], [1.0, 2.0, 1.5]], 1e-9) == [(1, 1, 2.0, 1.5)]
 
 
-@pytest.mark.parametrize("path", FRAGMENTS, ids=fragment_id)
+@pytest.mark.parametrize("path", FALL_CASES, ids=fragment_id)
 def test_default_transitions_never_fall_with_load(path):
     library = read_library(path)
     time_scale = unit_scale(library.time_unit, "s")

@@ -5,13 +5,15 @@ from pathlib import Path
 import pytest
 
 from ivory_span import cli, kits
-from ivory_span.characterise import logic, timing
+from ivory_span.characterise import limits, logic, timing
 from ivory_span.characterise.setting import setting_of
 from ivory_span.liberty import header
 from ivory_span.liberty.model import TIMING_TABLES as TABLES
+from ivory_span.liberty.reader import read_library
 from ivory_span.spice import ngspice
 
-SPEC = str(Path(__file__).resolve().parents[2] / "spec" / "ivory.toml")
+ROOT = Path(__file__).resolve().parents[2]
+SPEC = str(ROOT / "spec" / "ivory.toml")
 RECEIVERS = ("inv_1", "nand2_1")
 
 pytestmark = pytest.mark.ngspice
@@ -70,27 +72,27 @@ def test_a_short_first_window_is_rejected_then_measured(tmp_path):
         assert abs(ours.tables[name] - theirs.tables[name]) <= bound, name
 
 
-REDUCED = [
-    pytest.param("sky130hd", "tt_025C_1v20", marks=pytest.mark.xfail(strict=True, reason=(
-        "pending ivory-span:build:reduced_slew_axis: sky130_fd_sc_hd__inv_1 at 1.20 V, 1.5 ns and 0.181284 pF "
-        "gives a rise_transition of 6.4909 ns, 4.33 times the last index_1 of 1.5 ns"))),
-    pytest.param("ihp-sg13g2", "typ_0p90V_25C"),
-]
+REDUCED = [("sky130hd", "tt_025C_1v20"), ("ihp-sg13g2", "typ_0p90V_25C")]
 
 
 @pytest.mark.parametrize("kit_name, corner_name", REDUCED)
 def test_last_output_transition_lies_on_the_slew_axis(kit_name, corner_name, tmp_path):
+    """R22: the inverter at its own max_capacitance and at input S, the last slew of the
+    committed library, gives transitions within the last slew index of every receiver."""
     kit, corner, setting, facts, arc = inverter(kit_name, corner_name)
-    own = header.read_grids(corner.header, facts.name)[(arc.output, arc.related_pin)]
-    point = timing.TimingPoint(own.index_1[-1], own.index_2[-1])
+    cells = ROOT / "lib" / kit_name / corner_name / "cells"
+    library = read_library(cells / f"{facts.name}.lib")
+    end = limits.library_end(library)
+    point = timing.TimingPoint(end, library.cells[0].pin(arc.output).max_capacitance)
     print(f"\nrunning {facts.name} at {corner.name}", flush=True)
     measured = timing.measure(setting, facts, arc, arc.states[0], [point], None,
                               tmp_path / "cache", tmp_path / "runs").value.points[0]
 
     # find the last slew index of every receiving arc
     receivers = [name for name in kit.cells if name.endswith(RECEIVERS)]
-    last = {(name, pin): grid.index_1[-1] for name in receivers
-            for (_, pin), grid in header.read_grids(corner.header, name).items()}
+    last = {(name, pin.name, timing_group.related_pin): timing_group.tables["cell_rise"].index_1[-1]
+            for name in receivers for pin in read_library(cells / f"{name}.lib").cells[0].pins
+            for timing_group in pin.timings}
     rise, fall = measured.tables["rise_transition"], measured.tables["fall_transition"]
     largest = max(rise, fall)
     units = setting.header
@@ -98,7 +100,8 @@ def test_last_output_transition_lies_on_the_slew_axis(kit_name, corner_name, tmp
           f"load {units.farads(point.load) * 1e12:.6g} pF: "
           f"rise_transition {units.seconds(rise) * 1e9:.4f} ns, "
           f"fall_transition {units.seconds(fall) * 1e9:.4f} ns")
-    for (name, pin), slew in last.items():
-        print(f"  last index_1 of {name} {pin}: {units.seconds(slew) * 1e9:g} ns, "
-              f"largest transition is {largest / slew:.2f} times that")
+    for (name, output, pin), slew in last.items():
+        print(f"  last index_1 of {name} {pin} to {output}: {units.seconds(slew) * 1e9:g} ns, "
+              f"largest transition is {largest / slew:.4f} times that")
+    assert len(last) >= 3
     assert largest <= min(last.values()), f"largest output transition {largest:.4f} is beyond the slew axis"

@@ -12,7 +12,7 @@ from ..liberty import writer
 from ..liberty.header import Header, HeaderError, read_grids
 from ..spice import cache
 from ..spec import Corner, Kit
-from . import heldout, input_power, logic, timing
+from . import heldout, input_power, limits, logic, reduced, timing
 from .arc import ArcRefinement, ArcResult, DeckRequest, check_capacitance
 from .cell import CellResult, cell_group, summary, templates
 from .library import library_group
@@ -155,16 +155,22 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
                  one_process_a_point: bool = False, cache_folder: Path | None = None,
                  usage: Usage | None = None) -> list[Path]:
     """Writes a fragment and a summary a cell into out/KIT/CORNER/cells, and adds the
-    cost of its runs to usage where one is given."""
+    cost of its runs to usage where one is given. At a reduced supply the slew axis,
+    max_transition and max_capacitance come from the corner's own limits, which need the
+    arcs of every cell of the kit's list, and a cell whose transitions pass S within them
+    is not written."""
     setting = setting_of(kit, corner)
     cache_folder, runs = cache_folder or cache.default_cache(), cache.default_runs()
     folder = out / kit.name / corner.name / "cells"
+    lowered = corner.supply != "nominal"
+    everyone = list(dict.fromkeys(names + (list(kit.cells) if lowered else [])))
 
     # Read every kit fact, grid and loaded file before the first run
-    facts = {name: kits.cell_facts(setting.files, name) for name in names}
-    grids = {name: read_grids(corner.header, name) for name in names}
-    for name in names:
+    facts = {name: kits.cell_facts(setting.files, name) for name in everyone}
+    grids = {name: read_grids(corner.header, name) for name in everyone}
+    for name in everyone:
         cache.cache_key(setting.job(states_deck(setting, facts[name]), setting.label(name, "states")))
+    nominal = setting_of(kit, reduced.nominal_corner(kit, corner)) if lowered else None
     print(f"characterising {len(names)} cells of {kit.name} at {corner.name} ({setting.vdd} V) "
           f"on {workers} workers", flush=True)
 
@@ -172,27 +178,40 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
     usage = Usage() if usage is None else usage
     began = time.time()
     outcomes = Parallel(n_jobs=workers, backend="loky")(
-        delayed(run_states)(setting, facts[name], cache_folder, runs) for name in names)
+        delayed(run_states)(setting, facts[name], cache_folder, runs) for name in everyone)
     for outcome in outcomes:
         usage.add(outcome)
     results = {}
     truth = {}
-    tasks = []
-    for name, outcome in zip(names, outcomes):
+    cell_arcs: reduced.CellArcs = {}
+    for name, outcome in zip(everyone, outcomes):
         found = outcome.value
         truth[name] = found.tables
         outputs = facts[name].outputs
         inputs = list(facts[name].inputs)
-        functions = {output: logic.function(inputs, found.tables[output], name) for output in outputs}
-        results[name] = CellResult(facts[name], functions, dict(found.leakage))
+        cell_arcs[name] = []
         for output in outputs:
             for arc in logic.arcs(inputs, output, found.tables[output], name):
                 if (output, arc.related_pin) not in grids[name]:
                     raise HeaderError(corner.header, f"cell {name}",
                                       f"no table for {arc.related_pin}->{output}, an arc that "
                                       f"{kit.name} {corner.name} {name} shows in ngspice")
-                tasks.append((name, arc, grids[name][(output, arc.related_pin)]))
-        print(f"  {name}: {functions}", flush=True)
+                cell_arcs[name].append((arc, grids[name][(output, arc.related_pin)]))
+        if name in names:
+            functions = {output: logic.function(inputs, found.tables[output], name) for output in outputs}
+            results[name] = CellResult(facts[name], functions, dict(found.leakage))
+            print(f"  {name}: {functions}", flush=True)
+
+    # Set the slew and load limits of a reduced supply, and start each grid at them
+    tasks = [(name, arc, start) for name in names for arc, start in cell_arcs[name]]
+    pins: dict = {}
+    if lowered:
+        end, record, pins = reduced_limits(setting, nominal, cell_arcs, names, facts, workers, cache_folder,
+                                           runs, usage)
+        tasks = [(name, arc, reduced.start_grid(start, end, pins[(name, arc.output)].search.result))
+                 for name, arc, start in tasks]
+        (out / kit.name / corner.name).mkdir(parents=True, exist_ok=True)
+        (out / kit.name / corner.name / "limits.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # Refine every arc's grid
     refinements = [ArcRefinement(setting, facts[name], arc, start) for name, arc, start in tasks]
@@ -208,15 +227,59 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
           f"{usage.transients} transients, {tabled} table points, {usage.cpu:.1f} CPU s, "
           f"{usage.cpu / tabled:.4f} CPU s a table point, {time.time() - began:.1f} s", flush=True)
 
-    # Write a fragment and a summary a cell
+    # Write a fragment and a summary a cell, and no fragment where the closure check fails
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name in names:
         library = library_group(setting.header, kit.name, corner.name, corner.temp, setting.vdd)
         library.templates = templates(results[name])
         library.cells = [cell_group(results[name], setting.header)]
-        (folder / f"{name}.lib").write_text(writer.library_text(library))
-        (folder / f"{name}.json").write_text(json.dumps(summary(results[name], setting.header), indent=1) + "\n")
-        written.append(folder / f"{name}.lib")
-    print(f"wrote {len(names)} fragments to {folder} in {time.time() - began:.0f} s", flush=True)
+        record = summary(results[name], setting.header)
+        fragment = folder / f"{name}.lib"
+        if lowered:
+            record["limits"] = closure_record(library, end, pins, name)
+            if not record["limits"]["written"]:
+                fragment.unlink(missing_ok=True)
+                print(f"  {name} is not written: {record['limits']['closure']['excesses']} transition values "
+                      f"pass S = {end:g}, the greatest {record['limits']['closure']['greatest']['value']:g}",
+                      flush=True)
+        (folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        if not lowered or record["limits"]["written"]:
+            fragment.write_text(writer.library_text(library))
+            written.append(fragment)
+    print(f"wrote {len(written)} fragments to {folder} in {time.time() - began:.0f} s", flush=True)
     return written
+
+
+def reduced_limits(setting: Setting, nominal: Setting, cell_arcs: reduced.CellArcs, names: list[str],
+                   facts: dict, workers: int, cache_folder: Path, runs: Path, usage: Usage):
+    """S from the slowdown of every cell of the kit's list, and the max_capacitance of each
+    output of the cells characterised, with the record of both."""
+    with Parallel(n_jobs=workers, backend="loky") as parallel:
+        found = reduced.slowdowns(parallel, setting, nominal, cell_arcs, facts, cache_folder, runs, usage)
+        worst = limits.greatest_slowdown(found)
+        end = limits.slew_end(reduced.last_slew(setting.header), worst)
+        print(f"  slew axis ends at S = {end:g} ({reduced.last_slew(setting.header):g} times "
+              f"{worst.describe()})", flush=True)
+        pins = reduced.search_capacitances(parallel, setting, end, {name: cell_arcs[name] for name in names},
+                                           facts, cache_folder, runs, usage)
+    for (name, output), pin in pins.items():
+        print(f"  {name} {output}: max_capacitance {pin.search.result:g} (nominal {pin.search.loads[-1]:g}) "
+              f"after {pin.search.taken} rounds", flush=True)
+    return end, reduced.corner_record(nominal, setting, found, worst, end), pins
+
+
+def closure_record(library, end: float, pins: dict, name: str) -> dict:
+    """The limits of one reduced-supply cell and its closure check."""
+    excesses, greatest = limits.closure(library, end)
+    if greatest is None:
+        raise limits.LimitError(f"{name}: no transition table to check against S")
+    outputs = {output: reduced.pin_record(pin) for (cell, output), pin in pins.items() if cell == name}
+    return {"slew_end": end, "pins": outputs, "written": not excesses,
+            "closure": {"excesses": len(excesses), "greatest": closure_value(greatest),
+                        "first": [closure_value(excess) for excess in excesses[:5]]}}
+
+
+def closure_value(found: limits.Excess) -> dict:
+    return {"pin": found.pin, "related_pin": found.related_pin, "group": found.group, "table": found.table,
+            "slew": found.slew, "load": found.load, "value": found.value}

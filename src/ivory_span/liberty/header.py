@@ -85,6 +85,7 @@ class Header:
     nom_voltage: float
     nom_temperature: float
     nom_process: float
+    default_max_transition: float | None = None
 
     @property
     def _farad_scale(self) -> float:
@@ -269,8 +270,16 @@ def _read_header(path: str) -> Header:
         if not 0.0 < derate <= 1.0:
             raise HeaderError(path, "slew_derate_from_library", f"{derate:g} is outside (0, 1]")
 
+    # Only a reduced-supply corner needs the kit's last slew
+    last_slew = None
+    if library.get_attributes("default_max_transition"):
+        last_slew = _number(path, _single(path, library, "default_max_transition"), "default_max_transition")
+        if not last_slew > 0:
+            raise HeaderError(path, "default_max_transition", f"{last_slew:g} is not positive")
+
     return Header(
         path=Path(path),
+        default_max_transition=last_slew,
         library=_text(library.args[0]),
         pulling_resistance_unit=pulling,
         capacitive_load_unit=_capacitive_load_unit(path, library),

@@ -36,6 +36,46 @@ A reduced-supply corner takes its header facts (thresholds, derate, units) and i
 the nominal corner of the same process, since the kits ship no Liberty there. Its supply voltage and
 temperature come from the spec.
 
+### Reduced-supply limits
+
+At a reduced supply the cells switch several times more slowly, so the nominal slew axis,
+`max_transition` and `max_capacitance` would let a cell drive a load its library permits with a
+transition far past the last slew index of every cell it drives. The three are therefore formed from
+the corner's own runs so that they close on each other:
+
+1. Every arc of every cell of the kit's list is run at the nominal header's `default_max_transition`
+   and at the output's nominal `max_capacitance`, once at the reduced supply and once at the nominal
+   one (the spec's nominal corner with the same header, process and temperature). Each transition
+   table is taken as the greatest over the arc's side states. The slew axis of every arc ends at S,
+   `default_max_transition` times the greatest ratio of reduced to nominal transition, written to six
+   digits, and S is the `max_transition` of every input pin.
+2. Each output's `max_capacitance` is the greatest load at which every transition table of the pin
+   stays at most S at input transition S, and never more than the nominal value. A first deck runs
+   the kit's loads at input S. The nominal value is kept when the pin's greatest transition there is
+   at most 99.8% of S. Otherwise the Illinois form of regula falsi looks for the load where it is
+   99.65% of S, a deck a round and at most 12 rounds, and stops at a load where it lies between 99.5%
+   and 99.8% of S. The margin below S is there because the same point run again inside a grid deck,
+   whose windows differ, moved a transition by up to 0.05% (inv_1 of both kits at their reduced
+   supplies).
+3. Both axes start from the kit's grid of the arc, stretched on a log scale from its first point to S
+   or to `max_capacitance` with the same count of points, as the kit's own
+   sky130_fd_sc_hd__ss_n40C_1v28 spaces its axes. They are then refined like any other grid.
+4. The closure check reads the library of each cell before it is written. A transition table value
+   past S at a slew up to S and a load up to `max_capacitance`, a table that stops short of either
+   limit, or a garbled table fails it. A cell that fails is not written, its old fragment is removed,
+   and it must stand on `signoff/pending` as `KIT:liberty:CELL/CORNER/present` with its greatest
+   transition. `python -m ivory_span left-out` prints that row, and the `gates` step fails on a cell
+   left out that the list does not name.
+
+`lib/KIT/CORNER/limits.json` holds S, the ratio and every transition it was taken from. Each cell
+summary holds its search and closure record, and the corner report has a section on the limits. The
+char runs of the commit that added the limits gave these figures:
+
+| corner | S | ratio | set by | `max_capacitance` lowered |
+|---|---|---|---|---|
+| sky130hd tt_025C_1v20 | 5.79281 ns | 3.8619 | xor2_1 B to X rise_transition, 6.29929 against 1.63115 ns | buf_8 (1.28726 pF against 5 pF), inv_1, nand2_1, xor2_1 |
+| ihp-sg13g2 typ_0p90V_25C | 5.40242 ns | 2.1546 | nand3_1 B to Y fall_transition, 5.23104 against 2.42786 ns | none |
+
 Bad input, such as a kit, corner or cell that the spec lacks or a garbled line of the spec, ends a
 command with one line that names the file and line (or the option) and exit status 2, before any run
 or output folder is made. A failed ngspice run ends it with one line that names the kit, corner, cell
@@ -362,13 +402,13 @@ spicelib, liberty-parser, matplotlib and pytest. None had to be replaced.
 | path | contents |
 |---|---|
 | `spec/ivory.toml`, `cells/` | the spec file with every corner, and one cell list a kit |
-| `lib/KIT/CORNER/cells/` | committed Liberty fragments and cell summaries, one a cell, written by `make lib` |
+| `lib/KIT/CORNER/cells/` | committed Liberty fragments and cell summaries, one a cell, written by `make lib` (a reduced-supply corner also has `limits.json` beside `cells/`) |
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `reports/KIT/CORNER.md` | grid sizes, worst midpoint and held-out errors of every arc, the power groups left out, and the kit median error, written by `make reports` |
 | `doc/datasheet/` | two sample datasheet pages, written by `python -m ivory_span datasheet` |
 | `reports/reduce.md` | the float64 reduction of 32x32 and 64x64 meshes timed, written by `make reduce-report` |
 | `doc/design_review.rst` | the project's table of design-review findings and the measured CI step times |
-| `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes (`tests/cases/nets/` holds the test nets and their generators) |
+| `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes (`tests/cases/nets/` holds the test nets and their generators, `tests/cases/reduced_limits/` a reduced-supply library of the nominal limits and its generator) |
 
 ## Modules
 
@@ -384,7 +424,7 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 | `kits/` | the one kit table (paths under the PDK root, pg pins, processes, Liberty folder) and the readers of the kit's SPICE netlist, Verilog and LEF |
 | `spice/` | running ngspice and reading its output, the reader of model files and `.spiceinit`, the cache and run folders, and the deck templates in `spice/decks/` |
 | `liberty/` | the Liberty model (library, cell, pin, timing and internal_power groups, table), the kit header reader, the writer, the fragment reader and merge |
-| `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, supply energy and its settle test, input pin power, grid refinement a round at a time, held-out points, the pool of decks, the speed measurements, and the phases that fill the Liberty model |
+| `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, supply energy and its settle test, input pin power, grid refinement a round at a time, the reduced-supply limits and their closure check, held-out points, the pool of decks, the speed measurements, and the phases that fill the Liberty model |
 | `datasheet/` | the datasheet inputs and their checks, the error figures and the page |
 | `reduce/` | the nodal matrices of an RC network, the series arithmetic, fraction-free elimination, the partition tree, suppression with de-cancellation, transfer functions and moments, and the Hurwitz approximation |
 
