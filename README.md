@@ -69,7 +69,7 @@ the corner's own runs so that they close on each other:
 
 `lib/KIT/CORNER/limits.json` holds S, the ratio and every transition it was taken from. Each cell
 summary holds its search and closure record, and the corner report has a section on the limits. The
-char runs of the commit that added the limits gave these figures:
+run of `make lib` at f89325d gave these figures:
 
 | corner | S | ratio | set by | `max_capacitance` lowered |
 |---|---|---|---|---|
@@ -198,8 +198,9 @@ the tests.
 
 Two pages are committed as samples in `doc/datasheet/`: sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 and
 sg13g2_nand2_1 at the reduced supply typ_0p90V_25C, where the kit comparison is absent. They were
-written by `python -m ivory_span datasheet --kit KIT --corner CORNER --cells CELL` after `make reports`
-at commit 9688421, from the fragments of `make lib` at b9dcde3.
+written by `python -m ivory_span datasheet --kit KIT --corner CORNER --cells CELL` after `make reports`,
+the xor2_1 page at commit 9688421 from the fragments of `make lib` at b9dcde3, and the nand2_1 page at
+commit 1525a41 from the fragments of `make lib` at f89325d, with the reduced-supply limits.
 
 ## Wire reduction
 
@@ -307,10 +308,14 @@ from the cache of the first run.
 | ihp-sg13g2 | typ_1p20V_25C | 547.8 | 1797 | 0.305 | 150 |
 | ihp-sg13g2 | slow_1p08V_125C | 859.4 | 1761 | 0.488 | 249 |
 | ihp-sg13g2 | fast_1p32V_m40C | 442.6 | 1884 | 0.235 | 85 |
-| ihp-sg13g2 | typ_0p90V_25C | 933.8 | 1679 | 0.556 | 251 |
+| ihp-sg13g2 | typ_0p90V_25C | 2152.6 | 2236 | 0.963 | 557 |
 
-The slow and reduced corners cost most a table point, because a point whose supply current stays off
-leakage runs all four windows before its power is left out.
+The typ_0p90V_25C row comes from the run of `make lib` at f89325d, which built the reduced-supply
+limits, from an empty cache on 6 workers. The same run took 2341.9 CPU s at tt_025C_1v20 for 2327 table
+points (1.006 CPU s a table point, 626 s wall), with 58 of its 193 decks from the cache of an earlier run
+of inv_1 alone. The slow and reduced corners cost most a table point, because a point whose supply
+current stays off leakage runs all four windows before its power is left out. The reduced corners also
+reach slews of over 5 ns, and their limits cost two decks an arc and side state of every cell.
 
 The figures below come from runs of commit 66d4f5b, before held-out points and internal power, from an
 empty cache. A table point is a point of an arc's final grid for one side state, so the cost of the
