@@ -103,7 +103,7 @@ def slew_end(last_slew: float, worst: Slowdown) -> float:
 class CapacitanceSearch:
     """Finds an output pin's max_capacitance at input transition S, from the pin's greatest
     transition over its arcs, side states and both edges at the loads it asks for. The first
-    round takes the kit's loads, up to the nominal max_capacitance; the pin keeps that value
+    round takes the kit's loads up to the nominal max_capacitance, and the pin keeps that value
     where its greatest transition there is at most HIGHEST_SHARE of S. Otherwise later rounds
     bracket the load where it is AIM_SHARE of S by the Illinois form of regula falsi, a load
     a round, and end at a load between LOWEST_SHARE and HIGHEST_SHARE of S."""
@@ -183,6 +183,7 @@ class CapacitanceSearch:
         if lowest <= self.trials[load] <= highest:
             self.result = load
             return
+
         # Halve the value of an end kept while the other moved twice, so the estimate passes it
         after = self.bracket()
         moved = "low" if after[0] != before[0] else "high"
