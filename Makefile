@@ -54,13 +54,19 @@ sample-corner:
 	$(PY) -m ivory_span char --spec $(SPEC) --kit $(KIT) --corner $(CORNER) --cells $(sample_cells) \
 	  --out build/lib --workers $(WORKERS)
 
-# every fragment of the CI sample must equal its committed one byte for byte
+# every fragment of the CI sample, and the limits record of a reduced-supply corner, must equal its
+# committed one byte for byte
 rebuilt:
 	count=0; for built in build/lib/*/*/cells/*.lib; do \
 	  cmp "$$built" "lib/$${built#build/lib/}"; \
 	  count=$$((count + 1)); \
 	done; \
-	echo "$$count rebuilt fragments equal the committed ones"
+	records=0; for built in build/lib/*/*/limits.json; do \
+	  [ -e "$$built" ] || continue; \
+	  cmp "$$built" "lib/$${built#build/lib/}"; \
+	  records=$$((records + 1)); \
+	done; \
+	echo "$$count rebuilt fragments and $$records limits records equal the committed ones"
 
 # one library a kit and corner, from the fresh fragments where there are any
 FRESH ?= build/lib

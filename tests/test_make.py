@@ -88,7 +88,34 @@ def test_rebuilt_equal_fragments_pass(tmp_path):
     fragment_pair(tmp_path, "b.lib", "cell_fall 0.2\n", "cell_fall 0.2\n")
     result = make_rebuilt(tmp_path)
     assert result.returncode == 0
-    assert "2 rebuilt fragments equal the committed ones" in result.stdout
+    assert "2 rebuilt fragments and 0 limits records equal the committed ones" in result.stdout
+
+
+def limits_pair(tmp_path: Path, built: str, committed: str | None) -> None:
+    folder = Path("sky130hd") / "tt_025C_1v20"
+    (tmp_path / "build" / "lib" / folder).mkdir(parents=True, exist_ok=True)
+    (tmp_path / "build" / "lib" / folder / "limits.json").write_text(built)
+    if committed is not None:
+        (tmp_path / "lib" / folder).mkdir(parents=True, exist_ok=True)
+        (tmp_path / "lib" / folder / "limits.json").write_text(committed)
+
+
+def test_rebuilt_equal_limits_records_pass(tmp_path):
+    fragment_pair(tmp_path, "a.lib", "cell_rise 0.1\n", "cell_rise 0.1\n")
+    limits_pair(tmp_path, '{"slew_end": 5.79281}\n', '{"slew_end": 5.79281}\n')
+    result = make_rebuilt(tmp_path)
+    assert result.returncode == 0
+    assert "1 rebuilt fragments and 1 limits records equal the committed ones" in result.stdout
+
+
+@pytest.mark.parametrize("built, committed", [('{"slew_end": 5.79282}\n', '{"slew_end": 5.79281}\n'),
+                                              ('{"slew_end": 5.79281}\n', '{"slew_end": 5.79282}\n'),
+                                              ('{"slew_end": 5.79281}\n', None)],
+                         ids=["greater built", "greater committed", "no committed"])
+def test_rebuilt_differing_or_missing_limits_record_fails(tmp_path, built, committed):
+    fragment_pair(tmp_path, "a.lib", "cell_rise 0.1\n", "cell_rise 0.1\n")
+    limits_pair(tmp_path, built, committed)
+    assert make_rebuilt(tmp_path).returncode != 0
 
 
 @pytest.mark.parametrize("built, committed", [("0.1000001\n", "0.1\n"), ("0.1\n", "0.1000001\n"), ("0.1\n", None)],

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from ivory_span.characterise import limits
 from ivory_span.liberty.merge import merge
 from ivory_span.liberty.model import Library
 from ivory_span.liberty.reader import read_library
@@ -163,19 +164,10 @@ class Limits:
 
 def input_transition(library: Library) -> float:
     """The max_transition that every input pin of the library carries."""
-    found = {}
-    for cell in library.cells:
-        for pin in cell.pins:
-            if pin.direction == "input":
-                if pin.max_transition is None:
-                    pytest.fail(f"{cell.name}/{pin.name} of {library.name} carries no max_transition")
-                found[f"{cell.name}/{pin.name}"] = pin.max_transition
-    if not found:
-        pytest.fail(f"{library.name} has no input pin")
-    if len(set(found.values())) != 1:
-        pytest.fail(f"input pins of {library.name} differ in max_transition: "
-                    f"{', '.join(f'{name} {value:g}' for name, value in found.items())}")
-    return next(iter(found.values()))
+    try:
+        return limits.library_end(library)
+    except limits.LimitError as error:
+        pytest.fail(str(error))
 
 
 def max_capacitance(library: Library, cell: str, pin: str) -> float:
@@ -216,18 +208,18 @@ def sta_checks(tmp_path: Path, liberty: Path, inverter: str, nand: str) -> tuple
     if binary is None:
         pytest.fail("OpenSTA (sta) is not on the PATH")
     library = read_library(liberty)
-    limits = chain_limits(library, inverter, nand)
-    print(f"  S {limits.slew:g} ns, {inverter}/Y {limits.inverter:g} pF of which wire {limits.wire!r} pF, "
-          f"{nand}/Y {limits.nand:g} pF", flush=True)
+    chain = chain_limits(library, inverter, nand)
+    print(f"  S {chain.slew:g} ns, {inverter}/Y {chain.inverter:g} pF of which wire {chain.wire!r} pF, "
+          f"{nand}/Y {chain.nand:g} pF", flush=True)
 
     # Write the netlist and script
     netlist = tmp_path / "chain.v"
     netlist.write_text(chain_netlist(inverter, nand))
     report = f"report_check_types -max_slew -max_capacitance -digits {DIGITS}"
     lines = [f"read_liberty {liberty}", f"read_verilog {netlist}", "link_design chain",
-             f"set_input_transition {limits.slew!r} [get_ports {{a b}}]",
-             f"set_load {limits.wire!r} [get_nets n1]", f"set_load {limits.nand!r} [get_ports y]",
-             f"set_max_transition {limits.slew!r} [get_ports y]",
+             f"set_input_transition {chain.slew!r} [get_ports {{a b}}]",
+             f"set_load {chain.wire!r} [get_nets n1]", f"set_load {chain.nand!r} [get_ports y]",
+             f"set_max_transition {chain.slew!r} [get_ports y]",
              'puts "begin violators"', f"{report} -violators", 'puts "end violators"',
              'puts "begin checks"', f"{report} -max_count 100", 'puts "end checks"']
     script = tmp_path / "limits.tcl"
@@ -258,8 +250,8 @@ def sta_checks(tmp_path: Path, liberty: Path, inverter: str, nand: str) -> tuple
         for check in rows:
             assert check.violated, f"{section} {check.pin} is in the violator report as met"
             assert full.get((section, check.pin)) == check, f"{section} {check.pin} differs between the reports"
-    wanted = {**{("max slew", pin): limits.slew for pin in COVERED["max slew"]},
-              ("max capacitance", "u1/Y"): limits.inverter, ("max capacitance", "u2/Y"): limits.nand}
+    wanted = {**{("max slew", pin): chain.slew for pin in COVERED["max slew"]},
+              ("max capacitance", "u1/Y"): chain.inverter, ("max capacitance", "u2/Y"): chain.nand}
     for (section, pin), limit in wanted.items():
         assert full[section, pin].limit == pytest.approx(limit, abs=0.5 * 10 ** -DIGITS + 1e-12), \
             f"{section} {pin}: OpenSTA's limit {full[section, pin].limit} is not {limit:g} of the library"
@@ -426,10 +418,10 @@ def test_input_transition_needs_one_value_on_every_input():
     pin = library.cell(CHAINS["sky130hd"][1]).pin("B")
     for value in (1.5000001, 1.4999999):
         pin.max_transition = value
-        with pytest.raises(pytest.fail.Exception, match="differ in max_transition"):
+        with pytest.raises(pytest.fail.Exception, match="max_transition differ"):
             input_transition(library)
     pin.max_transition = None
-    with pytest.raises(pytest.fail.Exception, match="sky130_fd_sc_hd__nand2_1/B of .* carries no max_transition"):
+    with pytest.raises(pytest.fail.Exception, match="sky130_fd_sc_hd__nand2_1 input B has no max_transition"):
         input_transition(library)
 
 

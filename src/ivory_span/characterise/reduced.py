@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from joblib import Parallel, delayed
+from joblib import Parallel
 
 from .. import kits
 from ..liberty.header import Header, TableGrid
@@ -49,33 +49,6 @@ def start_grid(kit_grid: TableGrid, end: float, max_capacitance: float) -> Table
     return TableGrid(tuple(limits.stretched(kit_grid.index_1, end)), tuple(loads))
 
 
-@dataclass(frozen=True)
-class Request:
-    """One deck: a side state of an arc at some points, at one supply."""
-    setting: Setting
-    facts: kits.CellFacts
-    arc: Arc
-    state: SideState
-    points: list[timing.TimingPoint]
-    seed: timing.Seed | None = None
-
-
-def measure_requests(parallel: Parallel, requests: list[Request], cache_folder: Path, runs: Path,
-                     usage) -> list[list[timing.Measured]]:
-    """Runs a deck a request in one pool pass, the longest first, and returns the points of each."""
-    order = sorted(range(len(requests)), key=lambda index: -len(requests[index].points))
-    outcomes = dict(zip(order, parallel(
-        delayed(timing.measure)(requests[index].setting, requests[index].facts, requests[index].arc,
-                                requests[index].state, requests[index].points, requests[index].seed,
-                                cache_folder, runs)
-        for index in order)))
-    found = []
-    for index, request in enumerate(requests):
-        usage.add(outcomes[index], len(request.points), outcomes[index].value.attempts)
-        found.append(outcomes[index].value.points)
-    return found
-
-
 def slowdowns(parallel: Parallel, reduced: Setting, nominal: Setting, cells: CellArcs,
               facts: dict[str, kits.CellFacts], cache_folder: Path, runs: Path, usage) -> list[Slowdown]:
     """Each transition table of every arc, the greatest over its side states, at the nominal
@@ -86,14 +59,14 @@ def slowdowns(parallel: Parallel, reduced: Setting, nominal: Setting, cells: Cel
     for name, arcs in cells.items():
         for arc, _ in arcs:
             points = [timing.TimingPoint(slew, load) for load in nominal_grid(arcs, arc.output).index_2]
-            requests += [Request(setting, facts[name], arc, state, points)
+            requests += [timing.DeckJob(setting, facts[name], arc, state, points)
                          for setting in (nominal, reduced) for state in arc.states]
-    decks = measure_requests(parallel, requests, cache_folder, runs, usage)
+    decks = timing.measure_jobs(parallel, requests, cache_folder, runs, usage)
 
     # Take each table's value at the last load, the greatest over side states
     found: dict[tuple[str, Arc, float], list[timing.Measured]] = {}
     for request, deck in zip(requests, decks):
-        found.setdefault((request.facts.name, request.arc, request.setting.vdd), []).append(deck[-1])
+        found.setdefault((request.cell.name, request.arc, request.setting.vdd), []).append(deck[-1])
     result = []
     for name, arcs in cells.items():
         for arc, _ in arcs:
@@ -141,12 +114,12 @@ def search_capacitances(parallel: Parallel, setting: Setting, end: float, cells:
             wanted = pin.search.wanted()
             for arc in pin.arcs if wanted else []:
                 for state in arc.states:
-                    requests.append((pin, Request(setting, facts[pin.name], arc, state,
+                    requests.append((pin, timing.DeckJob(setting, facts[pin.name], arc, state,
                                                   [timing.TimingPoint(end, load) for load in wanted],
                                                   pin.seed(arc, state, wanted[0], setting.header))))
         if not requests:
             return pins
-        decks = measure_requests(parallel, [request for _, request in requests], cache_folder, runs, usage)
+        decks = timing.measure_jobs(parallel, [request for _, request in requests], cache_folder, runs, usage)
 
         # Give every pin its greatest transition at each load of the round
         for (pin, request), deck in zip(requests, decks):

@@ -2,7 +2,7 @@
 
 import json
 import time
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from joblib import Parallel, delayed
@@ -51,16 +51,11 @@ def run_requests(parallel: Parallel, setting: Setting, requests: list, cache_fol
     request's points are put back together in their order."""
     parts = [(number, part) for number, (_, request) in enumerate(requests)
              for part in (split_request(request) if one_process_a_point else [request])]
-    order = sorted(range(len(parts)), key=lambda index: -len(parts[index][1].points))
-    outcomes = dict(zip(order, parallel(
-        delayed(timing.measure)(setting, requests[parts[index][0]][0].facts, requests[parts[index][0]][0].arc,
-                                parts[index][1].state, parts[index][1].points,
-                                parts[index][1].seed, cache_folder, runs) for index in order)))
+    jobs = [timing.DeckJob(setting, requests[number][0].facts, requests[number][0].arc, part.state, part.points,
+                           part.seed) for number, part in parts]
     joined: list[list[timing.Measured]] = [[] for _ in requests]
-    for index, (number, part) in enumerate(parts):
-        outcome = outcomes[index]
-        usage.add(outcome, len(part.points), outcome.value.attempts)
-        joined[number].extend(outcome.value.points)
+    for (number, _), points in zip(parts, timing.measure_jobs(parallel, jobs, cache_folder, runs, usage)):
+        joined[number].extend(points)
     taken: dict[ArcRefinement, list[list[timing.Measured]]] = {}
     for (refinement, _), points in zip(requests, joined):
         taken.setdefault(refinement, []).append(points)
@@ -163,7 +158,9 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
     cache_folder, runs = cache_folder or cache.default_cache(), cache.default_runs()
     folder = out / kit.name / corner.name / "cells"
     lowered = corner.supply != "nominal"
-    everyone = list(dict.fromkeys(names + (list(kit.cells) if lowered else [])))
+
+    # Take the kit's list first, so the limits and their record do not depend on --cells
+    everyone = list(dict.fromkeys((list(kit.cells) if lowered else []) + names))
 
     # Read every kit fact, grid and loaded file before the first run
     facts = {name: kits.cell_facts(setting.files, name) for name in everyone}
@@ -281,5 +278,4 @@ def closure_record(library, end: float, pins: dict, name: str) -> dict:
 
 
 def closure_value(found: limits.Excess) -> dict:
-    return {"pin": found.pin, "related_pin": found.related_pin, "group": found.group, "table": found.table,
-            "slew": found.slew, "load": found.load, "value": found.value}
+    return {name: value for name, value in asdict(found).items() if name != "cell"}

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 from typing import Callable
 from functools import partial
 
+from joblib import delayed
+
 from .. import kits
 from ..liberty.header import Header
 from ..liberty.model import POWER_TABLES, TIMING_TABLES
@@ -327,3 +329,28 @@ def measure(setting: Setting, cell: kits.CellFacts, arc: Arc, state: SideState, 
     for position, index in enumerate(order):
         results[index] = outcome.value.points[position]
     return cache.Outcome(Deck(results, outcome.value.attempts), outcome.cpu, outcome.cached)
+
+
+@dataclass(frozen=True)
+class DeckJob:
+    """One deck to run: a side state of an arc at some points, at one setting."""
+    setting: Setting
+    cell: kits.CellFacts
+    arc: Arc
+    state: SideState
+    points: list[TimingPoint]
+    seed: Seed | None = None
+
+
+def measure_jobs(parallel, jobs: list[DeckJob], cache_folder, runs, usage) -> list[list[Measured]]:
+    """Runs a deck a job in one pass of the joblib pool parallel, the longest first, adds
+    each deck's cost to usage, and returns the points of each job in its order."""
+    order = sorted(range(len(jobs)), key=lambda index: -len(jobs[index].points))
+    outcomes = dict(zip(order, parallel(
+        delayed(measure)(jobs[index].setting, jobs[index].cell, jobs[index].arc, jobs[index].state,
+                         jobs[index].points, jobs[index].seed, cache_folder, runs) for index in order)))
+    found = []
+    for index, job in enumerate(jobs):
+        usage.add(outcomes[index], len(job.points), outcomes[index].value.attempts)
+        found.append(outcomes[index].value.points)
+    return found
