@@ -202,11 +202,12 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
        and the closure check just past S, just inside and on garbled tables.
        ``tests/characterise/test_committed_limits.py`` runs the closure check on every committed
        reduced-supply fragment and compares the ratio that sets S at tt_025C_1v20 (xor2_1 B to X
-       rise_transition, 3.86187) with a hand calculation from two table entries (3.86293).
+       rise_transition, 3.86187 in the ``limits.json`` of ``make lib`` at f89325d) with a hand
+       calculation from two table entries (3.86293).
        ``tests/liberty/test_limits_sta.py`` runs OpenSTA's ``report_check_types -max_slew
        -max_capacitance`` on a chain of inv_1 and nand2_1, each loaded to its ``max_capacitance`` and
-       driven at S. The libraries rebuilt at both reduced corners report no violation, and the
-       library of 99f5629 reports u2/A at 6.490920 ns against 1.5 ns.
+       driven at S. In the run of that test at 9aa9735 the libraries rebuilt at both reduced corners
+       report no violation, and the library of 99f5629 reports u2/A at 6.490920 ns against 1.5 ns.
        ``tests/characterise/test_review_cases.py`` runs inv_1 at its ``max_capacitance`` and input S in
        ngspice and requires its transitions within the last slew index of every receiver, and
        ``tests/test_pending.py`` checks the gate on closure records.

@@ -55,8 +55,9 @@ the corner's own runs so that they close on each other:
    at most 99.8% of S. Otherwise the Illinois form of regula falsi looks for the load where it is
    99.65% of S, a deck a round and at most 12 rounds, and stops at a load where it lies between 99.5%
    and 99.8% of S. The margin below S is there because the same point run again inside a grid deck,
-   whose windows differ, moved a transition by up to 0.05% (inv_1 of both kits at their reduced
-   supplies).
+   whose windows differ, moved a transition by up to 0.05%. That was measured at commit 99f5629 on
+   inv_1 of both kits at their reduced supplies, at the last point of the kit's grid, once alone in a
+   deck and once inside a deck of the whole kit grid.
 3. Both axes start from the kit's grid of the arc, stretched on a log scale from its first point to S
    or to `max_capacitance` with the same count of points, as the kit's own
    sky130_fd_sc_hd__ss_n40C_1v28 spaces its axes. They are then refined like any other grid.
