@@ -28,7 +28,7 @@ XOR_ihp-sg13g2 := typ_1p20V_25C sg13g2_xnor2_1
 sample_cells = $(SAMPLE_$(KIT))$(if $(filter $(CORNER),$(firstword $(XOR_$(KIT)))),$(comma)$(lastword $(XOR_$(KIT))))
 comma := ,
 
-.PHONY: setup lib sample sample-corner rebuilt merge reports datasheet reduce-report unit signoff pending check clean
+.PHONY: setup lib sample sample-corner rebuilt merge reports datasheet reduce-report nets unit signoff pending check clean
 
 setup: $(VENV)/.installed
 
@@ -94,6 +94,13 @@ datasheet: setup
 reduce-report: setup
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PY) tests/cases/nets/write_reduce_report.py --out reports/reduce.md
 
+# reports/nets.md: each net class's order, chosen on its training sinks and slews, and its held-out
+# errors against ngspice on the full nets, with the tree class again at the requested order 15
+NETS_OUT ?= reports/nets.md
+nets: setup
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PY) -m ivory_span nets --requested tree=15 --speed mesh_32x32_1 \
+	  --workers $(WORKERS) --out $(NETS_OUT)
+
 unit: setup
 	$(VENV)/bin/pytest -q tests
 
@@ -114,6 +121,7 @@ check:
 	rm -f build/steps.txt
 	tools/step install $(MAKE) setup
 	tools/step unit $(MAKE) unit
+	tools/step nets $(MAKE) nets NETS_OUT=build/nets.md
 	tools/step sample $(MAKE) sample
 	tools/step rebuilt $(MAKE) rebuilt
 	tools/step merge $(MAKE) merge

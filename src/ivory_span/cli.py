@@ -13,10 +13,19 @@ from .characterise.logic import LogicError
 from .characterise.run import characterise
 from .characterise.speed import SpeedError, compare_modes, first_round
 from .datasheet import DatasheetError, read_corner, write_page
+from .dcalc import cases as net_cases, nets, summary
+from .dcalc.response import ResponseError
 from .liberty import writer
 from .liberty.header import HeaderError
 from .liberty.merge import MergeError, merge as merge_fragments
 from .liberty.reader import LibertyError
+from .parasitics.nodal import NodalError
+from .parasitics.partition import PartitionFileError
+from .parasitics.spef import SpefError
+from .reduce.hurwitz import HurwitzError
+from .reduce.partition import PartitionError
+from .reduce.suppress import SuppressionError
+from .spice import cache
 from .spec import SpecError, read_cell_list, read_spec
 from .spice.models import LoadError
 from .spice.ngspice import NgspiceError
@@ -28,8 +37,10 @@ class UsageError(ValueError):
 
 # Bad input ends with status 2, a failed run with status 1
 INPUT_ERRORS = (UsageError, SpecError, kits.KitError, HeaderError, pending.PendingError, MergeError,
-                LibertyError, GridError, LoadError, report.ReportError, DatasheetError)
-RUN_ERRORS = (NgspiceError, LogicError, SpeedError, HeldOutError, LimitError)
+                LibertyError, GridError, LoadError, report.ReportError, DatasheetError, net_cases.CaseError,
+                SpefError, PartitionFileError, NodalError, PartitionError, nets.NetError)
+RUN_ERRORS = (NgspiceError, LogicError, SpeedError, HeldOutError, LimitError, SuppressionError, HurwitzError,
+              ResponseError)
 
 
 def kit_and_corner(spec_path: str, kit_name: str, corner_name: str):
@@ -208,6 +219,52 @@ def datasheet(args) -> int:
     return 0
 
 
+def requested_orders(values: list[str]) -> dict[str, int]:
+    found = {}
+    for value in values:
+        kind, equals, order = value.partition("=")
+        if not equals or not order.isdigit() or kind in found:
+            raise UsageError(f"--requested {value}: must be CLASS=ORDER, each class once")
+        found[kind] = int(order)
+    return found
+
+
+def run_nets(args) -> int:
+    found = net_cases.read(Path(args.cases))
+    rows = pending.read_pending(args.pending)
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers {args.workers}: must be at least 1")
+    if args.speed and args.speed not in {case.name for case in found}:
+        raise UsageError(f"--speed {args.speed}: not a case of {args.cases}")
+    outcome = nets.evaluate(found, requested_orders(args.requested), args.workers or os.cpu_count(),
+                            cache.default_cache(), cache.default_runs(), args.speed)
+    out = Path(args.out)
+    inside = out.resolve().parent.is_relative_to(Path.cwd().resolve())
+    summary.write(outcome, out, report.commit(out.parent if inside else None))
+    print(f"wrote {out}")
+    findings = summary.findings(outcome, {f"{row.name}:{row.check}:{row.item}" for row in rows})
+    for finding in findings:
+        print(finding)
+    print(f"{len(outcome.judged)} net classes, {len(findings)} findings")
+    return 1 if findings else 0
+
+
+def net_check(args) -> int:
+    found = {case.name: case for case in net_cases.read(Path(args.cases))}
+    if args.case not in found:
+        raise UsageError(f"--case {args.case}: not a case of {args.cases} ({', '.join(found)})")
+    if not args.slew_ps > 0:
+        raise UsageError(f"--slew-ps {args.slew_ps}: must be positive")
+    misses = nets.check(found[args.case], args.slew_ps * 1e-12, args.order, cache.default_cache(),
+                        cache.default_runs())
+    for miss in misses:
+        print(f"{args.case}: playback misses: {miss}")
+    if misses:
+        return 1
+    print(f"{args.case} at {args.slew_ps:g} ps, order {args.order}: every sink within {nets.JUDGED}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ivory-span")
     common = argparse.ArgumentParser(add_help=False)
@@ -297,6 +354,25 @@ def main(argv=None) -> int:
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--out", default="build/datasheet")
     command.set_defaults(run=datasheet)
+
+    command = commands.add_parser("nets", parents=[common],
+                                  help="choose each net class's order and judge its held-out sinks and slews")
+    command.add_argument("--cases", default="tests/cases/nets/cases.toml")
+    command.add_argument("--requested", action="append", default=[], metavar="CLASS=ORDER",
+                         help="also run a class at a requested order, on Fraction coefficients")
+    command.add_argument("--speed", help="the case whose reduction is timed against one transient")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--workers", type=int)
+    command.add_argument("--out", default="reports/nets.md")
+    command.set_defaults(run=run_nets)
+
+    command = commands.add_parser("net-check", parents=[common],
+                                  help="play one case back at one slew and order against its full net")
+    command.add_argument("--cases", default="tests/cases/nets/cases.toml")
+    command.add_argument("--case", required=True)
+    command.add_argument("--slew-ps", type=float, required=True)
+    command.add_argument("--order", type=int, required=True)
+    command.set_defaults(run=net_check)
 
     args = parser.parse_args(argv)
     try:

@@ -357,3 +357,18 @@ def test_garbled_elements_fail():
         Network.from_elements([("a", "b", 1)], [], ["c"])
     with pytest.raises(NetworkError, match="no resistor"):
         Network.from_elements([("a", "b", 1)], [("c", GROUND, 1)], ["c"]).elmore_scale("c")
+
+
+def test_a_port_left_out_of_the_sinks_is_held_at_ground():
+    shape = three_sink_tree()
+    network = shape.network()
+    arithmetic = Arithmetic(Fraction)
+    (found,) = reduce(network, arithmetic).transfer(shape.driver, ["a6"])
+
+    # the same tree with b9 and c14 tied to ground
+    grounded = {"b9", "c14"}
+    resistors = [(a, GROUND if b in grounded else b, 1 / ohms) for a, b, ohms in shape.segments]
+    capacitors = [(node, GROUND, farads) for node, farads in shape.capacitors if node not in grounded]
+    tied = Network.from_elements(resistors, capacitors, [shape.driver, "a6"])
+    (expected,) = reduce(tied, arithmetic).transfer(shape.driver, ["a6"])
+    assert list(moments(arithmetic, found)) == list(moments(arithmetic, expected))

@@ -151,8 +151,10 @@ class Reduction:
         length = max([matrix.shape[-1]] + [term.shape[-1] for term in terms])
         matrix = arithmetic.pad(matrix, length)
         for component, term in zip(components, terms):
-            index = [position[node] for node in component.boundary]
-            matrix[np.ix_(index, index)] += arithmetic.pad(term, length)
+            # a boundary node outside order is a port held at ground, so its row and column go
+            kept = [i for i, node in enumerate(component.boundary) if node in position]
+            index = [position[component.boundary[i]] for i in kept]
+            matrix[np.ix_(index, index)] += arithmetic.pad(term[np.ix_(kept, kept)], length)
         return arithmetic.fit(matrix), scale, Scaled(product, scale)
 
     def admittance(self, row: str, column: str) -> tuple[np.ndarray, np.ndarray]:

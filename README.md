@@ -14,7 +14,7 @@ package first.
 | command | what it does |
 |---|---|
 | `make lib` | characterises every cell of `cells/KIT.txt` at the built corners of `spec/ivory.toml`, writes the fragments under `lib/KIT/CORNER/cells/` and merges each kit and corner into `build/lib/KIT/CORNER/ivory_KIT_CORNER.lib` |
-| `make check` | runs the unit tests, characterises the CI sample afresh into `build/lib`, merges the libraries, runs `signoff run` for both kits and prints `signoff/pending` |
+| `make check` | runs the unit tests and the net playback (`make nets` into `build/nets.md`), characterises the CI sample afresh into `build/lib`, merges the libraries, runs `signoff run` for both kits (the three planted faults included) and prints `signoff/pending` |
 
 After `make lib`, you can run `make reports`, which merges the committed fragments, runs signoff on them and writes
 `reports/KIT/CORNER.md` with the kit median error, the grid of every arc and its worst held-out error.
@@ -208,9 +208,10 @@ commit 1525a41 from the fragments of `make lib` at f89325d, with the reduced-sup
 Wire delays come from a reduced-order model of each net, built by the method of "A General S-Domain
 Hierarchical Network Reduction Algorithm" (Tan, ICCAD 2003), sections 2 to 4. The engine in
 `src/ivory_span/reduce/` works on the nodal matrices `G + sC` of an RC network and suppresses every node
-that is not a port. The SPEF reader, the sink response and the ngspice playback that will put it to work
-on real nets are not built yet (pending rows `parasitics`, `response` and `playback`), so for now you
-call it from Python.
+that is not a port. `src/ivory_span/parasitics/` reads SPEF into those matrices, `src/ivory_span/dcalc/`
+turns each sink's reduced transfer function into a 50% delay and a 20% to 80% slew, and the
+section Wire timing below describes how the result is judged against ngspice. You can also call the
+engine from Python.
 
 ```python
 from ivory_span.reduce.hurwitz import approximate
@@ -272,6 +273,61 @@ Fraction. That stands in `signoff/pending` as `float_coefficients`. On the 32x32
 moments are compared with those of a Fraction run committed in `tests/cases/nets/`, and
 `reports/reduce.md` (`make reduce-report`) gives the time and the count of coefficient products of the
 float64 path on 32x32 and 64x64 meshes.
+
+## Wire timing
+
+A net is read from IEEE 1481 SPEF (`*T_UNIT`, `*C_UNIT`, `*R_UNIT`, `*L_UNIT`, `*NAME_MAP`, `*PORTS`
+and `*D_NET` with `*CONN`, `*CAP` and `*RES`). Internal nodes are written `NET:INDEX`, as OpenSTA
+requires. A line the reader cannot parse, an unknown unit, a pin that a net's `*CAP` or `*RES` uses
+without listing it in `*CONN`, a net named twice and a `*D_NET` total that differs from its
+capacitors are errors that name the file and the line.
+
+The nets joined by coupling capacitors form one group and one network. A coupling capacitor to a net
+outside the group, or to a net with no `*D_NET` in the file, is grounded at that end. A node with no
+resistive path to its net's driver is an error that names the file, the net and the node. A driver
+given a resistance is fed through it from a source node, which becomes the port, so each sink's
+transfer function runs from the ideal source to the sink, and every other driver of the group is held
+at 0 V through its own resistance.
+
+The partition file lists a tree of blocks a net, one line a block, parents first:
+
+```
+net tree
+block tree nodes tree:1 tree:2 tree:3
+block tree.a parent tree nodes tree:11 tree:12
+```
+
+A driver pin fed through a resistance joins its net's root block. A node listed twice, a pin, and a
+node the SPEF lacks are errors that name the node.
+
+Each sink's `H_k` is expanded into poles and residues, and its response to a saturated ramp is
+written in closed form. The 50% delay (from the ramp's 50% point) and the 20% to 80% slew are found
+by `brentq` after a scan of 4096 points across the window. An input slew is the ramp's own 20% to 80%
+time, so the full ramp lasts slew / 0.6.
+
+`make nets` runs `python -m ivory_span nets` on the cases of `tests/cases/nets/cases.toml` and writes
+`reports/nets.md`. For every case and driver, ngspice runs the case's own netlist of the full RC net,
+never the SPEF, at every slew. Each case class (trees, coupled buses, meshes) then gets the smallest
+order of 1 to 8 whose closed-form delays and slews lie within 2.5% or 1 ps of the full net at every
+training point, and its held-out points (held-out sinks at every slew, every sink at the held-out
+slews) are judged at 5% or 2 ps, by the closed form and by ngspice playback of the same model. The
+playback realises `H_k` as modal sections: a first-order section of unit DC gain a real pole, a
+second-order section a complex pair, summed by residue. The orders stop at 8 because float64 keeps the
+reduced coefficients only up to about s^8 (pending row `float_coefficients`). `--requested tree=15` runs
+the tree class again on Fraction coefficients at the highest stable order at or below 15, and the
+report lists the first non-positive continued-fraction coefficient of every sink. A class that misses
+its held-out bound fails the run, and a class for which no order meets the training bound is refused
+and must stand in `signoff/pending` as `ivory-span:nets:CLASS`.
+
+`python -m ivory_span net-check --case NAME --slew-ps SLEW --order K` plays one case back at one slew
+against its full net and exits with 1 and a line `playback misses` for every point past 5% or 2 ps.
+The three `[[fault]]` entries of `signoff/sky130hd.toml` run it on the three-sink tree at 25 ps with a
+patch from `tests/faults/`: the sign of the Schur update flipped, a negative continued-fraction
+coefficient kept (at order 15), and one segment of the SPEF at 1000 times its resistance.
+
+The cases are written by `tests/cases/nets/write_cases.py` from one segment list each, as SPEF,
+partition, ngspice netlist and a small Verilog netlist. OpenSTA reads every SPEF after its Verilog
+netlist with no warning (`tests/parasitics/test_sta_read.py`).
 
 ## How the decks run
 
@@ -413,8 +469,9 @@ spicelib, liberty-parser, matplotlib and pytest. None had to be replaced.
 | `reports/KIT/CORNER.md` | grid sizes, worst midpoint and held-out errors of every arc, the power groups left out, and the kit median error, written by `make reports` |
 | `doc/datasheet/` | two sample datasheet pages, written by `python -m ivory_span datasheet` |
 | `reports/reduce.md` | the float64 reduction of 32x32 and 64x64 meshes timed, written by `make reduce-report` |
+| `reports/nets.md` | each net class's order and its worst training and held-out errors against ngspice, written by `make nets` |
 | `doc/design_review.rst` | the project's table of design-review findings and the measured CI step times |
-| `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes (`tests/cases/nets/` holds the test nets and their generators, `tests/cases/reduced_limits/` a reduced-supply library of the nominal limits and its generator) |
+| `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes (`tests/cases/nets/` holds the test nets and their generators, `tests/cases/reduced_limits/` a reduced-supply library of the nominal limits and its generator) and `tests/faults/` for the planted faults |
 
 ## Modules
 
@@ -423,7 +480,7 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 
 | module | what you find there |
 |---|---|
-| `cli.py` | the command line (`char`, `speed`, `batching`, `merge`, `built`, `gates`, `left-out`, `report`, `datasheet`), which parses arguments and maps errors to exit statuses |
+| `cli.py` | the command line (`char`, `speed`, `batching`, `merge`, `built`, `gates`, `left-out`, `report`, `datasheet`, `nets`, `net-check`), which parses arguments and maps errors to exit statuses |
 | `spec.py` | the spec file reader, which names the file, line and key of every error |
 | `pending.py` | the pending list reader, the accuracy gates and the checks of held-out and power records against the list |
 | `report.py` | the corner reports |
@@ -433,6 +490,8 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 | `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, supply energy and its settle test, input pin power, grid refinement a round at a time, the reduced-supply limits and their closure check, held-out points, the pool of decks, the speed measurements, and the phases that fill the Liberty model |
 | `datasheet/` | the datasheet inputs and their checks, the error figures and the page |
 | `reduce/` | the nodal matrices of an RC network, the series arithmetic, fraction-free elimination, the partition tree, suppression with de-cancellation, transfer functions and moments, and the Hurwitz approximation |
+| `parasitics/` | the SPEF reader, the partition file reader and the nodal network of a net or coupled group |
+| `dcalc/` | the sink response in closed form, the order choice and its bounds, the full-net and playback decks, the test net cases and their report |
 
 Characterisation fills a Liberty model for each cell and the writer prints it, so the merge and every
 later writer read the model and never the characterisation results.
