@@ -42,7 +42,9 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
        first sixteen coefficients. ``test_float_moments_agree_with_fraction`` holds the float64 moments of
        every entry within 1e-9 of Fraction. The float64 coefficients themselves differ from about s^8
        upward, a listed miss (``test_float_coefficients_agree_with_fraction``, pending row
-       ``float_coefficients``).
+       ``float_coefficients``). Both trees, with a driver resistance, are among the tree cases of
+       ``make nets`` (``reports/nets.md``), whose held-out sinks and slews meet 5% or 2 ps at order 3 by
+       the closed form and by playback.
    * - R5
      - CI built too few cells and corners for signoff's lock.
      - serious
@@ -57,13 +59,21 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - ``tests/reduce/test_hurwitz.py::test_order_15_on_the_30_node_tree_stops_below_the_first_nonpositive_coefficient``:
        on Fraction, c1 to c13 are positive and c14 is the first that is not, at every sink, and order 13 is
        used. In float64 the index is found and the order stops below it as well, but at sink a5 the index
-       is 10 (pending row ``float_coefficients``). The net playback of the case run at order 15 is not built
-       yet (pending row ``playback``).
+       is 10 (pending row ``float_coefficients``), so ``make nets`` runs the tree class at the requested
+       order 15 on Fraction coefficients. ``reports/nets.md`` lists the first non-positive coefficient of
+       every tree sink (c12 on the three-sink tree with its 420 ohm driver, c14 on the 30-node tree), and
+       the ``hurwitz_negative`` fault of ``signoff/sky130hd.toml`` keeps that coefficient and makes the
+       order-15 playback of the three-sink tree miss.
    * - R7
      - A zero conductance row makes ``det(G_II)`` vanish.
      - serious
      - Connected components after reading, foreign nodes grounded, a floating node is an error.
-     - Not built yet (pending row ``parasitics``).
+     - ``tests/parasitics/test_nodal.py``: ``test_r7_a_coupling_to_a_net_without_a_d_net_is_grounded_there``
+       and the ``test_r7_b_`` tests on SPEF written in the tests, and
+       ``tests/parasitics/test_committed_cases.py`` on the committed cases, where
+       ``three_sink_tree_cut.spef`` (one ``*RES`` line dropped) fails with the file, net and node named.
+       The ``aggressor_tree`` case couples to a net with no ``*D_NET`` and meets 5% or 2 ps against its
+       ngspice netlist in ``make nets``.
    * - R8
      - A ``~/.spiceinit`` changes results without entering the cache key.
      - serious
@@ -75,8 +85,11 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
    * - R9
      - Fault commands in an editable install never execute the patched copy.
      - serious
-     - Fault commands set ``PYTHONPATH=src``.
-     - Not built yet (pending row ``faults``).
+     - Fault commands set ``PYTHONPATH=src``, stand in ``signoff/sky130hd.toml`` only, and each runs one
+       case (the three-sink tree) at one slew (25 ps) through playback.
+     - ``tests/test_faults.py`` checks that a fault command imports ivory_span from the copy it runs in,
+       and signoff's faults check catches all three in CI. The SPEF fault's path check is not built yet
+       (pending row ``paths``).
    * - R10
      - Mesh determinants overflow float64.
      - serious
@@ -88,7 +101,9 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
        the Fraction path's, committed in ``tests/cases/nets/`` by ``write_mesh_moments.py``.
        ``reports/reduce.md`` (``make reduce-report`` at the commit it names) gives the float path's time:
        1.3 to 1.4 CPU s a 32x32 mesh and 11 to 13 CPU s a 64x64 mesh, where the review's Python-speed path took 170 s
-       and 23 min. The Fraction runs themselves took 5552 and 5523 CPU s at commit 65fb3a1.
+       and 23 min. The Fraction runs themselves took 5552 and 5523 CPU s at commit 65fb3a1. Both meshes,
+       with a driver resistance, are mesh cases of ``make nets``, played back against ngspice on the full
+       net.
    * - R11
      - The CI budget was smaller than the measured rates.
      - minor
@@ -105,10 +120,13 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - An order-11 ``s_xfer`` block stalled ngspice for minutes without an error.
      - serious
      - Every ngspice run has a watchdog, 20 times (6 s plus 0.1 s an analysis), and a run that reaches it
-       is stopped and fails. Playback by real modal sections is not built yet.
+       is stopped and fails. Playback realises ``H_k`` as real modal sections and never uses ``s_xfer``.
      - ``tests/spice/test_ngspice.py`` stops a stand-in ngspice that sleeps past a 1 s watchdog with an
-       error naming the deck, and passes one that ends within its limit. The playback test is not built
-       yet (pending row ``playback``).
+       error naming the deck, and passes one that ends within its limit.
+       ``tests/dcalc/test_playback.py::test_orders_11_to_15_play_back_through_modal_sections`` plays a
+       4x4 mesh back at orders 11 to 15 (9 to 15 complex pairs over its sinks) and matches the closed
+       form, ``test_the_closed_form_matches_an_s_xfer_run_at_one_point`` compares it once with an order-4
+       ``s_xfer`` block, and the ``hurwitz_negative`` fault's clean command runs to completion in CI.
    * - R14
      - vvp without ``-ginterconnect`` drops every INTERCONNECT, prints "SDF ERROR" and exits 0.
      - serious

@@ -116,8 +116,8 @@ def missing_spef(case):
 
 # The key checks run before the name is read, so they name the case by its place in the index
 @pytest.mark.parametrize("fault, where, says", [
-    (drop_pins, f"case {POSITION}: ", "missing keys ['pins']"),
-    (add_colour, f"case {POSITION}: ", "unknown keys ['colour']"),
+    (drop_pins, f"case {BROKEN}: ", "missing keys ['pins']"),
+    (add_colour, f"case {BROKEN}: ", "unknown keys ['colour']"),
     (foreign_driver, f"case {BROKEN}, driver 1: ", "driver 'ux:Y' is not one of the case's pins"),
     (sink_twice, f"case {BROKEN}, driver 1: ", "u1:A is both a training and a held-out sink"),
     (no_sink, f"case {BROKEN}, driver 1: ", "driver ud:Y has no sink"),
@@ -175,8 +175,6 @@ def test_a_missing_index_fails(tmp_path):
 
 # limits the reader does not yet hold
 
-@pytest.mark.xfail(strict=True, reason="an inf slew passes, because the check is item > 0 with no finite test "
-                                       "(read returns a training slew of inf s)")
 def test_an_infinite_slew_fails(tmp_path):
     data = committed(tmp_path)
     broken_case(data)["train_slews_ps"][1] = math.inf
@@ -184,8 +182,6 @@ def test_an_infinite_slew_fails(tmp_path):
         read(write(tmp_path, data))
 
 
-@pytest.mark.xfail(strict=True, reason="ohms = inf raises a bare ValueError from Fraction('inf') "
-                                       "(Invalid literal for Fraction: 'inf') that names neither file nor case")
 def test_an_infinite_driver_resistance_fails(tmp_path):
     data = committed(tmp_path)
     broken_case(data)["driver"][0]["ohms"] = math.inf
@@ -193,10 +189,18 @@ def test_an_infinite_driver_resistance_fails(tmp_path):
         read(write(tmp_path, data))
 
 
-@pytest.mark.xfail(strict=True, reason="an index that is not UTF-8 raises UnicodeDecodeError from read_text, "
-                                       "which is not a CaseError and does not name the file")
 def test_an_index_that_is_not_utf8_fails(tmp_path):
     path = tmp_path / "cases.toml"
     path.write_bytes(b"\xff\xfe" + INDEX.read_bytes())
     with pytest.raises(CaseError, match=str(path)):
         read(path)
+
+
+def test_a_case_without_a_name_is_named_by_its_position(tmp_path):
+    data = committed(tmp_path)
+    del broken_case(data)["name"]
+    path = write(tmp_path, data)
+    with pytest.raises(CaseError) as caught:
+        read(path)
+    print(caught.value)
+    assert str(caught.value) == f"{path}: case {POSITION}: unknown keys [], missing keys ['name']"

@@ -1,5 +1,6 @@
 # Test net case index
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -68,7 +69,8 @@ def names(where: str, value, key: str) -> tuple[str, ...]:
 
 def slews(where: str, value, key: str) -> tuple[float, ...]:
     if not isinstance(value, list) or not value or not all(
-            isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0 for item in value):
+            isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item) and item > 0
+            for item in value):
         raise CaseError(f"{where}: {key} must be a list of positive numbers")
     return tuple(float(item) * PICO for item in value)
 
@@ -84,7 +86,7 @@ def read_driver(where: str, table, pins: tuple[str, ...]) -> Driver:
     if pin not in pins:
         raise CaseError(f"{where}: driver {pin!r} is not one of the case's pins")
     ohms = table["ohms"]
-    if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not ohms > 0:
+    if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not math.isfinite(ohms) or not ohms > 0:
         raise CaseError(f"{where}: ohms {ohms!r} must be a positive number")
     train = names(where, table["train"], "train")
     held_out = names(where, table["held_out"], "held_out")
@@ -100,6 +102,8 @@ def read_driver(where: str, table, pins: tuple[str, ...]) -> Driver:
 
 def read_case(path: Path, index: int, table) -> Case:
     where = f"{path}: case {index + 1}"
+    if isinstance(table, dict) and isinstance(table.get("name"), str) and table["name"]:
+        where = f"{path}: case {table['name']}"
     if not isinstance(table, dict):
         raise CaseError(f"{where}: must be a table")
     unknown = sorted(set(table) - CASE_KEYS - NOTED_KEYS)
@@ -141,6 +145,8 @@ def read(path: Path) -> list[Case]:
         data = tomllib.loads(path.read_text())
     except OSError as error:
         raise CaseError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise CaseError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
     except tomllib.TOMLDecodeError as error:
         raise CaseError(f"{path}: {error}") from None
     unknown = sorted(set(data) - {"case", "broken"})
