@@ -216,3 +216,45 @@ def test_batching_on_an_unknown_kit(tmp_path):
     assert result.returncode == 2
     assert len(result.stderr.splitlines()) == 1 and "--kit nokit" in result.stderr
     assert_nothing_made(tmp_path)
+
+
+NETS = ROOT / "tests" / "cases" / "nets" / "cases.toml"
+PENDING = ROOT / "signoff" / "pending"
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--requested", "tree"], "--requested tree: must be CLASS=ORDER, each class once"),
+    (["--requested", "tree=3", "--requested", "tree=4"], "--requested tree=4: must be CLASS=ORDER, each class once"),
+    (["--requested", "nokit=3"], "requested order 3 for class nokit, which has no case"),
+    (["--requested", "tree=16"], "requested order 16 for class tree: must be 1 to 15"),
+    (["--workers", "0"], "--workers 0: must be at least 1"),
+    (["--speed", "no_such_case"], f"--speed no_such_case: not a case of {NETS}"),
+])
+def test_nets_usage(tmp_path, arguments, message):
+    result = ivory(tmp_path, "nets", "--cases", str(NETS), "--pending", str(PENDING), *arguments,
+                   "--out", str(tmp_path / "nets.md"))
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == [f"ivory-span nets: {message}"]
+    assert_nothing_made(tmp_path)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--case", "no_such_case", "--slew-ps", "25", "--order", "3"], "--case no_such_case: not a case of"),
+    (["--case", "three_sink_tree", "--slew-ps", "0", "--order", "3"], "--slew-ps 0: must be positive"),
+    (["--case", "three_sink_tree", "--slew-ps", "25", "--order", "16"], "order 16: must be 1 to 15"),
+])
+def test_net_check_usage(tmp_path, arguments, message):
+    result = ivory(tmp_path, "net-check", "--cases", str(NETS), *arguments)
+    assert result.returncode == 2
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"ivory-span net-check: {message}")
+    assert_nothing_made(tmp_path)
+
+
+def test_net_check_on_a_garbled_index(tmp_path):
+    index = tmp_path / "cases.toml"
+    index.write_text(NETS.read_text().replace("[[case]]", "[[case]", 1))
+    result = ivory(tmp_path, "net-check", "--cases", str(index), "--case", "three_sink_tree", "--slew-ps", "25",
+                   "--order", "3")
+    assert result.returncode == 2
+    assert result.stderr.startswith(f"ivory-span net-check: {index}: ")

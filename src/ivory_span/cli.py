@@ -254,7 +254,7 @@ def net_check(args) -> int:
     if args.case not in found:
         raise UsageError(f"--case {args.case}: not a case of {args.cases} ({', '.join(found)})")
     if not args.slew_ps > 0:
-        raise UsageError(f"--slew-ps {args.slew_ps}: must be positive")
+        raise UsageError(f"--slew-ps {args.slew_ps:g}: must be positive")
     misses = nets.check(found[args.case], args.slew_ps * 1e-12, args.order, cache.default_cache(),
                         cache.default_runs())
     for miss in misses:
