@@ -1,8 +1,6 @@
 # OpenSTA limit checks at the reduced supplies
 
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +11,7 @@ from ivory_span.liberty.merge import merge
 from ivory_span.liberty.model import Library
 from ivory_span.liberty.reader import read_library
 from ivory_span.liberty.writer import GENERATED, library_text
+from tests import sta
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "reduced_limits"
@@ -25,7 +24,6 @@ CHAINS = {"sky130hd": ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"),
           "ihp-sg13g2": ("sg13g2_inv_1", "sg13g2_nand2_1")}
 
 DIGITS = 6
-TIMEOUT = 60
 SECTIONS = {"max slew": "Slew", "max capacitance": "Cap"}
 
 # Pins that carry a limit in the chain: every cell input and the output port for max slew, every cell
@@ -204,9 +202,6 @@ def sta_checks(tmp_path: Path, liberty: Path, inverter: str, nand: str) -> tuple
     input at S, and returns the parsed violator report and full report. The output port y
     is given the limit S of the input that it would drive, because otherwise nothing checks
     the nand2's own transition."""
-    binary = shutil.which("sta")
-    if binary is None:
-        pytest.fail("OpenSTA (sta) is not on the PATH")
     library = read_library(liberty)
     chain = chain_limits(library, inverter, nand)
     print(f"  S {chain.slew:g} ns, {inverter}/Y {chain.inverter:g} pF of which wire {chain.wire!r} pF, "
@@ -222,18 +217,8 @@ def sta_checks(tmp_path: Path, liberty: Path, inverter: str, nand: str) -> tuple
              f"set_max_transition {chain.slew!r} [get_ports y]",
              'puts "begin violators"', f"{report} -violators", 'puts "end violators"',
              'puts "begin checks"', f"{report} -max_count 100", 'puts "end checks"']
-    script = tmp_path / "limits.tcl"
-    script.write_text("\n".join(lines) + "\n")
-
-    # A stalled OpenSTA must still end, so the run has a watchdog and reaching it fails the test.
-    print(f"  running {binary} -no_splash -no_init -exit {script.name} on {liberty.name}", flush=True)
-    try:
-        result = subprocess.run([binary, "-no_splash", "-no_init", "-exit", str(script)], cwd=tmp_path,
-                                capture_output=True, encoding="utf-8", errors="replace", timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"OpenSTA was still running after {TIMEOUT} s")
+    result = sta.run(tmp_path, lines, "limits.tcl", liberty.name)
     output = result.stdout + result.stderr
-    (tmp_path / "sta.log").write_text(output)
     if result.returncode != 0 or result.stderr.strip() or re.search(r"^\s*(Error|Warning)", output, re.M):
         pytest.fail(f"OpenSTA exited with {result.returncode}: {output.strip()[-500:]}")
     print(output, flush=True)

@@ -1,19 +1,18 @@
 # OpenSTA reads the test nets
 
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from tests import sta
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 INDEX = CASES / "nets" / "cases.toml"
 LIBERTY = ROOT / "lib" / "sky130hd" / "tt_025C_1v80" / "cells" / "sky130_fd_sc_hd__inv_1.lib"
 MARKER = "spef read"
-TIMEOUT = 60
 
 PROBLEM = re.compile(r"\b(Warning|Error)\b")
 FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
@@ -33,23 +32,10 @@ def spef_files() -> list[Path]:
 # OpenSTA
 
 def run_sta(tmp_path: Path, spef: Path, verilog: Path, design: str) -> str:
-    binary = shutil.which("sta")
-    if binary is None:
-        pytest.fail("OpenSTA (sta) is not on the PATH")
     lines = [f"read_liberty {LIBERTY}", f"read_verilog {verilog}", f"link_design {design}", f"read_spef {spef}",
              f'puts "{MARKER}"', "report_parasitic_annotation -report_unannotated"]
-    script = tmp_path / "read.tcl"
-    script.write_text("\n".join(lines) + "\n")
-
-    # A stalled OpenSTA must still end, so the run has a watchdog and reaching it fails the test.
-    print(f"  running {binary} -no_splash -no_init -exit {script.name} on {spef.name}", flush=True)
-    try:
-        result = subprocess.run([binary, "-no_splash", "-no_init", "-exit", str(script)], cwd=tmp_path,
-                                capture_output=True, encoding="utf-8", errors="replace", timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"OpenSTA was still running after {TIMEOUT} s")
+    result = sta.run(tmp_path, lines, "read.tcl", spef.name)
     output = result.stdout + result.stderr
-    (tmp_path / "sta.log").write_text(output)
     if result.returncode != 0:
         output += f"\nexit status {result.returncode}"
     return output
