@@ -40,10 +40,6 @@ class Reduced:
     nodes: int
 
 
-def source(pin: str) -> str:
-    return f"source({pin})"
-
-
 def reduce_case(case: Case, field: type = float) -> Reduced:
     """Read the case's SPEF and partition and reduce its coupled group, with every driver behind
     its resistance."""
@@ -56,7 +52,7 @@ def reduce_case(case: Case, field: type = float) -> Reduced:
     blocks = nodal.blocks(parasitics, network, roots, nets, resistances, case.partition)
 
     # scale by the first driver, so one reduction serves every driver of the group
-    conductance, scale = network.elmore_scale(source(case.drivers[0].pin))
+    conductance, scale = network.elmore_scale(nodal.source(case.drivers[0].pin))
     scaled = network.scaled(conductance, scale)
     if field is float:
         scaled = scaled.converted(float)
@@ -64,11 +60,11 @@ def reduce_case(case: Case, field: type = float) -> Reduced:
     reduction = Reduction(scaled, arithmetic).run(blocks)
 
     # every sink of the group stays open while one driver switches
-    sources = {source(driver.pin) for driver in case.drivers}
+    sources = {nodal.source(driver.pin) for driver in case.drivers}
     sinks = [port for port in network.ports if port not in sources]
     transfers = {}
     for driver in case.drivers:
-        for transfer in reduction.transfer(source(driver.pin), sinks):
+        for transfer in reduction.transfer(nodal.source(driver.pin), sinks):
             if transfer.sink in driver.sinks:
                 transfers[(driver.pin, transfer.sink)] = transfer
     return Reduced(case, arithmetic, float(scale), transfers, time.process_time() - start, len(network.nodes))
@@ -242,7 +238,7 @@ class Outcome:
     speed: Speed | None
 
 
-def sample_runs(reduced: dict[str, Reduced], samples: list[Sample]) -> list[Run]:
+def sample_runs(samples: list[Sample]) -> list[Run]:
     work = []
     for sample in samples:
         slew_points = points(sample.case, sample.slews)
@@ -266,24 +262,25 @@ def playback_run(reduced: Reduced, sample: Sample, order: int) -> tuple[Run | No
                tuple(slew_points)), []
 
 
-def agreement(reduced: Reduced, sample: Sample, timings, order: int) -> list[Error]:
-    """The closed form against its own playback at every point, judged by the choice bound."""
-    if isinstance(timings, Exception):
-        return []
-    found = []
+def agreement(reduced: Reduced, sample: Sample, timings, order: int) -> tuple[list[Error], list[str]]:
+    """The closed form against its own playback at every point, judged by the choice bound, and
+    the points where either found no crossing."""
+    found, failures = [], []
     slew_points = points(sample.case, sample.slews)
     for j, sink in enumerate(sample.driver.sinks):
         _, modal = model(reduced, sample.driver.pin, sink, order)
         for i, point in enumerate(slew_points):
+            name = point_name(sample.case, sample.driver, sink, point.slew)
             if timings[i][j] is None:
+                failures.append(f"{name}: the order {order} playback found no crossing")
                 continue
             try:
                 closed = timing(modal, point.slew, point.window)
-            except ResponseError:
+            except ResponseError as error:
+                failures.append(f"{name}: {error}")
                 continue
-            found.extend(errors(point_name(sample.case, sample.driver, sink, point.slew), closed, timings[i][j],
-                                CHOICE))
-    return found
+            found.extend(errors(name, closed, timings[i][j], CHOICE))
+    return found, failures
 
 
 def judge(kind: str, requested: int | None, order: int, reduced: dict[str, Reduced], samples: list[Sample],
@@ -300,8 +297,10 @@ def judge(kind: str, requested: int | None, order: int, reduced: dict[str, Reduc
         found, failures = playback_errors(sample, result, slew_points, order, JUDGED, held_out)
         played += found
         judged.failures += failures
-        if not failures:
-            agreed += agreement(case_reduced, sample, result, order)
+        if not failures and not isinstance(result, Exception):
+            found, failures = agreement(case_reduced, sample, result, order)
+            agreed += found
+            judged.failures += failures
         for sink in sample.driver.sinks:
             approximation = approximate(case_reduced.arithmetic, case_reduced.transfers[(sample.driver.pin, sink)],
                                         order)
@@ -363,7 +362,7 @@ def evaluate(cases: list[Case], requested: dict[str, int], workers: int, cache_f
     samples = [Sample(case, driver, case.slews) for case in cases for driver in case.drivers]
     parallel = Parallel(n_jobs=workers, backend="loky")
     log(f"running {len(samples)} full-net decks on {workers} workers", flush=True)
-    for sample, result in zip(samples, run_all(parallel, sample_runs(reduced, samples), cache_folder, runs)):
+    for sample, result in zip(samples, run_all(parallel, sample_runs(samples), cache_folder, runs)):
         if isinstance(result, Exception):
             raise result
         sample.reference = result[0]
@@ -443,7 +442,7 @@ def check(case: Case, slew: float, order: int, cache_folder: Path, runs: Path, l
         f"{reduced.seconds:.2f} CPU s", flush=True)
     samples = [Sample(case, driver, (slew,)) for driver in case.drivers]
     parallel = Parallel(n_jobs=1)
-    for sample, result in zip(samples, run_all(parallel, sample_runs({case.name: reduced}, samples),
+    for sample, result in zip(samples, run_all(parallel, sample_runs(samples),
                                                 cache_folder, runs)):
         if isinstance(result, Exception):
             raise result
