@@ -87,8 +87,9 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - serious
      - Fault commands set ``PYTHONPATH=src``, stand in ``signoff/sky130hd.toml`` only, and each runs one
        case (the three-sink tree) at one slew (25 ps) through playback.
-     - ``tests/test_faults.py`` checks that a fault command imports ivory_span from the copy it runs in,
-       and signoff's faults check catches all three in CI. The SPEF fault's path check is not built yet
+     - ``tests/test_faults.py::test_the_copy_imports_its_own_code`` checks that a fault command imports
+       ivory_span from the copy it runs in, ``test_the_planted_spef_fault_fails_its_command`` runs one
+       fault end to end, and signoff's faults check catches all three in CI. The SPEF fault's path check is not built yet
        (pending row ``paths``).
    * - R10
      - Mesh determinants overflow float64.
