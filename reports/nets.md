@@ -1,6 +1,6 @@
 # Wire timing of the test nets
 
-Written by `python -m ivory_span nets` (`make nets`) at commit 1cbfbd6, from the cases of
+Written by `python -m ivory_span nets` (`make nets`) at commit 8c74f08, from the cases of
 `tests/cases/nets/cases.toml`. Each case is reduced from its SPEF and partition, and the
 reference is ngspice on the case's own netlist of the full RC net, driven by the same ramp
 through the same driver resistance, with every other driver of a bus held at 0 V.
@@ -48,4 +48,4 @@ and one ngspice transient of its full net at its first training slew, loading in
 
 | case | nodes | reduction CPU s | one transient CPU s | transient over reduction |
 |---|---|---|---|---|
-| mesh_32x32_1 | 1026 | 2.22 | 10.52 | 4.73 |
+| mesh_32x32_1 | 1026 | 2.44 | 11.20 | 4.58 |
