@@ -347,11 +347,15 @@ project's decks, at points on and between the grid lines.
 CI step times
 -------------
 
-Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 94a86b8
-(every corner of both kits, 1134 tests and four listed misses). The whole run took 971 s of the 60
-minutes. The unit tests took 246 s, 50 s more than at commit 1a34716 (196 s), because the reduction
-tests of ``tests/reduce/`` came in. They still fit the budget of 8 minutes, and the other budgets stand
-as they were restated from the run at 1a34716.
+Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 08ba73b
+(every corner of both kits, the net playback and the three planted faults, 1579 tests and four listed
+misses). The whole run took 2429 s of the 60 minutes. The unit tests took 491 s, against 246 s at
+commit 94a86b8, because the readers of ``tests/parasitics/``, the net tests of ``tests/dcalc/`` and
+the case tests of ``tests/cases/nets/`` came in. The CI sample took 1566 s, against 616 s at 94a86b8,
+because the reduced-supply corners now run their slowdown decks and the ``max_capacitance`` search and
+start from longer axes. The clean-clone run at d8de03a, with the same sample, took 1243 s for it.
+During this run another job used six other cores of the machine for about two minutes of the sample
+step, and the rest of the difference was not traced. The budgets below are restated from this run.
 
 .. list-table::
    :header-rows: 1
@@ -361,19 +365,23 @@ as they were restated from the run at 1a34716.
      - measured (s)
    * - install
      - 5
-     - 28
+     - 51
    * - unit tests
-     - 8
-     - 246
+     - 12
+     - 491
+   * - net playback (``make nets``: 16 full-net decks, 20 playback decks, four trees reduced again on
+       Fraction coefficients)
+     - 6
+     - 127
    * - CI sample at every corner
-     - 30
-     - 616
+     - 35
+     - 1566
    * - rebuilt fragments against the committed ones, byte for byte
      - 
      - 0
    * - merge
      - 
-     - 14
-   * - signoff, both kits
+     - 47
+   * - signoff, both kits, with the three faults of sky130hd (36 s)
      - 10
-     - 67
+     - 147
