@@ -4,7 +4,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import optimize, signal
 
 # The input ramp is given by its 20% to 80% time, so the full ramp lasts slew / 0.6
 LOW, MIDDLE, HIGH = 0.2, 0.5, 0.8
@@ -54,6 +53,10 @@ class Modal:
                                 f"{denominator.size - 1}: the transfer function must be strictly proper")
         if not time > 0:
             raise ResponseError(f"time scale {time!r}: must be positive")
+
+        # Import scipy.signal here, because it adds a second to the start of every command
+        from scipy import signal
+
         residues, poles, direct = signal.residue(numerator[::-1], denominator[::-1])
         if np.any(direct != 0):
             raise ResponseError("the expansion left a direct term")
@@ -122,6 +125,8 @@ def crossing(modal: Modal, slew: float, level: float, window: float) -> float:
     index = int(above[0])
     if index == 0:
         raise ResponseError(f"the response starts at or above {level:g}")
+    from scipy import optimize
+
     return optimize.brentq(lambda t: float(modal.ramp(slew, t)) - level, times[index - 1], times[index],
                            xtol=TIME_TOLERANCE, maxiter=200)
 
