@@ -125,7 +125,7 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - ``tests/spice/test_ngspice.py`` stops a stand-in ngspice that sleeps past a 1 s watchdog with an
        error naming the deck, and passes one that ends within its limit.
        ``tests/dcalc/test_playback.py::test_orders_11_to_15_play_back_through_modal_sections`` plays a
-       4x4 mesh back at orders 11 to 15 (9 to 15 complex pairs over its sinks) and matches the closed
+       4x4 mesh back at orders 11 to 15 (9 to 15 complex pairs over its sinks, as the test prints) and matches the closed
        form, ``test_the_closed_form_matches_an_s_xfer_run_at_one_point`` compares it once with an order-4
        ``s_xfer`` block, and the ``hurwitz_negative`` fault's clean command runs to completion in CI.
    * - R14

@@ -10,8 +10,9 @@ from ..spice.deck import render, template
 from ..spice.ngspice import NgspiceError, read_reports
 from .response import HIGH, LOW, MIDDLE, RAMP_SHARE, Modal, Timing
 
-# The largest step is a tenth of the ramp and at most a 2000th of the window. On the 32x32 mesh a
-# step ten times smaller moved no crossing by more than 0.03 ps and cost ten times the CPU.
+# The largest step is a tenth of the ramp and at most a 2000th of the window. A run of the 32x32
+# mesh's full-net deck at 1.9 ps with a step ten times smaller, made before commit 1cbfbd6 and not
+# kept, moved no crossing by more than 0.03 ps and cost ten times the CPU.
 STEPS_A_RAMP = 10
 STEPS_A_WINDOW = 2000
 
