@@ -1,0 +1,22 @@
+// Written by ivory-span verilog from ivory_ihp_sg13g2_typ_0p90V_25C; edit the generator, not this file
+// Kit ihp-sg13g2, corner typ_0p90V_25C
+// Delays in ns are cell_rise and cell_fall at the second index_1 and index_2 point of each table, whose input transition and load follow each path
+`timescale 1ns/1ps
+
+module sg13g2_a21oi_1 (A1, A2, B1, Y);
+  input A1;
+  input A2;
+  input B1;
+  output Y;
+
+  assign Y = ((~A1 & ~B1) | (~A2 & ~B1));
+
+  specify
+    (A1 -=> Y) = (0.16309, 0.149753);  // 0.125017 ns, 0.0038 pF
+    (A2 -=> Y) = (0.211833, 0.19082);  // 0.125017 ns, 0.0066 pF
+    (B1 -=> Y) = (0.12444, 0.0605814);  // 0.0452043 ns, 0.0038 pF
+    if ((A1 == 1'b0 && A2 == 1'b0)) (B1 -=> Y) = (0.0854786, 0.0600582);  // 0.0452043 ns, 0.0038 pF
+    if ((A1 == 1'b0 && A2 == 1'b1)) (B1 -=> Y) = (0.107204, 0.0603986);  // 0.0452043 ns, 0.0038 pF
+    if ((A1 == 1'b1 && A2 == 1'b0)) (B1 -=> Y) = (0.12444, 0.0605814);  // 0.0452043 ns, 0.0038 pF
+  endspecify
+endmodule

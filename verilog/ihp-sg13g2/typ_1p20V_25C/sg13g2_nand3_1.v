@@ -1,0 +1,19 @@
+// Written by ivory-span verilog from ivory_ihp_sg13g2_typ_1p20V_25C; edit the generator, not this file
+// Kit ihp-sg13g2, corner typ_1p20V_25C
+// Delays in ns are cell_rise and cell_fall at the second index_1 and index_2 point of each table, whose input transition and load follow each path
+`timescale 1ns/1ps
+
+module sg13g2_nand3_1 (A, B, C, Y);
+  input A;
+  input B;
+  input C;
+  output Y;
+
+  assign Y = (~A | ~B | ~C);
+
+  specify
+    (A -=> Y) = (0.0411604, 0.0666685);  // 0.0381 ns, 0.0038 pF
+    (B -=> Y) = (0.0534144, 0.0953158);  // 0.0381 ns, 0.0066 pF
+    (C -=> Y) = (0.0560992, 0.100514);  // 0.0381 ns, 0.0066 pF
+  endspecify
+endmodule

@@ -1,0 +1,15 @@
+// Written by ivory-span verilog from ivory_sky130hd_ss_n40C_1v28; edit the generator, not this file
+// Kit sky130hd, corner ss_n40C_1v28
+// Delays in ns are cell_rise and cell_fall at input transition 0.0281727 ns and load 0.0023208 pF, the second index_1 and index_2 point of every table
+`timescale 1ns/1ps
+
+module sky130_fd_sc_hd__buf_8 (A, X);
+  input A;
+  output X;
+
+  assign X = A;
+
+  specify
+    (A +=> X) = (0.160251, 0.417153);
+  endspecify
+endmodule

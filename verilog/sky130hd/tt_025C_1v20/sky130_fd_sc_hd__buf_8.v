@@ -1,0 +1,15 @@
+// Written by ivory-span verilog from ivory_sky130hd_tt_025C_1v20; edit the generator, not this file
+// Kit sky130hd, corner tt_025C_1v20
+// Delays in ns are cell_rise and cell_fall at input transition 0.0288723 ns and load 0.00185105 pF, the second index_1 and index_2 point of every table
+`timescale 1ns/1ps
+
+module sky130_fd_sc_hd__buf_8 (A, X);
+  input A;
+  output X;
+
+  assign X = A;
+
+  specify
+    (A +=> X) = (0.123289, 0.250614);
+  endspecify
+endmodule

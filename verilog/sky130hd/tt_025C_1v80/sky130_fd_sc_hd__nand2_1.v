@@ -1,0 +1,17 @@
+// Written by ivory-span verilog from ivory_sky130hd_tt_025C_1v80; edit the generator, not this file
+// Kit sky130hd, corner tt_025C_1v80
+// Delays in ns are cell_rise and cell_fall at input transition 0.0230506 ns and load 0.000908275 pF, the second index_1 and index_2 point of every table
+`timescale 1ns/1ps
+
+module sky130_fd_sc_hd__nand2_1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+
+  assign Y = (~A | ~B);
+
+  specify
+    (A -=> Y) = (0.0285954, 0.0224132);
+    (B -=> Y) = (0.0369633, 0.0257877);
+  endspecify
+endmodule
