@@ -22,6 +22,10 @@ from tests.cases.nets.shapes import (FEMTO, Group, aggressor_tree, bus, five_sin
 CASES = Path(__file__).resolve().parent
 WRITER = "tests/cases/nets/write_cases.py"
 GENERATED = f"Written by {WRITER}; edit the generator, not this file"
+
+
+def generated(writer: str) -> str:
+    return f"Written by {writer}; edit the generator, not this file"
 CELL = "sky130_fd_sc_hd__inv_1"
 LEAF_SIZE = 12
 DIGITS = 12
@@ -291,9 +295,12 @@ def preorder(block: Block, parent: str | None = None):
 
 # Files
 
-def spef_text(case: Case, names: Names, design_name: str, dropped: tuple[str, str] | None = None):
-    """The SPEF text and its nodes in the order they first appear."""
+def spef_text(case: Case, names: Names, design_name: str, dropped: tuple[str, str] | None = None,
+              cells: dict[str, str] | None = None, writer: str = WRITER):
+    """The SPEF text and its nodes in the order they first appear. A pin without a colon is a port
+    of the design, and cells gives each instance's cell where it is not CELL."""
     group = case.group
+    cells = cells or {}
     nets = []
     for net in group.extracted():
         shape = net.shape
@@ -315,15 +322,22 @@ def spef_text(case: Case, names: Names, design_name: str, dropped: tuple[str, st
         for node in seen:
             if node not in order and node != name:
                 order.append(node)
-            mapped.setdefault(node.split(":")[0], None)
+            if ":" in node or node == name:
+                mapped.setdefault(node.split(":")[0], None)
     code = {name: f"*{i}" for i, name in enumerate(mapped, 1)}
 
     def ref(node: str) -> str:
-        owner, _, pin = node.partition(":")
-        return f"{code[owner]}:{pin}"
+        owner, colon, pin = node.partition(":")
+        return f"{code[owner]}:{pin}" if colon else node
 
-    lines = [f"// {GENERATED}", '*SPEF "IEEE 1481-1999"', f'*DESIGN "{design_name}"', '*DATE "0"',
-             '*VENDOR "ivory-span"', f'*PROGRAM "{WRITER}"', '*VERSION "1"', '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"',
+    def connection(pin: str, direction: str) -> str:
+        # A port is written with its own direction, so an output port is the net's sink
+        if ":" not in pin:
+            return f"*P {pin} {'O' if direction == 'I' else 'I'}"
+        return f"*I {ref(pin)} {direction} *D {cells.get(pin.split(':')[0], CELL)}"
+
+    lines = [f"// {generated(writer)}", '*SPEF "IEEE 1481-1999"', f'*DESIGN "{design_name}"', '*DATE "0"',
+             '*VENDOR "ivory-span"', f'*PROGRAM "{writer}"', '*VERSION "1"', '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"',
              "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM",
              "*L_UNIT 1 HENRY", "", "*NAME_MAP"]
     lines += [f"{code[name]} {name}" for name in mapped]
@@ -331,7 +345,7 @@ def spef_text(case: Case, names: Names, design_name: str, dropped: tuple[str, st
 
     for name, total, conn, caps, resistors in nets:
         lines += ["", f"*D_NET {code[name]} {femtofarads(total)}", "*CONN"]
-        lines += [f"*I {ref(pin)} {direction} *D {CELL}" for pin, direction in conn]
+        lines += [connection(pin, direction) for pin, direction in conn]
         lines.append("*CAP")
         for i, (node, other, farads) in enumerate(caps, 1):
             ends = f"{ref(node)} {ref(other)}" if other else ref(node)
@@ -342,12 +356,12 @@ def spef_text(case: Case, names: Names, design_name: str, dropped: tuple[str, st
     return "\n".join(lines) + "\n", order
 
 
-def netlist_text(case: Case) -> str:
+def netlist_text(case: Case, writer: str = WRITER) -> str:
     group = case.group
     extracted = group.extracted()
     pins = [net.shape.driver for net in extracted] + [sink for net in extracted for sink in net.shape.sinks]
     what = "net" if len(extracted) == 1 else "nets"
-    lines = [f"* {case.name}: the full RC {what}, written by {WRITER} from the same segment list as its SPEF",
+    lines = [f"* {case.name}: the full RC {what}, written by {writer} from the same segment list as its SPEF",
              f".subckt {case.design} {' '.join(pins)}"]
     listed = set()
     for k, net in enumerate(extracted):
@@ -392,8 +406,8 @@ def verilog_text(case: Case, names: Names, design_name: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def partition_text(case: Case, names: Names) -> str:
-    lines = [f"# Partition of {case.name}.spef, written by {WRITER}"]
+def partition_text(case: Case, names: Names, writer: str = WRITER) -> str:
+    lines = [f"# Partition of {case.name}.spef, written by {writer}"]
     for net, root in zip(case.group.extracted(), partition(case)):
         lines.append(f"net {net.name}")
         for block, parent in preorder(root):
