@@ -26,7 +26,9 @@ class AnnotationError(ValueError):
 
 
 def spef_files() -> list[Path]:
-    return sorted(CASES.rglob("*.spef"))
+    """The test nets' SPEF. The small design's SPEF goes with its mapped netlist, which Yosys writes,
+    and OpenSTA reads it there (tests/design/test_views.py and make views)."""
+    return sorted((CASES / "nets").rglob("*.spef"))
 
 
 # OpenSTA
