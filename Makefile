@@ -28,7 +28,7 @@ XOR_ihp-sg13g2 := typ_1p20V_25C sg13g2_xnor2_1
 sample_cells = $(SAMPLE_$(KIT))$(if $(filter $(CORNER),$(firstword $(XOR_$(KIT)))),$(comma)$(lastword $(XOR_$(KIT))))
 comma := ,
 
-.PHONY: setup lib sample sample-corner rebuilt merge reports datasheet reduce-report nets unit signoff pending check clean
+.PHONY: setup lib sample sample-corner rebuilt merge reports datasheet reduce-report nets verilog views unit signoff pending check clean
 
 setup: $(VENV)/.installed
 
@@ -101,6 +101,20 @@ nets: setup
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PY) -m ivory_span nets --requested tree=15 --speed mesh_32x32_1 \
 	  --workers $(WORKERS) --out $(NETS_OUT)
 
+# Verilog cell models with specify blocks, one folder a kit and corner, from the merged libraries
+VERILOG_OUT ?= verilog
+library = build/lib/$$kit/$$corner/ivory_$${kit}_$$corner.lib
+verilog: setup
+	$(call for_each_corner,rm -rf $(VERILOG_OUT)/$$kit/$$corner && $(PY) -m ivory_span verilog --kit $$kit \
+	  --corner $$corner --library $(library) --out $(VERILOG_OUT)/$$kit/$$corner)
+
+# The small design at every built corner: the Yosys map, the SDFs at each primary-input transition,
+# the OpenSTA reads and the Icarus run, with the cell models compared with the committed ones
+views: setup
+	$(call for_each_corner,OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PY) -m ivory_span views --spec $(SPEC) \
+	  --kit $$kit --corner $$corner --library $(library) --out build/views/$$kit/$$corner \
+	  && diff -r verilog/$$kit/$$corner build/views/$$kit/$$corner/verilog)
+
 unit: setup
 	$(VENV)/bin/pytest -q tests
 
@@ -125,6 +139,7 @@ check:
 	tools/step sample $(MAKE) sample
 	tools/step rebuilt $(MAKE) rebuilt
 	tools/step merge $(MAKE) merge
+	tools/step views $(MAKE) views
 	tools/step signoff $(MAKE) signoff
 	$(MAKE) pending
 	$(PY) -m ivory_span gates --pending signoff/pending --fragments lib --fragments build/lib

@@ -16,21 +16,32 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
    * - R1
      - Libraries without a two-input gate make ABC abort, and ABC removes buf_8.
      - serious
-     - nand2_1 is in both cell lists and in every written library.
-     - The Yosys mapping of the small design is not built yet (pending row ``ivory-span:build:design``).
+     - nand2_1 is in both cell lists and in every written library. The small design instantiates its
+       path cells by name and leaves one two-input NAND as glue for ABC.
+     - ``tests/design/test_views.py::test_path_cells_survive_the_map_onto_every_library`` maps the design
+       onto the merged committed library of every corner of both kits and finds buf_8, nand3 and xor2 or
+       xnor2 in each, and ``make views`` does the same on every library that CI builds.
+       ``tests/design/test_yosys.py`` reproduces the ABC abort on a library whose nand2_1 has no function.
    * - R2
      - An SDF in ps on a 1ns Verilog model delays 1000 times too long in Icarus.
      - serious
-     - SDF values are to be written in ns with ``(TIMESCALE 1ns)``.
-     - Not built yet (pending rows ``sdf`` and ``icarus``).
+     - SDF values are written in ns with ``(TIMESCALE 1ns)``, and the Icarus run refuses an SDF with
+       any other TIMESCALE.
+     - ``tests/verilog/test_icarus.py::test_buffer_delay_is_the_sdf_value_in_ns`` annotates one
+       sky130_fd_sc_hd__buf_8 and finds 53 and 79 ps for 0.053 and 0.079 ns, and
+       ``test_timescale_other_than_1ns_fails``. In ``make views`` every path of the small design arrives
+       in Icarus within 0.5 ps a value of the sum of its SDF values.
    * - R3
      - COND IOPATHs before a default IOPATH are overwritten in OpenSTA.
      - serious
-     - The default IOPATH is to be written first.
-     - Not built yet (pending row ``sdf``). The Liberty side exists: every arc with several side states
-       has a conditional arc a state with ``when`` and ``sdf_cond``, and the default arc holds the
-       greatest value of each table over the states (``tests/characterise/test_default_arcs.py``,
-       signoff's arcs check).
+     - The default IOPATH is written first. Icarus gets the SDF without COND, and vvp runs with
+       ``-sdf-warn``, on which any warning fails.
+     - ``tests/design/test_views.py::test_cond_value_of_the_xor_differs_from_its_default`` reads
+       ``report_edges`` of the xor2_1 and xnor2_1 of the small design, where each conditional arc
+       differs from the default. ``tests/sta/test_reads.py::test_default_after_condition_overwrites_it``
+       shows the fault with the order reversed. ``tests/verilog/test_icarus.py::test_unconditional_iopath_sets_the_conditional_path``
+       checks the default delay on a conditional path in Icarus, and ``test_cond_entry_fails`` the
+       warning on a COND line.
    * - R4
      - Truncated numerators leave a remainder under exact long division.
      - serious
@@ -133,12 +144,19 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - serious
      - Compile with ``-gspecify -ginterconnect``, write full triples, and fail on any ``SDF ERROR``,
        ``SDF WARNING``, ``Error`` or ``Warning`` line.
-     - Not built yet (pending row ``icarus``).
+     - ``tests/design/test_views.py::test_one_interconnect_moves_the_arrival_by_exactly_its_change``
+       adds 0.300 ns to one INTERCONNECT of the small design and finds its output 300 ps later, and
+       ``tests/verilog/test_icarus.py::test_interconnect_change_moves_only_its_sink`` does the same on
+       a hand-written design. ``test_check_sdf_passes_full_triples_and_single_values`` and its
+       neighbours refuse a triple without its typical value.
    * - R15
      - OpenSTA ignores ``set_input_transition`` once an SDF is read.
      - serious
-     - One SDF a kit, corner and primary-input slew.
-     - Not built yet (pending rows ``sdf`` and ``paths``).
+     - One SDF a kit, corner and primary-input slew, named in its header and its file name.
+     - ``tests/design/test_views.py::test_first_iopath_differs_between_input_transitions`` finds the
+       buffer's IOPATH of the 30 ps and 250 ps SDFs different in both kits
+       (``tests/dcalc/test_design.py::test_two_input_transitions_give_two_first_iopaths`` likewise). The
+       timed paths at both slews, each from its own SDF, are not built yet (pending row ``paths``).
    * - R16
      - A window that cuts off an edge makes ngspice print "meas tran ... failed!", and a retried point
        prints its measurements twice, so a reader that treats a failed measurement as an error rejects
@@ -163,9 +181,11 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
      - With the greatest transition on the default arc, OpenSTA still carries the default edge's slew
        under ``set_case_analysis``, so a tied xor2_1 path sees 47.2 ps where its state gives 28.6 ps.
      - serious
-     - Timed paths are to disable the default arc and the other states' arcs as edge objects, and the
-       design's SDF is to be written from the conditional arc that the design's constants select.
-     - Not built yet (pending row ``paths``).
+     - Timed paths are to disable the default arc and the other states' arcs as edge objects. The
+       design's SDF takes the driver transition behind its INTERCONNECT delays, and the transitions it
+       carries on, from the conditional arc whose ``when`` holds under the design's constants.
+     - ``tests/dcalc/test_design.py::test_constants_choose_the_conditional_arc`` (the xor2_1 with B
+       tied to 0, to 1, and free). The timed paths are not built yet (pending row ``paths``).
    * - R19
      - The data input of mux2i_1 had two sensitising states and only a default arc, so nothing could
        select the state.

@@ -148,3 +148,31 @@ def test_a_failing_corner_fails_merge(tmp_path, failing):
     # Stop at the first failure, so the second corner is never merged after the first fails
     merged = [line for line in result.stdout.splitlines() if line.startswith("merged ")]
     assert [line.split("--corner ")[1].split()[0] for line in merged] == ([] if failing == "first" else ["first"])
+
+
+def make_views(tmp_path: Path, committed: str | None) -> subprocess.CompletedProcess:
+    """A stand-in python lists one corner and writes one cell model as views would, beside a
+    committed model of the given text (or none)."""
+    python = tmp_path / "python"
+    python.write_text('#!/bin/sh\ncase "$*" in\n'
+                      '  *" built "*) printf "sky130hd first\\n";;\n'
+                      '  *" views "*) mkdir -p build/views/sky130hd/first/verilog && '
+                      'echo "module cell;" > build/views/sky130hd/first/verilog/cell.v;;\n'
+                      '  *) exit 3;;\nesac\n')
+    python.chmod(0o755)
+    if committed is not None:
+        (tmp_path / "verilog" / "sky130hd" / "first").mkdir(parents=True)
+        (tmp_path / "verilog" / "sky130hd" / "first" / "cell.v").write_text(committed)
+    command = ["make", "-f", str(ROOT / "Makefile"), "-o", "setup", "views", f"PY={python}"]
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def test_views_with_the_committed_models_pass(tmp_path):
+    assert make_views(tmp_path, "module cell;\n").returncode == 0
+
+
+@pytest.mark.parametrize("committed", ["module other;\n", None], ids=["differing", "missing"])
+def test_views_with_other_or_no_committed_models_fail(tmp_path, committed):
+    assert make_views(tmp_path, committed).returncode != 0

@@ -14,7 +14,12 @@ from .characterise.run import characterise
 from .characterise.speed import SpeedError, compare_modes, first_round
 from .datasheet import DatasheetError, read_corner, write_page
 from .dcalc import cases as net_cases, nets, summary
+from .dcalc.design import DelayCalcError
+from .dcalc.driver import DriverError
 from .dcalc.response import ResponseError
+from .design import case as design_case, views as design_views
+from .design.yosys import DesignError
+from .liberty.function import FunctionError
 from .liberty import writer
 from .liberty.header import HeaderError
 from .liberty.merge import MergeError, merge as merge_fragments
@@ -25,10 +30,15 @@ from .parasitics.spef import SpefError
 from .reduce.hurwitz import HurwitzError
 from .reduce.partition import PartitionError
 from .reduce.suppress import SuppressionError
+from .sdf.writer import SdfError
 from .spice import cache
 from .spec import SpecError, read_cell_list, read_spec
 from .spice.models import LoadError
 from .spice.ngspice import NgspiceError
+from .sta.reads import StaError
+from .verilog.bench import BenchError
+from .verilog.icarus import IcarusError
+from .verilog.models import ModelError, write_models
 
 
 class UsageError(ValueError):
@@ -38,9 +48,10 @@ class UsageError(ValueError):
 # Bad input ends with status 2, a failed run with status 1
 INPUT_ERRORS = (UsageError, SpecError, kits.KitError, HeaderError, pending.PendingError, MergeError,
                 LibertyError, GridError, LoadError, report.ReportError, DatasheetError, net_cases.CaseError,
-                SpefError, PartitionFileError, NodalError, PartitionError, nets.NetError)
+                SpefError, PartitionFileError, NodalError, PartitionError, nets.NetError, DesignError, DelayCalcError,
+                FunctionError, ModelError)
 RUN_ERRORS = (NgspiceError, LogicError, SpeedError, HeldOutError, LimitError, SuppressionError, HurwitzError,
-              ResponseError)
+              ResponseError, DriverError, SdfError, StaError, BenchError, IcarusError)
 
 
 def kit_and_corner(spec_path: str, kit_name: str, corner_name: str):
@@ -265,6 +276,26 @@ def net_check(args) -> int:
     return 0
 
 
+def verilog_models(args) -> int:
+    written = write_models(args.library, args.kit, args.corner, args.out, "ivory-span verilog")
+    print(f"wrote {len(written)} cell models into {args.out}", flush=True)
+    return 0
+
+
+def views(args) -> int:
+    kit, corner = kit_and_corner(args.spec, args.kit, args.corner)
+    design = design_case.read_case(args.design, kit.name)
+    built = design_views.build(kit.name, corner.name, corner.process, Path(args.library), design, Path(args.out),
+                               args.order)
+    missed = [check for slew in built.slews for check in slew.paths if not check.met]
+    for check in missed:
+        print(f"ivory-span views: {kit.name} {corner.name}: path {check.path.start} {check.edge} to {check.path.end}: "
+              f"Icarus {check.simulated_ps} ps against {check.expected_ps:.1f} ps from the SDF, beyond "
+              f"{design_views.ROUNDING_PS} ps a value", file=sys.stderr, flush=True)
+    print(f"{kit.name} {corner.name}: views in {built.seconds:.1f} s", flush=True)
+    return 1 if missed else 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ivory-span")
     common = argparse.ArgumentParser(add_help=False)
@@ -373,6 +404,26 @@ def main(argv=None) -> int:
     command.add_argument("--slew-ps", type=float, required=True)
     command.add_argument("--order", type=int, required=True)
     command.set_defaults(run=net_check)
+
+    command = commands.add_parser("verilog", parents=[common],
+                                  help="write a Verilog model with a specify block for every cell of a library")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--library", required=True, help="the merged Liberty of the kit and corner")
+    command.add_argument("--out", required=True, help="the folder of CELL.v")
+    command.set_defaults(run=verilog_models)
+
+    command = commands.add_parser("views", parents=[common],
+                                  help="map the small design onto a library, write its SDFs and cell models, "
+                                       "and read them in OpenSTA and Icarus")
+    command.add_argument("--spec", default="spec/ivory.toml")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--library", required=True, help="the merged Liberty of the kit and corner")
+    command.add_argument("--design", default="tests/cases/design/design.toml")
+    command.add_argument("--order", type=int, default=4, help="order of the reduced nets (default 4)")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=views)
 
     args = parser.parse_args(argv)
     try:

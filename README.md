@@ -14,7 +14,7 @@ package first.
 | command | what it does |
 |---|---|
 | `make lib` | characterises every cell of `cells/KIT.txt` at the built corners of `spec/ivory.toml`, writes the fragments under `lib/KIT/CORNER/cells/` and merges each kit and corner into `build/lib/KIT/CORNER/ivory_KIT_CORNER.lib` |
-| `make check` | runs the unit tests and the net playback (`make nets` into `build/nets.md`), characterises the CI sample afresh into `build/lib`, merges the libraries, runs `signoff run` for both kits (the three planted faults included) and prints `signoff/pending` |
+| `make check` | runs the unit tests and the net playback (`make nets` into `build/nets.md`), characterises the CI sample afresh into `build/lib`, merges the libraries, writes and checks the timing views of the small design at every built corner (`make views`), runs `signoff run` for both kits (the three planted faults included) and prints `signoff/pending` |
 
 After `make lib`, you can run `make reports`, which merges the committed fragments, runs signoff on them and writes
 `reports/KIT/CORNER.md` with the kit median error, the grid of every arc and its worst held-out error.
@@ -329,6 +329,112 @@ The cases are written by `tests/cases/nets/write_cases.py` from one segment list
 partition, ngspice netlist and a small Verilog netlist. OpenSTA reads every SPEF after its Verilog
 netlist with no warning (`tests/parasitics/test_sta_read.py`).
 
+## SDF and specify blocks
+
+The written libraries and the reduced nets become the timing views that a flow reads: one SDF a kit,
+corner and primary-input transition, and a Verilog model with a `specify` block for every cell and
+corner. Both are written from the Liberty model, never from the characterisation results.
+
+### The small design
+
+`tests/cases/design/` holds a small design a kit, written by `write_design.py` there with its SPEF,
+partition file, ngspice netlist of the full RC nets and `design.toml`. It instantiates the path cells by
+name (buf_8, nand3, xor2 or xnor2, mux2i or mux2, a21oi), because ABC would remove the buffer and choose
+its own gates, and leaves one NAND of two inputs as glue for ABC. Yosys (`synth`, then `abc -liberty`,
+`opt_clean -purge` and `autoname`) maps the design onto each written library, and every mapped netlist
+must still hold buf_8, nand3 and the kit's xor or xnor.
+
+| net | shape |
+|---|---|
+| the buffer's output | a trunk of 6 segments and branches of 4, 9 and 13 to the NAND3, the XOR and the MUX |
+| the NAND3's output | a trunk of 4, a branch of 5 to the AOI and one of 8 to its output port |
+| the XOR's and the MUX's outputs | a coupled bus of 10 and 12 segments, its couplings stepping along the shared length |
+| the AOI's output, the glue's output and every primary input | runs of 2 to 5 segments |
+
+The SPEF holds every net of the design, with no pin capacitance, because the timer adds each sink pin's
+capacitance from the Liberty model. `design.toml` names the files, the primary-input transitions
+(30 and 250 ps), the constant side inputs that sensitise the paths from `in`, the ports of the
+ngspice netlist and the three paths that the Icarus check follows.
+
+### Delay calculation
+
+The cells are taken in topological order from the primary inputs. Each net of the SPEF is reduced a
+driver and an edge, with its sink pins loaded by their `rise_capacitance` or `fall_capacitance`, to an
+order-4 transfer function to each sink and an order-4 model of its driving-point admittance with the
+sinks open. Couplings to other nets are grounded.
+
+For every timing group of an instance, at the transition that has reached its related pin:
+
+1. The effective capacitance starts at the net's whole capacitance. The driver's transition is the
+   group's `rise_transition` or `fall_transition` at the input transition and that capacitance, and the
+   driver pin follows a saturated ramp with that transition (20% to 80%). The charge that the net takes
+   up to the ramp's 50% point, over half the swing, is the next capacitance. This is repeated until two
+   steps agree to 1e-6 of the net's capacitance, and at most 50 times, after which the run fails.
+2. The cell delay is `cell_rise` or `cell_fall` at the input transition and the effective capacitance,
+   interpolated bilinearly as OpenSTA does. A non-unate arc takes the greater of its two input edges.
+3. Each sink's wire delay is its 50% time less the ramp's, and its transition is its own 20% to 80%
+   time. A pin that several arcs reach keeps the greatest transition of each edge.
+
+The wire delays and sink transitions come from the arcs that switch the output: for each input that
+the constants do not hold, the conditional group whose `when` holds under them, or else the default
+group. A primary input drives its net with an ideal ramp at the SDF's transition. A net with no SPEF
+entry is an ideal wire loaded by its sink pins. The library's thresholds must be 50% for delay and 20%
+and 80% for transitions, with a derate of 1, as both kits' are, and a library with others is refused.
+
+### SDF
+
+`python -m ivory_span views` writes `ivory_design_30ps.sdf` and `ivory_design_250ps.sdf` a kit and corner
+under `build/views/KIT/CORNER/`, because OpenSTA ignores `set_input_transition` once an SDF is read, so a
+cell driven by a primary input needs an SDF of its own transition. A `//` line at the top names the kit,
+corner, library and primary-input transition. Values are in ns with `(TIMESCALE 1ns)`, because Icarus
+reads every value in the module's own unit, and every triple is written in full
+(`(0.1325:0.1325:0.1325)`), because Icarus annotates nothing from a triple with an empty typical field.
+
+| entry | value |
+|---|---|
+| `INTERCONNECT` | every driver pin (or input port) to every sink pin (or output port), the greatest wire delay of each edge |
+| `IOPATH` | every timing group of every instance, rise and fall of the output |
+| `COND` | each conditional group, its Liberty `sdf_cond` as the condition, after the default `IOPATH` of the same pins |
+
+The default `IOPATH` comes first, because OpenSTA lets an `IOPATH` without `COND` annotate every arc of
+its pins and a later one would overwrite the conditional values. `ivory_design_30ps.icarus.sdf` is the
+same file without `COND`, because Icarus drops `COND` with a warning. In Icarus the default `IOPATH`
+then sets every path of its pins, the conditional ones too, so a conditional path carries the default
+delay, which is the slowest side state's.
+
+### Verilog models
+
+`make verilog` writes `verilog/KIT/CORNER/CELL.v` for every cell and corner from the merged libraries
+in `build/lib` (run `make merge FRESH=lib` first on a desk). Each model has `assign` statements from the
+Liberty `function` and a `specify` block with one path a timing group, in Liberty order: the default
+group as `(A => X)`, `(A +=> X)` or `(A -=> X)` by its sense, and each conditional group as
+`if (SDF_COND) (A +=> X)`. Each delay is one stated entry of that corner's own table, `cell_rise` and
+`cell_fall` at the second point of `index_1` and the second point of `index_2`, so a simulation without
+SDF never gets the delays of another corner. The first lines name the generator, the kit and corner,
+and the entry. Without SDF, Icarus takes the smallest delay of the paths whose condition holds, which is
+the tied state's own entry.
+
+### Checks
+
+`make views` runs for every built corner, and CI runs it after the merge.
+
+| check | fails on |
+|---|---|
+| Yosys map | a nonzero exit, an `ERROR` or `Warning:` line, an ABC warning other than "The network is combinational", or a mapped netlist without buf_8, nand3 and the xor or xnor |
+| OpenSTA reads (`read_liberty`, `read_verilog`, `link_design`, `read_spef`, `read_sdf`) | a nonzero exit, any line beginning with `Error` or `Warning`, a driver that `report_parasitic_annotation` lists, an arc or net that `report_annotated_delay` lists as not annotated, or a report it cannot parse |
+| Icarus (`iverilog -g2012 -gspecify -ginterconnect`, `vvp bench.vvp -sdf-warn`) | a nonzero exit, any line beginning with `SDF ERROR`, `SDF WARNING`, `Error` or `Warning`, an SDF without `(TIMESCALE 1ns)` or with a triple lacking its typical value, any other line than a change of an output and `$finish` |
+| path arrivals | an output change in Icarus that differs from the sum of its path's default `IOPATH` and `INTERCONNECT` values by more than 0.5 ps a value, since Icarus keeps each delay on the models' 1 ps grid |
+| models | a file under `build/views/KIT/CORNER/verilog/` that differs from the committed `verilog/KIT/CORNER/` |
+
+Note that vvp takes `-sdf-warn` after the compiled file, and that without `-ginterconnect` it drops every
+`INTERCONNECT`, prints "SDF ERROR" and still exits 0.
+
+The tests compare each kind of figure once with a second calculation. On sky130hd tt_025C_1v80 at 30 ps,
+the buffer's `IOPATH` rise is the bilinear interpolation of its table worked by hand, 0.132538 ns at
+0.0300 ns and 0.082615 pF, and the `INTERCONNECT` from the buffer to the MUX is 21.968 ps, as ngspice
+gives on the full RC net and on the order-4 playback with the same ramp and pin loads
+(`tests/dcalc/test_design.py`, run at the commit that brought these views in).
+
 ## How the decks run
 
 A deck holds the points of one side state of one arc in one refinement round, and every round's
@@ -454,7 +560,8 @@ fragments and summaries of all four cells byte-identical to the batched mode of 
 `signoff/pending`. The configurations are `signoff/sky130hd.toml` and `signoff/ihp-sg13g2.toml`, and
 each includes its locked limits file.
 
-Other tools used from the machine: ngspice 45 (with OSDI, for the sg13g2 PSP models) and make.
+Other tools used from the machine: ngspice 45 (with OSDI, for the sg13g2 PSP models), Yosys 0.69,
+OpenSTA 3.1.0, Icarus Verilog 13 and make.
 
 Python packages, all installed from PyPI by `make setup`: numpy, scipy, sympy, networkx, joblib,
 spicelib, liberty-parser, matplotlib and pytest. None had to be replaced.
@@ -470,8 +577,9 @@ spicelib, liberty-parser, matplotlib and pytest. None had to be replaced.
 | `doc/datasheet/` | two sample datasheet pages, written by `python -m ivory_span datasheet` |
 | `reports/reduce.md` | the float64 reduction of 32x32 and 64x64 meshes timed, written by `make reduce-report` |
 | `reports/nets.md` | each net class's order and its worst training and held-out errors against ngspice, written by `make nets` |
+| `verilog/KIT/CORNER/` | Verilog cell models with specify blocks, one a cell, written by `make verilog` |
 | `doc/design_review.rst` | the project's table of design-review findings and the measured CI step times |
-| `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes (`tests/cases/nets/` holds the test nets and their generators, `tests/cases/reduced_limits/` a reduced-supply library of the nominal limits and its generator) and `tests/faults/` for the planted faults |
+| `tests/` | unit tests in folders that mirror the package, with `tests/cases/` for inputs the project writes (`tests/cases/nets/` holds the test nets and their generators, `tests/cases/design/` the small design and its generator, `tests/cases/reduced_limits/` a reduced-supply library of the nominal limits and its generator) and `tests/faults/` for the planted faults |
 
 ## Modules
 
@@ -480,18 +588,22 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 
 | module | what you find there |
 |---|---|
-| `cli.py` | the command line (`char`, `speed`, `batching`, `merge`, `built`, `gates`, `left-out`, `report`, `datasheet`, `nets`, `net-check`), which parses arguments and maps errors to exit statuses |
+| `cli.py` | the command line (`char`, `speed`, `batching`, `merge`, `built`, `gates`, `left-out`, `report`, `datasheet`, `nets`, `net-check`, `verilog`, `views`), which parses arguments and maps errors to exit statuses |
 | `spec.py` | the spec file reader, which names the file, line and key of every error |
 | `pending.py` | the pending list reader, the accuracy gates and the checks of held-out and power records against the list |
 | `report.py` | the corner reports |
 | `kits/` | the one kit table (paths under the PDK root, pg pins, processes, Liberty folder) and the readers of the kit's SPICE netlist, Verilog and LEF |
 | `spice/` | running ngspice and reading its output, the reader of model files and `.spiceinit`, the cache and run folders, and the deck templates in `spice/decks/` |
-| `liberty/` | the Liberty model (library, cell, pin, timing and internal_power groups, table), the kit header reader, the writer, the fragment reader and merge |
+| `liberty/` | the Liberty model (library, cell, pin, timing and internal_power groups, table), the kit header reader, the writer, the fragment reader and merge, and the parser of `function` and `when` expressions |
 | `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, supply energy and its settle test, input pin power, grid refinement a round at a time, the reduced-supply limits and their closure check, held-out points, the pool of decks, the speed measurements, and the phases that fill the Liberty model |
 | `datasheet/` | the datasheet inputs and their checks, the error figures and the page |
 | `reduce/` | the nodal matrices of an RC network, the series arithmetic, fraction-free elimination, the partition tree, suppression with de-cancellation, transfer functions and moments, and the Hurwitz approximation |
 | `parasitics/` | the SPEF reader, the partition file reader and the nodal network of a net or coupled group |
-| `dcalc/` | the sink response in closed form, the order choice and its bounds, the full-net and playback decks, the test net cases and their report |
+| `dcalc/` | the sink response in closed form, the order choice and its bounds, the full-net and playback decks, the test net cases and their report, the effective capacitance and driver ramp, and the delays of a mapped design |
+| `design/` | the design file, the Yosys map and its script, the mapped-netlist reader, and the views of the small design at one corner |
+| `sdf/` | the SDF model and writer |
+| `verilog/` | the cell models with specify blocks, the testbench and the Icarus run |
+| `sta/` | the OpenSTA read check and its Tcl |
 
 Characterisation fills a Liberty model for each cell and the writer prints it, so the merge and every
 later writer read the model and never the characterisation results.
