@@ -433,7 +433,7 @@ The tests compare each kind of figure once with a second calculation. On sky130h
 the buffer's `IOPATH` rise is the bilinear interpolation of its table worked by hand, 0.132538 ns at
 0.0300 ns and 0.082615 pF, and the `INTERCONNECT` from the buffer to the MUX is 21.968 ps, as ngspice
 gives on the full RC net and on the order-4 playback with the same ramp and pin loads
-(`tests/dcalc/test_design.py`, run at the commit that brought these views in).
+(`pytest -s tests/dcalc/test_design.py` at commit 368834f).
 
 ## How the decks run
 
