@@ -194,41 +194,53 @@ def test_input_edges_follow_the_sense():
         dcalc_design.input_edges("unate", "rise")
 
 
+# (net, driver pin, sink pin, the arc behind the INTERCONNECT, edge): a branch of the buffer's tree,
+# and the XOR's bit of the coupled bus with the other bit's driver held at 0 V in ngspice
+WIRES = [("fan", "u_buf:X", "u_mux:A0", ("u_buf", "A", "X", ""), "rise"),
+         ("y_xor", "u_xor:X", "y_xor", ("u_xor", "A", "X", "!B"), "rise")]
+
+
 @pytest.mark.ngspice
-def test_interconnect_delay_against_ngspice_on_the_full_net_and_the_playback(tmp_path):
+@pytest.mark.parametrize("net, driver, sink, arc, edge", WIRES, ids=[wire[0] for wire in WIRES])
+def test_interconnect_delay_against_ngspice_on_the_full_net_and_the_playback(tmp_path, net, driver, sink, arc, edge):
     from ivory_span.dcalc import playback
     from ivory_span.dcalc.order import CHOICE
 
     calc = calculator(30)
     annotation = annotate(calc)
     case = design(KIT, CORNER).case
-    wire = next(entry for entry in annotation.interconnects if (entry.driver, entry.sink) == ("u_buf/X", "u_mux/A0"))
-    drive = calc.stages[("u_buf", "A", "X", "", "rise", "rise")].drive
-    model = calc.wire("fan", "rise")
+    wire = next(entry for entry in annotation.interconnects
+                if (entry.driver, entry.sink) == (driver.replace(":", "/"), sink.replace(":", "/")))
+    stages = [stage for key, stage in calc.stages.items() if key[:4] == arc and key[4] == edge]
+    drive = max((stage.drive for stage in stages), key=lambda found: found.transition)
+    model = calc.wire(net, edge)
 
-    # the full RC net from the case generator, its sink pins loaded as the calculator loads them
+    # the full RC nets from the case generator, every sink pin loaded as the calculator loads them
     nodes = {pin: f"n{i}" for i, pin in enumerate(case.netlist_ports)}
     lines = [f'.include "{case.netlist.resolve()}"', f"xnet {' '.join(nodes.values())} {case.top}"]
-    for i, end in enumerate(calc.netlist.nets["fan"].sinks):
-        pin = f"{end[0]}:{end[1]}"
-        lines.append(f"cpin{i} {nodes[pin]} 0 {calc.sink_load(end, 'rise'):.12g}")
-    drivers = [f"{net.driver[0]}:{net.driver[1]}" if net.driver[0] else net.driver[1]
-               for net in calc.netlist.nets.values()]
-    quiet = tuple(nodes[pin] for pin in drivers if pin != "u_buf:X")
-    switching = playback.Drive(nodes["u_buf:X"], quiet, (nodes["u_mux:A0"],))
+    ends = [end for found in calc.netlist.nets.values() for end in found.sinks]
+    for i, end in enumerate(ends):
+        pin = f"{end[0]}:{end[1]}" if end[0] else end[1]
+        lines.append(f"cpin{i} {nodes[pin]} 0 {calc.sink_load(end, edge):.12g}")
+    drivers = [f"{found.driver[0]}:{found.driver[1]}" if found.driver[0] else found.driver[1]
+               for found in calc.netlist.nets.values()]
+    quiet = tuple(nodes[pin] for pin in drivers if pin != driver)
+    switching = playback.Drive(nodes[driver], quiet, (nodes[sink],))
     points = [playback.Point(drive.transition, drive.transition / 0.6 + 2e-9)]
-    full_deck = playback.deck("full net", case.top, "u_buf:X", "\n".join(lines), switching, points)
-    full, _ = playback.run(full_deck, "design fan full net", 1, switching, points, tmp_path / "cache", tmp_path / "runs")
+    full_deck = playback.deck("full net", case.top, driver, "\n".join(lines), switching, points)
+    full, _ = playback.run(full_deck, f"design {net} full net", 1, switching, points, tmp_path / "cache",
+                           tmp_path / "runs")
 
     # the order-4 model of the same sink played back
-    modal = playback.Drive(nodes["u_buf:X"], (), (nodes["u_mux:A0"],))
-    circuit = playback.modal_circuit(modal.source, {nodes["u_mux:A0"]: model.sinks["u_mux:A0"]})
-    modal_deck = playback.deck("order 4 playback", case.top, "u_buf:X", circuit, modal, points)
-    played, _ = playback.run(modal_deck, "design fan playback", 1, modal, points, tmp_path / "cache", tmp_path / "runs")
+    modal = playback.Drive(nodes[driver], (), (nodes[sink],))
+    circuit = playback.modal_circuit(modal.source, {nodes[sink]: model.sinks[sink]})
+    modal_deck = playback.deck("order 4 playback", case.top, driver, circuit, modal, points)
+    played, _ = playback.run(modal_deck, f"design {net} playback", 1, modal, points, tmp_path / "cache",
+                             tmp_path / "runs")
 
-    sdf = wire.delay.rise * 1e-9
+    sdf = getattr(wire.delay, edge) * 1e-9
     for label, reference in (("full net", full[0][0].delay), ("playback", played[0][0].delay)):
-        print(f"u_buf/X to u_mux/A0 rise at a {drive.transition * 1e12:.2f} ps ramp: SDF {sdf * 1e12:.3f} ps, "
+        print(f"{driver} to {sink} {edge} at a {drive.transition * 1e12:.2f} ps ramp: SDF {sdf * 1e12:.3f} ps, "
               f"ngspice {label} {reference * 1e12:.3f} ps")
         assert abs(sdf - reference) <= CHOICE.allowed(reference)
-    assert sdf > 10e-12
+    assert sdf > 2e-12

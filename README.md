@@ -431,9 +431,10 @@ Note that vvp takes `-sdf-warn` after the compiled file, and that without `-gint
 
 The tests compare each kind of figure once with a second calculation. On sky130hd tt_025C_1v80 at 30 ps,
 the buffer's `IOPATH` rise is the bilinear interpolation of its table worked by hand, 0.132538 ns at
-0.0300 ns and 0.082615 pF, and the `INTERCONNECT` from the buffer to the MUX is 21.968 ps, as ngspice
-gives on the full RC net and on the order-4 playback with the same ramp and pin loads
-(`pytest -s tests/dcalc/test_design.py` at commit 368834f).
+0.0300 ns and 0.082615 pF, and the `INTERCONNECT` from the buffer to the MUX is 21.968 ps and from the
+XOR to its output port, on the coupled bus, 2.996 ps, as ngspice gives on the full RC nets and on the
+order-4 playback with the same ramp and pin loads (`pytest -s tests/dcalc/test_design.py`, the hand
+check and the buffer's net at commit 368834f, the bus at the commit after 59cdffc).
 
 ## How the decks run
 
