@@ -367,15 +367,15 @@ project's decks, at points on and between the grid lines.
 CI step times
 -------------
 
-Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 08ba73b
-(every corner of both kits, the net playback and the three planted faults, 1579 tests and four listed
-misses). The whole run took 2429 s of the 60 minutes. The unit tests took 491 s, against 246 s at
-commit 94a86b8, because the readers of ``tests/parasitics/``, the net tests of ``tests/dcalc/`` and
-the case tests of ``tests/cases/nets/`` came in. The CI sample took 1566 s, against 616 s at 94a86b8,
-because the reduced-supply corners now run their slowdown decks and the ``max_capacitance`` search and
-start from longer axes. The clean-clone run at d8de03a, with the same sample, took 1243 s for it.
-During this run another job used six other cores of the machine for about two minutes of the sample
-step, and the rest of the difference was not traced. The budgets below are restated from this run.
+Measured with ``HOME`` empty and ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 59cdffc
+(every corner of both kits, the net playback, the views of the small design at every corner and the
+three planted faults, 1892 tests and four listed misses). The whole run took 2850 s of the 60 minutes.
+The unit tests took 715 s, against 491 s at commit 08ba73b and 573 s at 7d2c21d, because the tests of
+the design map, the delay calculation, the SDF writer, the cell models (which compile every model in
+Icarus and check every ``sdf_cond`` there) and the OpenSTA and Icarus checks came in. The CI sample
+took 1665 s, against 1566 s at 08ba73b and 1525 s at 7d2c21d with the same cells and corners, and the
+difference was not traced. The views step maps the design, writes two SDFs and reads them in OpenSTA
+and Icarus at nine corners in 60 s. The budgets below are restated from this run.
 
 .. list-table::
    :header-rows: 1
@@ -385,23 +385,29 @@ step, and the rest of the difference was not traced. The budgets below are resta
      - measured (s)
    * - install
      - 5
-     - 51
+     - 52
    * - unit tests
-     - 12
-     - 491
+     - 15
+     - 715
    * - net playback (``make nets``: 16 full-net decks, 20 playback decks, four trees reduced again on
        Fraction coefficients)
      - 6
-     - 127
+     - 174
    * - CI sample at every corner
      - 35
-     - 1566
+     - 1665
    * - rebuilt fragments against the committed ones, byte for byte
      - 
      - 0
    * - merge
      - 
-     - 47
-   * - signoff, both kits, with the three faults of sky130hd (36 s)
+     - 23
+   * - views of the small design at every corner (Yosys map, SDFs, OpenSTA reads, Icarus run)
+     - 2
+     - 60
+   * - signoff, both kits, with the three faults of sky130hd (43 s)
      - 10
-     - 147
+     - 161
+   * - total
+     - 60
+     - 2850

@@ -434,7 +434,7 @@ the buffer's `IOPATH` rise is the bilinear interpolation of its table worked by 
 0.0300 ns and 0.082615 pF, and the `INTERCONNECT` from the buffer to the MUX is 21.968 ps and from the
 XOR to its output port, on the coupled bus, 2.996 ps, as ngspice gives on the full RC nets and on the
 order-4 playback with the same ramp and pin loads (`pytest -s tests/dcalc/test_design.py`, the hand
-check and the buffer's net at commit 368834f, the bus at the commit after 59cdffc).
+check and the buffer's net at commit 368834f, the bus at commit 8119a3e).
 
 ## How the decks run
 
