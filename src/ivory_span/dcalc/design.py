@@ -114,6 +114,18 @@ def instance_order(netlist) -> list:
     return [by_name[name] for name in ordered]
 
 
+def instance_cells(netlist, library: Library) -> dict[str, Cell]:
+    """The library cell of every instance."""
+    cells = {}
+    for instance in netlist.instances:
+        try:
+            cells[instance.name] = library.cell(instance.cell)
+        except KeyError:
+            raise DelayCalcError(f"instance {instance.name}: library {library.name} has no cell "
+                                 f"{instance.cell}") from None
+    return cells
+
+
 def constant_levels(netlist, library: Library, constants: Mapping[str, int]) -> dict[str, int]:
     """Levels of the nets that the constant primary inputs decide, through the cells' functions."""
     inputs = {port.name for port in netlist.ports if port.direction == "input"}
@@ -124,11 +136,9 @@ def constant_levels(netlist, library: Library, constants: Mapping[str, int]) -> 
         if level not in (0, 1) or isinstance(level, bool):
             raise DelayCalcError(f"constant {port} = {level!r}: must be 0 or 1")
         levels[port_net(netlist, port)] = level
+    cells = instance_cells(netlist, library)
     for instance in instance_order(netlist):
-        try:
-            cell = library.cell(instance.cell)
-        except KeyError:
-            raise DelayCalcError(f"instance {instance.name}: library {library.name} has no cell {instance.cell}") from None
+        cell = cells[instance.name]
         known = {pin: levels[net] for pin, net in instance.pins.items() if net in levels}
         for pin in cell.pins:
             if pin.direction != "output" or pin.name not in instance.pins:
@@ -176,13 +186,7 @@ class Calculator:
         self.input_transition = input_transition
         self.order = order
         self.units = units(library)
-        self.cells = {}
-        for instance in netlist.instances:
-            try:
-                self.cells[instance.name] = library.cell(instance.cell)
-            except KeyError:
-                raise DelayCalcError(f"instance {instance.name}: library {library.name} has no cell "
-                                     f"{instance.cell}") from None
+        self.cells = instance_cells(netlist, library)
         self.check_parasitics()
         self.levels = constant_levels(netlist, library, constants)
         self.models: dict[tuple[str, str], WireModel] = {}
