@@ -1,7 +1,9 @@
 # The watchdog and the CPU time of a run, with a stand-in for the ngspice binary
 
 import stat
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -39,6 +41,20 @@ def test_cpu_is_the_runs_own(tmp_path, monkeypatch):
                        "    pass\ntime.sleep(0.5)", monkeypatch)
     found = run(tmp_path, 20.0)
     print(f"cpu {found.cpu:.3f} s")
+    assert 0.5 <= found.cpu < 0.9
+
+
+def test_cpu_leaves_out_another_child_reaped_meanwhile(tmp_path, monkeypatch):
+    # Another child burns a second of CPU and is reaped by a thread while the run sleeps
+    stand_in(tmp_path, "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.5:\n"
+                       "    pass\ntime.sleep(1.5)", monkeypatch)
+    other = subprocess.Popen([sys.executable, "-c", "import time\nstart = time.process_time()\n"
+                              "while time.process_time() - start < 1.0:\n    pass"])
+    reaper = threading.Thread(target=other.wait)
+    reaper.start()
+    found = run(tmp_path, 20.0)
+    reaper.join()
+    print(f"cpu {found.cpu:.3f} s with another child of {1.0} s reaped meanwhile")
     assert 0.5 <= found.cpu < 0.9
 
 

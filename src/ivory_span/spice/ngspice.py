@@ -2,9 +2,9 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -90,16 +90,34 @@ def run(deck: str, folder: Path, spiceinit: str, env: dict[str, str], label: str
     run_env = environment(env)
     run_env.update({"HOME": str(folder), "OMP_NUM_THREADS": "1"})
 
-    # The children's usage grows by this run only, because a worker runs one deck at a time
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = subprocess.run([str(binary()), "-b", "deck.sp"], cwd=folder, env=run_env, capture_output=True,
-                                encoding="utf-8", errors="replace", check=False, timeout=limit)
-    except subprocess.TimeoutExpired:
+    # Reap the process with wait4, which gives its own usage. The children's usage of the caller
+    # would also count any other child reaped meanwhile, such as a pool worker that retires.
+    stopped = threading.Event()
+    with open(folder / "ngspice.out", "w+", encoding="utf-8", errors="replace") as stdout, \
+            open(folder / "ngspice.err", "w+", encoding="utf-8", errors="replace") as stderr:
+        process = subprocess.Popen([str(binary()), "-b", "deck.sp"], cwd=folder, env=run_env, stdout=stdout,
+                                   stderr=stderr)
+
+        def stop() -> None:
+            stopped.set()
+            process.kill()
+
+        timer = threading.Timer(limit, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        result = subprocess.CompletedProcess(process.args, process.returncode, stdout.read(), stderr.read())
+    (folder / "ngspice.out").unlink()
+    (folder / "ngspice.err").unlink()
+    if stopped.is_set():
         raise NgspiceError(f"{label}: ngspice was still running after its watchdog of {limit:g} s "
-                           f"and was stopped") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+                           f"and was stopped")
+    cpu = usage.ru_utime + usage.ru_stime
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
     if result.returncode != 0:
