@@ -1,0 +1,141 @@
+# Grid cells of the last slew interval against the project's own deck
+
+from dataclasses import dataclass
+
+import pytest
+from joblib import Parallel
+
+from ivory_span import cli, kits
+from ivory_span.characterise import grid, heldout, timing
+from ivory_span.characterise.run import Usage
+from ivory_span.characterise.setting import setting_of
+from ivory_span.liberty.reader import read_library
+
+from ..libraries import merged
+from .test_default_arcs import SPEC, cell_arcs
+
+KIT = "sky130hd"
+
+pytestmark = pytest.mark.ngspice
+
+
+@dataclass(frozen=True)
+class Case:
+    corner: str
+    cell: str
+    related_pin: str
+    groups: tuple[str, ...]      # the when of each group judged, "" for the default group
+    table: str
+    slew: float                  # ns
+    load: float                  # pF
+
+    @property
+    def name(self) -> str:
+        groups = " and ".join(group or "default" for group in self.groups)
+        return f"{self.corner} {self.cell} {self.related_pin} {groups} {self.table} {self.slew:g} ns {self.load:g} pF"
+
+
+# Each point was the centre of a grid cell of the fragments that make lib wrote at b9dcde3, in the
+# last slew interval (3.38739 to 5 ns), where the library missed the bound by 1.05 to 1.54 times.
+CASES = [
+    Case("ss_100C_1v60", "sky130_fd_sc_hd__nand2_1", "A", ("",), "cell_fall", 4.193695, 0.00074189),
+    Case("ss_100C_1v60", "sky130_fd_sc_hd__inv_1", "A", ("",), "cell_fall", 4.193695, 0.00127214),
+    Case("ss_100C_1v60", "sky130_fd_sc_hd__inv_1", "A", ("",), "cell_fall", 4.193695, 0.00231685),
+    Case("ss_100C_1v60", "sky130_fd_sc_hd__a21oi_2", "B1", ("!A1&A2",), "cell_fall", 4.193695, 0.00241698),
+    Case("ss_100C_1v60", "sky130_fd_sc_hd__a21oi_2", "B1", ("!A1&!A2",), "cell_fall", 4.193695, 0.00241698),
+    Case("ss_100C_1v60", "sky130_fd_sc_hd__a21oi_2", "B1", ("A1&!A2", ""), "cell_fall", 4.193695, 0.00241698),
+    Case("ff_n40C_1v95", "sky130_fd_sc_hd__buf_8", "A", ("",), "cell_rise", 4.193695, 0.1865595),
+]
+
+# Cases that miss the bound stay listed here, with the error last measured
+BEFORE = "fragments of make lib at b9dcde3, whose refinement judged no cell centre"
+MISSES: dict[str, str] = {
+    CASES[0].name: f"library 28.476 ps against ngspice 31.388 ps, 1.46 of the bound ({BEFORE})",
+    CASES[1].name: f"library 9.234 ps against ngspice 12.015 ps, 1.39 of the bound ({BEFORE})",
+    CASES[2].name: f"library 98.094 ps against ngspice 105.151 ps, 1.34 of the bound ({BEFORE})",
+    CASES[3].name: f"library 18.450 ps against ngspice 20.871 ps, 1.21 of the bound ({BEFORE})",
+    CASES[4].name: f"library 23.062 ps against ngspice 25.544 ps, 1.24 of the bound ({BEFORE})",
+    CASES[5].name: f"library 28.072 ps against ngspice 30.442 ps in both groups, 1.19 of the bound ({BEFORE})",
+    CASES[6].name: f"library 7.144 ps against ngspice 9.487 ps, 1.17 of the bound ({BEFORE})",
+}
+
+
+def params():
+    return [pytest.param(case, id=case.name.replace(" ", "-"),
+                         marks=[pytest.mark.xfail(strict=True, reason=MISSES[case.name])]
+                         if case.name in MISSES else [])
+            for case in CASES]
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    """ngspice at every case's point, a deck a side state of each arc, in a fresh cache:
+    {(corner, cell, related_pin): {when: tables at (slew, load)}}."""
+    folder = tmp_path_factory.mktemp("cells")
+    wanted: dict[tuple[str, str, str], list[tuple[float, float]]] = {}
+    for case in CASES:
+        points = wanted.setdefault((case.corner, case.cell, case.related_pin), [])
+        if (case.slew, case.load) not in points:
+            points.append((case.slew, case.load))
+
+    # Build one deck a side state of every arc named
+    jobs, owners = [], []
+    for (corner_name, cell_name, related_pin), points in wanted.items():
+        kit, corner = cli.kit_and_corner(SPEC, KIT, corner_name)
+        setting = setting_of(kit, corner)
+        cell = read_library(merged(KIT, corner_name)).cell(cell_name)
+        facts = kits.cell_facts(setting.files, cell_name)
+        arc = next(arc for arc in cell_arcs(cell) if arc.related_pin == related_pin)
+        for state in arc.states:
+            jobs.append(timing.DeckJob(setting, facts, arc, state, [timing.TimingPoint(*point) for point in points]))
+            owners.append((corner_name, cell_name, related_pin, state.when, points))
+
+    # Run them in one pool pass
+    print(f"\nrunning {len(jobs)} decks of {len(CASES)} cases", flush=True)
+    usage = Usage()
+    with Parallel(n_jobs=2, backend="loky") as parallel:
+        decks = timing.measure_jobs(parallel, jobs, folder / "cache", folder / "runs", usage)
+    print(f"  ngspice {usage.cpu:.1f} CPU s, {usage.cached} decks from the cache", flush=True)
+    assert usage.cached == 0
+
+    found: dict = {}
+    for (corner_name, cell_name, related_pin, when, points), measured in zip(owners, decks):
+        for point, value in zip(points, measured):
+            found.setdefault((corner_name, cell_name, related_pin), {}).setdefault(point, {})[when] = value.tables
+    return found
+
+
+def group_value(per_state: dict[str, dict[str, float]], when: str, table: str) -> float:
+    """ngspice's value of one group's table: a state's own, or the greatest over the states
+    for the default group, as the library writes it."""
+    if when:
+        return per_state[when][table]
+    return max(tables[table] for tables in per_state.values())
+
+
+@pytest.mark.parametrize("case", params())
+def test_library_holds_the_bound_at_the_point(simulated, case):
+    library = read_library(merged(KIT, case.corner))
+    per_state = simulated[(case.corner, case.cell, case.related_pin)][(case.slew, case.load)]
+    kit, corner = cli.kit_and_corner(SPEC, KIT, case.corner)
+    units = setting_of(kit, corner).header
+    absolute = units.to_time_unit(heldout.HELDOUT_PICOSECONDS * 1e-12)
+
+    misses = []
+    for when in case.groups:
+        groups = [timing_group for pin in library.cell(case.cell).pins for timing_group in pin.timings
+                  if timing_group.related_pin == case.related_pin and timing_group.when == when]
+        if len(groups) != 1:
+            misses.append(f"{when or 'default'}: {len(groups)} groups in the merged library, not one")
+            continue
+        table = groups[0].tables[case.table]
+        interpolated = grid.bilinear(table.index_1, table.index_2, table.values, case.slew, case.load)
+        value = group_value(per_state, when, case.table)
+        error = interpolated - value
+        ratio = abs(error) / max(abs(value) * heldout.HELDOUT_PERCENT / 100, absolute)
+        print(f"\n{case.name}, {when or 'default'}: library {units.seconds(interpolated) * 1e12:.3f} ps, ngspice "
+              f"{units.seconds(value) * 1e12:.3f} ps, {ratio:.2f} of the bound")
+        if ratio > 1:
+            misses.append(f"{when or 'default'}: library {units.seconds(interpolated) * 1e12:.3f} ps against ngspice "
+                          f"{units.seconds(value) * 1e12:.3f} ps, {ratio:.2f} of the bound")
+    assert not misses, "; ".join(misses)
