@@ -221,7 +221,7 @@ part that is not built yet says so, and that part stands in ``signoff/pending``.
        default arc's maxima.
      - ``tests/characterise/test_arc.py`` refines an arc whose two states are each linear in slew and
        cross at the midpoint, where only the maxima miss, and the midpoint becomes a grid point. Every
-       written table, conditional and default, is also simulated at six held-out points of its settled
+       written table, conditional and default, is also simulated at the held-out points of its settled
        grid at every corner, and an arc past 5% or 2 ps there is left out of the library
        (``tests/characterise/test_heldout.py``, ``tests/characterise/test_cell.py``, and the held-out
        columns of the corner reports).

@@ -24,20 +24,24 @@ CLOSED = {"slew_end": 5.2, "written": True, "closure": {"greatest": {"value": 5.
                                                                      "slew": 5.2, "load": 0.21}}}
 
 
-def write_summary(root: Path, arcs: dict[str, tuple[float, bool] | None], power: dict[str, dict] | None = None,
+def write_summary(root: Path, arcs: dict[str, tuple | None], power: dict[str, dict] | None = None,
                   inputs: list[dict] = (), limits: dict | None = CLOSED) -> Path:
     """A cell summary of nand2 at the reduced supply, an arc a related pin, each with
-    its worst held-out ratio and whether it is written (None: no held-out record), its
-    power record (settled unless power names the pin), the input pins' records and its
-    limits record (none where limits is None), beside the corner's limits.json."""
+    its worst held-out ratio, whether it is written and, where a third value is given,
+    its worst ratio between grid points (None: no held-out record), its power record
+    (settled unless power names the pin), the input pins' records and its limits record
+    (none where limits is None), beside the corner's limits.json."""
     folder = root / "ihp-sg13g2" / "typ_0p90V_25C" / "cells"
     folder.mkdir(parents=True, exist_ok=True)
     (folder.parent / "limits.json").write_text("{}\n")
     records = []
     for pin, held in arcs.items():
-        record = {"output": "Y", "related_pin": pin, "power": (power or {}).get(pin, SETTLED)}
+        record = {"output": "Y", "related_pin": pin, "power": (power or {}).get(pin, SETTLED),
+                  "capped": [], "worst_midpoint": None}
         if held is not None:
             record["heldout"] = {"worst": {"ratio": held[0]}, "written": held[1]}
+            if len(held) > 2:
+                record["worst_midpoint"] = {"ratio": held[2]}
         records.append(record)
     summary = {"cell": "sg13g2_nand2_1", "arcs": records, "input_power": list(inputs)}
     if limits is not None:
@@ -86,6 +90,29 @@ def test_an_arc_left_out_within_the_bound_is_a_finding(tmp_path):
     assert len(findings) == 1 and "within the bound" in findings[0]
 
 
+def test_a_written_arc_just_past_the_bound_between_grid_points_fails(tmp_path):
+    write_summary(tmp_path / "lib", {"A": (0.2, True, 1.0), "B": (0.3, True, 1.001)})
+    count, findings = pending.heldout_findings(rows(tmp_path), [tmp_path / "lib"])
+    print(findings)
+    assert count == 2 and len(findings) == 1 and KEY in findings[0] and "between grid points 1 times" in findings[0]
+
+
+@pytest.mark.parametrize("ratios", [(0.3, 1.2), (1.2, 0.3)])
+def test_an_arc_left_out_past_either_bound_must_stand_on_the_list(tmp_path, ratios):
+    write_summary(tmp_path / "lib", {"B": (ratios[0], False, ratios[1])})
+    _, findings = pending.heldout_findings(rows(tmp_path), [tmp_path / "lib"])
+    assert findings == [f"{KEY} is left out of the library but does not stand on the pending list as ivory-span:arc"]
+    listed = rows(tmp_path, f"ivory-span:arc:{KEY}  left out")
+    assert pending.heldout_findings(listed, [tmp_path / "lib"]) == (1, [])
+
+
+def test_an_arc_left_out_within_both_bounds_is_a_finding(tmp_path):
+    write_summary(tmp_path / "lib", {"B": (0.9, False, 1.0)})
+    listed = rows(tmp_path, f"ivory-span:arc:{KEY}  left out")
+    _, findings = pending.heldout_findings(listed, [tmp_path / "lib"])
+    assert len(findings) == 1 and "within the bound" in findings[0]
+
+
 def test_an_arc_without_heldout_points_is_a_finding(tmp_path):
     write_summary(tmp_path / "lib", {"A": None})
     _, findings = pending.heldout_findings(rows(tmp_path), [tmp_path / "lib"])
@@ -93,13 +120,21 @@ def test_an_arc_without_heldout_points_is_a_finding(tmp_path):
                         f"{KEY.replace('B->Y', 'A->Y')} has no held-out points"]
 
 
-@pytest.mark.parametrize("damage", ["truncated", "no ratio"])
+@pytest.mark.parametrize("damage", ["truncated", "no ratio", "no ratio between grid points", "no midpoint record",
+                                    "written not a truth value"])
 def test_a_garbled_summary_fails(tmp_path, damage):
-    path = write_summary(tmp_path / "lib", {"A": (0.2, True)})
+    path = write_summary(tmp_path / "lib", {"A": (0.2, True, 0.4)})
+    text = path.read_text()
     if damage == "truncated":
-        path.write_text(path.read_text()[:30])
+        path.write_text(text[:30])
+    elif damage == "no ratio":
+        path.write_text(text.replace('{"ratio": 0.2}', '{"rate": 0.2}'))
+    elif damage == "no ratio between grid points":
+        path.write_text(text.replace('{"ratio": 0.4}', '{"rate": 0.4}'))
+    elif damage == "no midpoint record":
+        path.write_text(text.replace('"worst_midpoint"', '"worst_point"'))
     else:
-        path.write_text(path.read_text().replace('"ratio"', '"rate"'))
+        path.write_text(text.replace('"written": true', '"written": "yes"'))
     with pytest.raises(PendingError, match="sg13g2_nand2_1.json: garbled"):
         pending.heldout_findings(rows(tmp_path), [tmp_path / "lib"])
 
@@ -205,6 +240,8 @@ def test_left_out_rows_name_each_part_with_its_figure(tmp_path):
     summary["arcs"][1]["heldout"] = {"percent": 5.0, "picoseconds": 2.0, "written": False,
                                      "worst": {"ratio": 1.4, "percent": 7.0, "table": "default/cell_rise",
                                                "slew": 0.5, "load": 0.02}}
+    summary["arcs"][1]["worst_midpoint"] = {"ratio": 0.5, "percent": 2.5, "table": "default/cell_fall",
+                                            "slew": 0.25, "load": 0.01}
     path.write_text(json.dumps(summary))
     found = pending.left_out_rows([tmp_path / "lib"], "make lib at abc1234")
     for row in found:
@@ -213,8 +250,8 @@ def test_left_out_rows_name_each_part_with_its_figure(tmp_path):
     assert found == [
         f"ivory-span:power:{arc_a}  left out: the supply current was still 1.580% of the internal energies "
         "off leakage after the last window, against 1% (make lib at abc1234)",
-        f"ivory-span:arc:{KEY}  left out: held-out error 7.00% in default/cell_rise at slew 0.5 and load 0.02 "
-        "against 5% or 2 ps (make lib at abc1234)",
+        f"ivory-span:arc:{KEY}  left out: held-out error 7.00% (1.40 of the bound) in default/cell_rise at slew 0.5 "
+        "and load 0.02, against 5% or 2 ps (make lib at abc1234)",
         f"ivory-span:power:{INPUT_KEY}  left out: the supply current was still 4.940% of the internal energies "
         "off leakage after the last window, against 1% (make lib at abc1234)"]
 
@@ -222,6 +259,24 @@ def test_left_out_rows_name_each_part_with_its_figure(tmp_path):
     listed = rows(tmp_path, *found)
     assert pending.power_findings(listed, [tmp_path / "lib"])[1] == []
     assert pending.heldout_findings(listed, [tmp_path / "lib"])[1] == []
+
+
+@pytest.mark.parametrize("heldout_ratio, between, named", [
+    (1.1, 1.3, "error between grid points 6.50% (1.30 of the bound) in default/cell_fall at slew 4.5 and load "
+               "0.003, with index_1 and index_2 at the point limit"),
+    (1.3, 1.1, "held-out error 6.50% (1.30 of the bound) in default/cell_rise at slew 4.2 and load 0.002"),
+])
+def test_the_row_of_an_arc_left_out_names_the_greater_error(tmp_path, heldout_ratio, between, named):
+    path = write_summary(tmp_path / "lib", {"B": (heldout_ratio, False, between)})
+    summary = json.loads(path.read_text())
+    arc = summary["arcs"][0]
+    arc["capped"] = ["index_1", "index_2"]
+    arc["heldout"] |= {"percent": 5.0, "picoseconds": 2.0}
+    arc["heldout"]["worst"] |= {"percent": 5 * heldout_ratio, "table": "default/cell_rise", "slew": 4.2, "load": 0.002}
+    arc["worst_midpoint"] |= {"percent": 5 * between, "table": "default/cell_fall", "slew": 4.5, "load": 0.003}
+    path.write_text(json.dumps(summary))
+    assert pending.left_out_rows([tmp_path / "lib"], "make lib at abc1234") == [
+        f"ivory-span:arc:{KEY}  left out: {named}, against 5% or 2 ps (make lib at abc1234)"]
 
 
 def test_left_out_command(tmp_path):

@@ -7,18 +7,20 @@ from pathlib import Path
 import pytest
 
 from ivory_span import report
+from ivory_span.characterise.arc import MAX_POINTS
 from ivory_span.report import ReportError
 
 CORNER = "typ_1p20V_25C"
 
 
 def arc(related_pin, capped=(), error=0.00123, percent=47.92, table="/cell_fall", written=True,
-        power_share=0.004):
+        power_share=0.004, between=0.62):
     worst = {"table": "default/cell_rise", "slew": 0.7, "load": 0.1, "simulated": 0.2,
              "interpolated": 0.2031, "percent": 1.55, "ratio": 0.31}
     return {"output": "Y", "related_pin": related_pin, "timing_sense": "negative_unate", "side_states": [""],
             "grid": [13 if capped else 9, 10], "rounds": 3, "capped": list(capped),
-            "worst_midpoint": {"table": table, "slew": 0.5, "load": 0.01, "error": error, "percent": percent},
+            "worst_midpoint": {"table": table, "slew": 0.5, "load": 0.01, "error": error, "percent": percent,
+                               "simulated": 0.00257, "ratio": between},
             "heldout": {"percent": 5.0, "picoseconds": 2.0, "points": [[0.7, 0.1]], "errors": [worst],
                         "worst": worst, "written": written},
             "power": {"supply_share": power_share, "bound": 0.01, "written": power_share <= 0.01}}
@@ -41,8 +43,9 @@ def test_rule_and_error_in_picoseconds(tmp_path):
     text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, [arc("A"), arc("B")]))
     print(text)
     assert "by more than 2.5% and by more than 1 ps" in text
-    assert "up to 13 points an axis" in text
-    assert "No arc reached the 13-point limit." in text
+    assert f"up to {MAX_POINTS} points an axis" in text
+    assert f"No arc reached the {MAX_POINTS}-point limit." in text
+    assert "the centre of every grid cell" in text
     assert ("| sg13g2_nand2_1 | A to Y | negative_unate | 1 | 9 x 10 | 3 | 47.92% (1.23 ps) | /cell_fall | "
             "1.55% (3.10 ps) in default/cell_rise |") in text
     assert "Every arc is within the bound" in text
@@ -60,11 +63,23 @@ def test_error_follows_the_time_unit(tmp_path):
 def test_every_capped_arc_has_a_sentence(tmp_path):
     arcs = [arc("A", capped=["index_1"]), arc("B"), arc("C", capped=["index_1", "index_2"], percent=3.1)]
     text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, arcs))
-    assert ("sg13g2_nand2_1 A to Y reached the 13-point limit on index_1 with a midpoint still off by "
-            "47.92% (1.23 ps) in /cell_fall") in text
-    assert "sg13g2_nand2_1 C to Y reached the 13-point limit on index_1 and index_2" in text
+    assert (f"sg13g2_nand2_1 A to Y reached the {MAX_POINTS}-point limit on index_1 with a point between grid "
+            "points still off by 47.92% (1.23 ps) in /cell_fall, within the held-out bound, so its tables are "
+            "coarser than the rule asks.") in text
+    assert f"sg13g2_nand2_1 C to Y reached the {MAX_POINTS}-point limit on index_1 and index_2" in text
     assert "B to Y reached" not in text
     assert "13 x 10 (capped)" in text
+
+
+def test_a_capped_arc_past_the_bound_is_left_out(tmp_path):
+    arcs = [arc("A", capped=["index_1"], between=1.01, written=False), arc("B", between=0.99)]
+    text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, arcs))
+    print(text)
+    assert ("still off by 47.92% (1.23 ps) in /cell_fall, past the held-out bound, so the arc is left out of "
+            "the library.") in text
+    assert ("sg13g2_nand2_1 A to Y missed by 47.92% (1.23 ps) between grid points in /cell_fall, so it is left "
+            "out of the library.") in text
+    assert "B to Y missed" not in text
 
 
 @pytest.mark.parametrize("damage", ["no time_unit", "garbled", "bad unit"])
@@ -124,7 +139,7 @@ def test_commit_outside_a_repository_fails(tmp_path, monkeypatch):
 
 
 def test_an_arc_left_out_is_named_with_its_error(tmp_path):
-    text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, [arc("A"), arc("B", written=False)]))
+    text = report.corner_report("ihp-sg13g2", CORNER, *write_case(tmp_path, [arc("A"), arc("B", written=False, between=0.1)]))
     assert ("sg13g2_nand2_1 B to Y missed by 1.55% (3.10 ps) in default/cell_rise, so it is left out of the "
             "library.") in text
     assert "A to Y missed" not in text

@@ -94,11 +94,19 @@ def summaries(fragments: list[Path]):
             yield path, path.parts[-4], path.parts[-3], summary
 
 
+def between_ratio(arc: dict) -> float:
+    """The settled grid's worst error between its points as a share of the held-out
+    bound, 0 for a grid with no point between its grid points."""
+    worst = arc["worst_midpoint"]
+    return 0.0 if worst is None else float(worst["ratio"])
+
+
 def heldout_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[str]]:
-    """Checks the held-out record of every arc of the cell summaries under each
-    fragments folder. A written arc must be within the bound, and an arc left out must
-    be past it and stand on the list as ivory-span:arc:KIT/CORNER/CELL/PIN->OUTPUT, whose
-    rows must all name such an arc. Returns the count of arcs read and the findings."""
+    """Checks the held-out record and the worst error between grid points of every arc
+    of the cell summaries under each fragments folder. A written arc must be within the
+    bound in both, and an arc left out must be past it in one and stand on the list as
+    ivory-span:arc:KIT/CORNER/CELL/PIN->OUTPUT, whose rows must all name such an arc.
+    Returns the count of arcs read and the findings."""
     findings, left_out, count = [], set(), 0
     for path, kit, corner, summary in summaries(fragments):
         with garbled(path):
@@ -109,14 +117,20 @@ def heldout_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[
                 if record is None:
                     findings.append(f"{path}: {key} has no held-out points")
                     continue
-                ratio, written = float(record["worst"]["ratio"]), record["written"]
+                ratio, between, written = float(record["worst"]["ratio"]), between_ratio(arc), record["written"]
+                if not isinstance(written, bool):
+                    raise TypeError(f"written is {written!r}")
                 if written and not ratio <= 1.0:
                     findings.append(f"{path}: {key} is in the library with a held-out error "
                                     f"{ratio:.3g} times the bound")
+                if written and not between <= 1.0:
+                    findings.append(f"{path}: {key} is in the library with an error between grid points "
+                                    f"{between:.3g} times the bound")
                 if not written:
                     left_out.add(key)
-                    if ratio <= 1.0:
-                        findings.append(f"{path}: {key} is left out with a held-out error within the bound")
+                    if ratio <= 1.0 and between <= 1.0:
+                        findings.append(f"{path}: {key} is left out with its held-out error and its error "
+                                        f"between grid points within the bound")
     return count, findings + listing_findings(rows, ARC_ROW, left_out)
 
 
@@ -222,10 +236,7 @@ def left_out_rows(fragments: list[Path], run: str) -> list[str]:
                 key = arc_key(kit, corner, summary["cell"], arc["related_pin"], arc["output"])
                 record = arc["heldout"]
                 if not record["written"]:
-                    worst = record["worst"]
-                    rows.append(f"ivory-span:arc:{key}  left out: held-out error {worst['percent']:.2f}% in "
-                                f"{worst['table']} at slew {worst['slew']:.6g} and load {worst['load']:.6g} "
-                                f"against {record['percent']:g}% or {record['picoseconds']:g} ps ({run})")
+                    rows.append(arc_row(key, arc, run))
                 if not arc["power"]["written"]:
                     rows.append(power_row(key, arc["power"], run))
             for record in summary["input_power"]:
@@ -236,6 +247,22 @@ def left_out_rows(fragments: list[Path], run: str) -> list[str]:
             if limits is not None and not limits["written"]:
                 rows.append(closure_row(kit, corner, summary["cell"], limits, run))
     return rows
+
+
+def arc_row(key: str, arc: dict, run: str) -> str:
+    """The row of an arc left out, naming the greater of its held-out error and its error
+    between grid points, each as a share of the bound."""
+    record = arc["heldout"]
+    bound = f"{record['percent']:g}% or {record['picoseconds']:g} ps"
+    if between_ratio(arc) > float(record["worst"]["ratio"]):
+        worst, what = arc["worst_midpoint"], "error between grid points"
+        capped = " and ".join(arc["capped"])
+        where = f", with {capped} at the point limit" if capped else ""
+    else:
+        worst, what, where = record["worst"], "held-out error", ""
+    return (f"ivory-span:arc:{key}  left out: {what} {worst['percent']:.2f}% ({float(worst['ratio']):.2f} of the "
+            f"bound) in {worst['table']} at slew {worst['slew']:.6g} and load {worst['load']:.6g}{where}, "
+            f"against {bound} ({run})")
 
 
 def closure_row(kit: str, corner: str, cell: str, record: dict, run: str) -> str:

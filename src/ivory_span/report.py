@@ -92,9 +92,16 @@ def heldout_text(arc: dict, time_unit: str, path: Path) -> tuple[str, bool]:
 
 def capped_sentence(cell: str, arc: dict, error: str) -> str:
     axes = " and ".join(arc["capped"])
+    verdict = ("past the held-out bound, so the arc is left out of the library" if between_ratio(arc) > 1.0
+               else "within the held-out bound, so its tables are coarser than the rule asks")
     return (f"{cell} {arc['related_pin']} to {arc['output']} reached the {MAX_POINTS}-point limit on {axes} "
-            f"with a midpoint still off by {error} in {arc['worst_midpoint']['table']}, so its tables are "
-            f"coarser than the rule asks.")
+            f"with a point between grid points still off by {error} in {arc['worst_midpoint']['table']}, "
+            f"{verdict}.")
+
+
+def between_ratio(arc: dict) -> float:
+    worst = arc["worst_midpoint"]
+    return 0.0 if worst is None else float(worst["ratio"])
 
 
 def limits_lines(fragments: Path, records: list[tuple[Path, dict]]) -> list[str]:
@@ -167,7 +174,10 @@ def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
             rows.append(f"| {cell} | {arc['related_pin']} to {arc['output']} | {arc['timing_sense']} | "
                         f"{len(arc['side_states'])} | {arc['grid'][0]} x {arc['grid'][1]}{mark} | "
                         f"{arc['rounds']} | {error} | {worst['table'] if worst else ''} | {held} |")
-            if not kept:
+            if not kept and between_ratio(arc) > float(arc["heldout"]["worst"]["ratio"]):
+                left_out.append(f"{cell} {arc['related_pin']} to {arc['output']} missed by {error} between grid "
+                                f"points in {worst['table']}, so it is left out of the library.")
+            elif not kept:
                 left_out.append(f"{cell} {arc['related_pin']} to {arc['output']} missed by {held}, so it is "
                                 f"left out of the library.")
             if arc["capped"]:
@@ -194,18 +204,23 @@ def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
         start += (", each axis stretched on a log scale from its first point to S or to max_capacitance with "
                   "the same count of points")
     lines += ["## Grids", "",
-              f"Each arc's grid started from {start}. A midpoint whose bilinear estimate "
-              f"missed ngspice by more than {REFINE_PERCENT:g}% and by more than {REFINE_PICOSECONDS:g} ps became "
-              f"a grid point, up to {MAX_POINTS} points an axis. The worst midpoint error is that of the settled "
-              f"grid, as a share of the simulated value and in ps.", ""]
+              f"Each arc's grid started from {start}. Every grid point, the midpoint of every interval on "
+              f"every grid line and the centre of every grid cell were simulated. A midpoint whose estimate "
+              f"from its interval missed ngspice by more than {REFINE_PERCENT:g}% and by more than "
+              f"{REFINE_PICOSECONDS:g} ps became a grid point, and so did the middle of the interval along which "
+              f"a centre past that bound was worse estimated, up to {MAX_POINTS} points an axis. The worst "
+              f"midpoint error is the largest error of a midpoint or a centre of the settled grid, as a share of "
+              f"the simulated value and in ps. An arc whose grid reached the limit with that error past the "
+              f"held-out bound is left out of the library.", ""]
     if capped:
         lines += capped + [""]
     else:
         lines += [f"No arc reached the {MAX_POINTS}-point limit.", ""]
     lines += ["## Held-out points", "",
-              f"After its grid had settled, every arc was simulated at {heldout.COUNT} points that the "
-              f"refinement never saw, each inside an interval of both axes, with one in the last interval "
-              f"of both. The worst held-out error is the largest error of any written table (each side "
+              f"After its grid had settled, every arc was simulated at points that the refinement never "
+              f"saw, each inside an interval of both axes: {heldout.COUNT} spread over the grid, the first in "
+              f"the last interval of both, and one in every other cell of the last interval of either axis. "
+              f"The worst held-out error is the largest error of any written table (each side "
               f"state's and the default group's) as a share of the bound, {heldout.HELDOUT_PERCENT:g}% or "
               f"{heldout.HELDOUT_PICOSECONDS:g} ps, whichever is larger. An arc past it is left out of the "
               f"library.", ""]

@@ -43,7 +43,7 @@ def test_seed_is_the_largest_load_with_its_longest_span(setting, order):
     first = refinement.requests()
     assert [request.state for request in first] == list(arc.states)
     assert all(request.seed is None for request in first)
-    assert len(first[0].points) == 8
+    assert len(first[0].points) == 9       # four grid points, four midpoints and the centre
 
     # Unequal spans at the largest load in both orders, and a longer one at a lighter load
     spans = {(10.0, 8.0): 3e-10, (100.0, 8.0): 5e-10, (10.0, 1.0): 9e-10}

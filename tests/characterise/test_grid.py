@@ -197,7 +197,8 @@ def test_refiner_rounds_equal_refine():
 
     refiner = Refiner([0.0, 1.0], [0.0, 1.0])
     first = refiner.wanted()
-    assert len(first) == 4 + 2 + 2       # the grid and the midpoint of each interval, each axis
+    assert len(first) == 4 + 2 + 2 + 1   # the grid, the midpoint of each interval on each grid line, the centre
+    assert (0.5, 0.5) in first
     while refiner.result is None:
         refiner.take({point: values(point) for point in refiner.wanted()})
     assert refiner.wanted() == []
@@ -219,3 +220,69 @@ def test_refiner_round_without_a_point_fails():
     with pytest.raises(GridError, match=r"no values at \[\(0.5, 1.0\)\]"):
         refiner.take(results)
     assert refiner.rounds == 0
+
+
+def cell_values(centre, on_index_1_lines=0.0, on_index_2_lines=0.0, reference=10.0):
+    """One cell [0, 1] x [0, 1] whose corners are reference and whose centre is off by
+    centre. The edge midpoints on the index_1 grid lines (0, 0.5) and (1, 0.5) are off by
+    on_index_1_lines, and those on the index_2 grid lines by on_index_2_lines. Every later
+    point is reference."""
+    offsets = {(0.5, 0.5): centre, (0.0, 0.5): on_index_1_lines, (1.0, 0.5): on_index_1_lines,
+               (0.5, 0.0): on_index_2_lines, (0.5, 1.0): on_index_2_lines}
+
+    def function(name, x, y):
+        return reference + offsets.get((x, y), 0.0)
+    return function
+
+
+def first_round(function) -> Refiner:
+    refiner = Refiner([0.0, 1.0], [0.0, 1.0], percent=2.5, absolute=0.001)
+    refiner.take({point: {"cell_rise": function("cell_rise", *point)} for point in refiner.wanted()})
+    return refiner
+
+
+@pytest.mark.parametrize("centre, reference, inserted", [
+    (0.26, 10.0, True),         # 2.6% against 2.5%, the floor 0.001 far below
+    (0.24, 10.0, False),        # 2.4%
+    (0.0011, 0.01, True),       # 1.1 ps against the 1 ps floor
+    (0.0009, 0.01, False),      # 0.9 ps
+])
+def test_refine_centre_bound(centre, reference, inserted):
+    # Every edge midpoint is exact, so only the centre can miss, and a tie splits index_1
+    refiner = first_round(cell_values(centre, reference=reference))
+    print(f"centre off by {centre} at {reference}: {refiner.axis_1} x {refiner.axis_2} after the first round")
+    assert (refiner.axis_1, refiner.axis_2) == (([0.0, 0.5, 1.0] if inserted else [0.0, 1.0]), [0.0, 1.0])
+    assert (refiner.result is None) == inserted
+
+
+@pytest.mark.parametrize("on_index_1_lines, on_index_2_lines, axis", [
+    (0.2, 0.0, "index_2"),      # the centre lies 0.1 from its estimate along index_1 and 0.3 along index_2
+    (0.0, 0.2, "index_1"),
+])
+def test_a_failing_centre_splits_its_worse_axis(on_index_1_lines, on_index_2_lines, axis):
+    # Each edge midpoint is within 2.5% and the centre misses its bilinear estimate by 0.3
+    function = cell_values(0.3, on_index_1_lines, on_index_2_lines)
+    result = refine([0.0, 1.0], [0.0, 1.0], simulator(function), percent=2.5, absolute=0.001)
+    refined, other = axes(result, axis)
+    print(f"edge midpoints off by {on_index_1_lines} and {on_index_2_lines}: {refined} on {axis}")
+    assert refined == [0.0, 0.5, 1.0]
+    assert other == [0.0, 1.0]
+    assert result.rounds == 2
+
+
+@pytest.mark.parametrize("centre, edge, point", [
+    (0.2, 0.1, (0.5, 0.5)),
+    (0.1, 0.2, (0.5, 0.0)),
+])
+def test_refine_worst_takes_centres_and_midpoints(centre, edge, point):
+    # Both errors stay under 2.5%: the centre and the index_1 midpoint on y = 0 dip
+    offsets = {(0.5, 0.5): -centre, (0.5, 0.0): -edge}
+    result = refine([0.0, 1.0], [0.0, 1.0], simulator(lambda name, x, y: 10.0 + offsets.get((x, y), 0.0)))
+    assert result.rounds == 1
+    assert result.worst.point == point
+    assert result.worst.error == pytest.approx(0.2)
+
+
+def test_refine_missing_centre_fails():
+    with pytest.raises(GridError, match=r"no values at \[\(0.5, 0.5\)\]"):
+        refine([0.0, 1.0], [0.0, 1.0], simulator(cell_values(0.1), drop=(0.5, 0.5)))

@@ -28,11 +28,33 @@ def test_every_point_lies_inside_intervals_and_the_last_ones_are_covered(sizes):
     axis_2 = [0.0005 * 2.3 ** n for n in range(sizes[1])]
     points = heldout.heldout_points(axis_1, axis_2)
     print(f"{sizes}: {len(points)} points, first {points[0]}")
-    assert len(points) == heldout.COUNT
+    assert len(points) == heldout.COUNT + sizes[0] + sizes[1] - 4
     assert len(set(points)) == len(points)
     assert all(heldout.off_grid(axis_1, x) and heldout.off_grid(axis_2, y) for x, y in points)
-    assert any(heldout.interval_of(axis_1, x)[0] == len(axis_1) - 2 for x, _ in points)
-    assert any(heldout.interval_of(axis_2, y)[0] == len(axis_2) - 2 for _, y in points)
+
+    # every cell of the last interval of either axis holds a point
+    cells = {(heldout.interval_of(axis_1, x)[0], heldout.interval_of(axis_2, y)[0]) for x, y in points}
+    last_1, last_2 = sizes[0] - 2, sizes[1] - 2
+    assert {(last_1, j) for j in range(last_2 + 1)} | {(i, last_2) for i in range(last_1 + 1)} <= cells
+    assert points[0][0] > axis_1[-2] and points[0][1] > axis_2[-2]
+
+
+def test_no_point_is_a_cell_centre():
+    # refinement simulates the centre of every cell, so a centre is no held-out point
+    axis_1 = [0.01 * 1.7 ** n for n in range(13)]
+    axis_2 = [0.0005 * 2.3 ** n for n in range(13)]
+    for x, y in heldout.heldout_points(axis_1, axis_2):
+        shares = (heldout.interval_of(axis_1, x)[1], heldout.interval_of(axis_2, y)[1])
+        assert shares != pytest.approx((0.5, 0.5), abs=1e-9)
+
+
+@pytest.mark.parametrize("sizes, cells", [
+    ((2, 2), []),
+    ((3, 2), [(0, 0)]),
+    ((3, 4), [(1, 0), (1, 1), (0, 2)]),
+])
+def test_edge_cells_are_those_of_the_last_intervals_less_their_corner(sizes, cells):
+    assert heldout.edge_cells(*sizes) == cells
 
 
 def test_a_point_on_or_near_a_grid_line_is_rejected():

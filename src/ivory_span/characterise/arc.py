@@ -14,7 +14,7 @@ from .timing import Measured, TimingPoint
 
 REFINE_PERCENT = 2.5
 REFINE_PICOSECONDS = 1.0
-MAX_POINTS = 13
+MAX_POINTS = 25
 
 
 @dataclass

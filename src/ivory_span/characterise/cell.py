@@ -24,9 +24,22 @@ def heldout_bound(header: Header) -> tuple[float, float]:
     return heldout.HELDOUT_PERCENT, header.to_time_unit(heldout.HELDOUT_PICOSECONDS * 1e-12)
 
 
+def between_ratio(found: ArcResult, header: Header) -> float:
+    """The settled grid's worst error at a midpoint or cell centre as a share of the
+    held-out bound, 0 where the grid has no point between its grid points."""
+    worst = found.worst
+    if worst is None:
+        return 0.0
+    percent, absolute = heldout_bound(header)
+    return worst.error / max(abs(worst.reference) * percent / 100.0, absolute)
+
+
 def written(found: ArcResult, header: Header) -> bool:
-    """Whether an arc goes into the library: its worst held-out error is within the bound."""
-    return heldout.passes(found.heldout_worst(heldout_bound(header)[1]), *heldout_bound(header))
+    """Whether an arc goes into the library: its worst held-out error is within the bound,
+    and so is the worst error between the points of its settled grid, which a grid that
+    reached the point limit can keep."""
+    return (heldout.passes(found.heldout_worst(heldout_bound(header)[1]), *heldout_bound(header))
+            and between_ratio(found, header) <= 1.0)
 
 
 def table_size(tables: ArcTables) -> tuple[int, int]:
@@ -142,7 +155,8 @@ def summary(result: CellResult, header: Header) -> dict:
             "rounds": found.rounds, "capped": found.capped,
             "worst_midpoint": None if worst is None else {
                 "table": worst.table, "slew": worst.point[0], "load": worst.point[1],
-                "error": worst.error, "percent": worst.percent},
+                "error": worst.error, "percent": worst.percent, "simulated": worst.reference,
+                "ratio": between_ratio(found, header)},
             "heldout": heldout_summary(found, header),
             "power": power_summary(found.supply_share, found.power_settled),
         })

@@ -85,12 +85,51 @@ def judge(axis_values, other_values, make_point, values, percent, absolute):
     return failing, worst, worst_ratio
 
 
+def judge_centres(axis_1, axis_2, values, percent, absolute):
+    """Returns the failing intervals of each axis found at cell centres, and the worst
+    centre error. A centre is estimated from the four corners of its cell, as bilinear
+    interpolation does there. A failing centre marks the interval of the axis along
+    which it is worse estimated, judged from the midpoints of the cell's two edges that
+    cross that axis."""
+    failing_1: dict[float, float] = {}
+    failing_2: dict[float, float] = {}
+    worst: MidpointError | None = None
+    worst_ratio = -1.0
+    for x0, x1, xm in midpoints(axis_1):
+        for y0, y1, ym in midpoints(axis_2):
+            for name, reference in values[(xm, ym)].items():
+                corners = (values[(x0, y0)][name], values[(x1, y0)][name],
+                           values[(x0, y1)][name], values[(x1, y1)][name])
+                error = abs(sum(corners) / 4 - reference)
+                ratio = error / max(abs(reference) * percent / 100.0, absolute)
+                if ratio > worst_ratio:
+                    worst_ratio = ratio
+                    worst = MidpointError((xm, ym), name, error, reference)
+                if not exceeds(error, reference, percent, absolute):
+                    continue
+                along_1 = abs((values[(x0, ym)][name] + values[(x1, ym)][name]) / 2 - reference)
+                along_2 = abs((values[(xm, y0)][name] + values[(xm, y1)][name]) / 2 - reference)
+                failing, middle = (failing_1, xm) if along_1 >= along_2 else (failing_2, ym)
+                failing[middle] = max(failing.get(middle, 0.0), ratio)
+    return failing_1, failing_2, worst, worst_ratio
+
+
+def merged_failing(*found: dict[float, float]) -> dict[float, float]:
+    """The failing intervals of one axis from several judgements, each at its greatest ratio."""
+    failing: dict[float, float] = {}
+    for part in found:
+        for middle, ratio in part.items():
+            failing[middle] = max(failing.get(middle, 0.0), ratio)
+    return failing
+
+
 class Refiner:
     """Refines one grid a round at a time: wanted() names the points to simulate
-    next, and take() judges them. Every grid point and the midpoint of every interval
-    in each axis is simulated. A midpoint whose linear estimate from its interval
-    misses the simulation by more than the bound becomes a grid point, worst first,
-    until an axis holds max_points."""
+    next, and take() judges them. Every grid point, the midpoint of every interval in
+    each axis on every grid line, and the centre of every grid cell is simulated. A
+    midpoint whose linear estimate from its interval misses the simulation by more than
+    the bound becomes a grid point, and so does the middle of the interval that a
+    failing centre marks, worst first, until an axis holds max_points."""
 
     def __init__(self, index_1, index_2, percent: float = 2.5, absolute: float = 0.001, max_points: int = 13):
         self.axis_1, self.axis_2 = sorted(index_1), sorted(index_2)
@@ -111,6 +150,7 @@ class Refiner:
         points = [(x, y) for x in axis_1 for y in axis_2]
         points += [(middle, y) for _, _, middle in midpoints(axis_1) for y in axis_2]
         points += [(x, middle) for x in axis_1 for _, _, middle in midpoints(axis_2)]
+        points += [(middle_1, middle_2) for _, _, middle_1 in midpoints(axis_1) for _, _, middle_2 in midpoints(axis_2)]
         return list(dict.fromkeys(point for point in points if point not in self.values))
 
     def take(self, results: dict[Point, Values]) -> None:
@@ -127,11 +167,13 @@ class Refiner:
                                             self.percent, self.absolute)
         failing_2, worst_2, ratio_2 = judge(axis_2, axis_1, lambda m, o: (o, m), values,
                                             self.percent, self.absolute)
-        worst = worst_1 if ratio_1 >= ratio_2 else worst_2
+        centre_1, centre_2, worst_3, ratio_3 = judge_centres(axis_1, axis_2, values, self.percent, self.absolute)
+        worst = max(((ratio_1, worst_1), (ratio_2, worst_2), (ratio_3, worst_3)), key=lambda pair: pair[0])[1]
 
         capped = []
         added = False
-        for axis, failing, label in ((axis_1, failing_1, "index_1"), (axis_2, failing_2, "index_2")):
+        for axis, failing, label in ((axis_1, merged_failing(failing_1, centre_1), "index_1"),
+                                     (axis_2, merged_failing(failing_2, centre_2), "index_2")):
             for middle in sorted(failing, key=failing.get, reverse=True):
                 if len(axis) >= self.max_points:
                     capped.append(label)

@@ -7,7 +7,7 @@ from .grid import Point, bilinear
 
 HELDOUT_PERCENT = 5.0
 HELDOUT_PICOSECONDS = 2.0
-COUNT = 6               # points a grid, the first in the last interval of both axes
+COUNT = 6               # Halton points a grid, the first in the last interval of both axes
 SEED = 11               # index of the first Halton number used
 MARGIN = 0.1            # least distance from a grid line, as a share of the interval
 BASES = (2, 3)
@@ -59,29 +59,49 @@ def place(axis: list[float], interval: int, share: float) -> float:
     return low + share * (high - low)
 
 
+def halton_pairs(seed: int):
+    """Halton pairs in bases BASES from index seed + 1 on."""
+    index = seed
+    while True:
+        index += 1
+        yield halton(index, BASES[0]), halton(index, BASES[1])
+
+
+def edge_cells(size_1: int, size_2: int) -> list[tuple[int, int]]:
+    """The grid cells of the last interval of either axis, by their interval numbers,
+    less the cell of the last interval of both."""
+    last_1, last_2 = size_1 - 2, size_2 - 2
+    return [(last_1, j) for j in range(last_2)] + [(i, last_2) for i in range(last_1)]
+
+
 def heldout_points(index_1: list[float], index_2: list[float], count: int = COUNT, seed: int = SEED) -> list[Point]:
-    """A fixed set of points inside intervals in both axes. Each Halton pair picks an
-    interval and a position in it, measured in intervals, so a geometric axis is
-    covered evenly. A pair too near a grid line is passed over. The first point is
-    put in the last interval of both axes."""
+    """A fixed set of points inside intervals in both axes. Each of the first count Halton
+    pairs picks an interval and a position in it, measured in intervals, so a geometric
+    axis is covered evenly, and the first point is put in the last interval of both axes.
+    Every other cell of the last interval of either axis then gets a point, at the
+    position of the next pair, because a table bends most at the slowest slews and the
+    largest loads. A pair too near a grid line is passed over."""
     axis_1, axis_2 = sorted(index_1), sorted(index_2)
     check_axis(axis_1)
     check_axis(axis_2)
     if count < 1:
         raise HeldOutError(f"a held-out set needs at least one point, not {count}")
     points: list[Point] = []
-    index = seed
+    pairs = halton_pairs(seed)
     while len(points) < count:
-        index += 1
-        place_1 = halton(index, BASES[0]) * (len(axis_1) - 1)
-        place_2 = halton(index, BASES[1]) * (len(axis_2) - 1)
-        interval_1, share_1 = divmod(place_1, 1.0)
-        interval_2, share_2 = divmod(place_2, 1.0)
+        share_1, share_2 = next(pairs)
+        interval_1, share_1 = divmod(share_1 * (len(axis_1) - 1), 1.0)
+        interval_2, share_2 = divmod(share_2 * (len(axis_2) - 1), 1.0)
         if not all(MARGIN <= share <= 1.0 - MARGIN for share in (share_1, share_2)):
             continue
         if not points:
             interval_1, interval_2 = len(axis_1) - 2, len(axis_2) - 2
         points.append((place(axis_1, int(interval_1), share_1), place(axis_2, int(interval_2), share_2)))
+
+    # Add a point in every other cell of the last intervals
+    inside = (pair for pair in pairs if all(MARGIN <= share <= 1.0 - MARGIN for share in pair))
+    for (interval_1, interval_2), (share_1, share_2) in zip(edge_cells(len(axis_1), len(axis_2)), inside):
+        points.append((place(axis_1, interval_1, share_1), place(axis_2, interval_2, share_2)))
     return points
 
 

@@ -14,7 +14,8 @@ from ..spice import cache
 from ..spec import Corner, Kit
 from . import heldout, input_power, limits, logic, reduced, timing
 from .arc import ArcRefinement, ArcResult, DeckRequest, check_capacitance
-from .cell import CellResult, cell_group, summary, templates
+from .cell import CellResult, between_ratio, cell_group, summary, templates
+from .cell import written as arc_written
 from .library import library_group
 from .setting import Setting, setting_of
 from .states import run_states, states_deck
@@ -91,12 +92,14 @@ def refine_arcs(setting: Setting, refinements: list[ArcRefinement], workers: int
         facts, arc = refinement.facts, refinement.arc
         check_capacitance(result, setting.label(facts.name, arc.related_pin))
         worst = result.heldout_worst(absolute)
-        verdict = "" if heldout.passes(worst, heldout.HELDOUT_PERCENT, absolute) else ", left out of the library"
+        between = between_ratio(result, setting.header)
+        verdict = "" if arc_written(result, setting.header) else ", left out of the library"
         power = "" if result.power_settled else (f", power left out (supply current "
                                                  f"{100 * result.supply_share:.3f}% off leakage)")
         print(f"  {facts.name} {arc.related_pin}->{arc.output}: "
               f"{len(result.default.index_1)}x{len(result.default.index_2)} after {result.rounds} rounds, "
-              f"held-out worst {worst.percent:.2f}% in {worst.table}{verdict}{power}", flush=True)
+              f"held-out worst {worst.percent:.2f}% in {worst.table}, worst between grid points "
+              f"{between:.2f} of the bound{verdict}{power}", flush=True)
     return [results[refinement] for refinement in refinements]
 
 

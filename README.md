@@ -134,22 +134,41 @@ threshold keeps drawing a subthreshold current that falls as 1/t, which no windo
 every corner, most of them between 1.0% and 1.8% and the worst at 4.94% (sg13g2_nand3_1 A with B&!C at
 slow_1p08V_125C). Most are at slow_1p08V_125C and typ_0p90V_25C (14 each) and ss_n40C_1v28 (8).
 
+## Index grids
+
+Every arc starts from the kit's grid of the cell, and refinement adds points where bilinear
+interpolation, as OpenSTA does it, misses ngspice between them. Each round simulates every grid point,
+the midpoint of every interval on every grid line and the centre of every grid cell. A midpoint whose
+linear estimate from the ends of its interval misses ngspice by more than 2.5% and by more than 1 ps
+becomes a grid point. A centre is estimated from the four corners of its cell, and where it misses by
+as much, the middle of one of its intervals becomes a grid point: that of the axis along which the
+centre is worse estimated from the midpoints of the cell's edges. At slow input slews delay bends with
+slew and load together, so a centre can miss where every midpoint on the grid lines passes. The grid
+stays a product grid, so a new slew point adds a row across all loads. Refinement ends after a round
+that adds no point, and an axis holds at most 25 points.
+
+The worst error of a midpoint or centre of the settled grid is kept in the cell summary as
+`worst_midpoint`, with its share of the held-out bound below. An arc whose grid reached 25 points with
+that share above 1 is left out of the written library, as an arc that misses at a held-out point is.
+
 ## Held-out points
 
 After refinement has settled an arc's grid, every written table of the arc (each side state's own and
-the default group's) is simulated at six points that refinement never saw, and the bilinear
-interpolation of the table, as OpenSTA does it, is compared with ngspice there. The points are a fixed
-Halton sequence (bases 2 and 3, from index 12), scaled to intervals rather than to values so that a
-geometric axis is covered evenly. A point must lie at least a tenth of an interval away from every grid
-line, and the first point is put in the last interval of both axes. The same grid always gives the same
-points.
+the default group's) is simulated at points that refinement never saw, and the bilinear interpolation
+of the table is compared with ngspice there. Six points are spread over the grid by a fixed Halton
+sequence (bases 2 and 3, from index 12), scaled to intervals rather than to values so that a geometric
+axis is covered evenly, and the first of them is put in the last interval of both axes. Every other
+cell of the last interval of either axis, at the slowest input slews and the largest loads, then gets
+one point, placed in the cell by the next Halton pairs. A point must lie at least a tenth of an
+interval away from every grid line, so no held-out point is a grid point, a midpoint or a centre that
+refinement simulated. The same grid always gives the same points.
 
-An arc passes when, at every held-out point of every table, the error is at most 5% or at most 2 ps.
-An arc that misses is left out of the written library, its pin capacitance stays in it, and it must
-stand in `signoff/pending` as `ivory-span:arc:KIT/CORNER/CELL/PIN->OUT` with its worst error. `make check`
-fails when an arc misses without such a row, and when a row names an arc that passes. The points and
-errors are kept in the cell summary (`lib/KIT/CORNER/cells/CELL.json`), and the worst of each arc is
-in `reports/KIT/CORNER.md`.
+An arc passes when, at every held-out point of every table, the error is at most 5% or at most 2 ps,
+and its worst midpoint or centre is within the same bound. An arc that misses is left out of the
+written library, its pin capacitance stays in it, and it must stand in `signoff/pending` as
+`ivory-span:arc:KIT/CORNER/CELL/PIN->OUT` with its worst error. `make check` fails when an arc misses
+without such a row, and when a row names an arc that passes. The points and errors are kept in the cell
+summary (`lib/KIT/CORNER/cells/CELL.json`), and the worst of each arc is in `reports/KIT/CORNER.md`.
 
 ## Datasheets
 
