@@ -7,6 +7,7 @@ from pathlib import Path
 from .characterise import heldout, limits, supply
 from .characterise.arc import MAX_POINTS, REFINE_PERCENT, REFINE_PICOSECONDS
 from .liberty.header import unit_scale
+from .pending import between_ratio
 
 
 class ReportError(ValueError):
@@ -97,11 +98,6 @@ def capped_sentence(cell: str, arc: dict, error: str) -> str:
     return (f"{cell} {arc['related_pin']} to {arc['output']} reached the {MAX_POINTS}-point limit on {axes} "
             f"with a point between grid points still off by {error} in {arc['worst_midpoint']['table']}, "
             f"{verdict}.")
-
-
-def between_ratio(arc: dict) -> float:
-    worst = arc["worst_midpoint"]
-    return 0.0 if worst is None else float(worst["ratio"])
 
 
 def limits_lines(fragments: Path, records: list[tuple[Path, dict]]) -> list[str]:

@@ -6,7 +6,8 @@ from liberty.parser import parse_liberty
 from ivory_span import kits
 from ivory_span.characterise import logic
 from ivory_span.characterise.arc import ArcResult, ArcTables
-from ivory_span.characterise.cell import CellResult, cell_group, summary, templates
+from ivory_span.characterise.cell import CellResult, between_ratio, cell_group, summary, templates
+from ivory_span.characterise.grid import MidpointError
 from ivory_span.characterise.heldout import HeldOut
 from ivory_span.characterise.input_power import InputPower
 from ivory_span.characterise.library import library_group
@@ -162,6 +163,31 @@ def test_an_arc_past_the_heldout_bound_is_left_out(header, interpolated, kept):
     assert arcs["B"]["worst"]["table"] == "default/cell_fall"
     assert arcs["B"]["worst"]["percent"] == pytest.approx(100 * abs(interpolated - 0.1) / 0.1)
     assert arcs["B"]["points"] == [[0.05, 0.003], [0.07, 0.004]]
+
+
+# A midpoint or centre of the settled grid, in ns: 5% of 0.1 ns is 5 ps, and the 2 ps floor holds below 40 ps
+@pytest.mark.parametrize("error, reference, ratio, kept", [
+    (0.0050, 0.1, 1.0, True),
+    (0.00501, 0.1, 1.002, False),
+    (0.0020, 0.01, 1.0, True),          # 5% of 10 ps is 0.5 ps, so the bound is 2 ps
+    (0.00201, 0.01, 1.005, False),
+])
+def test_an_arc_past_the_bound_between_grid_points_is_left_out(header, error, reference, ratio, kept):
+    result = cell_result(*NAND2)
+    capped = result.arcs[("Y", "B")]
+    capped.worst = MidpointError((4.19, 0.0024), "default/cell_fall", error, reference)
+    capped.capped = ["index_1"]
+    print(f"error {error * 1e3:g} ps at {reference * 1e3:g} ps: {between_ratio(capped, header):.4f} of the bound")
+    assert between_ratio(capped, header) == pytest.approx(ratio)
+    cell = cell_group(result, header)
+    assert [timing.related_pin for timing in cell.pin("Y").timings] == (["A", "B"] if kept else ["A"])
+
+    # The summary keeps the point with its share of the bound, and the verdict
+    arcs = {arc["related_pin"]: arc for arc in summary(result, header)["arcs"]}
+    assert arcs["B"]["worst_midpoint"]["ratio"] == pytest.approx(ratio)
+    assert arcs["B"]["worst_midpoint"]["simulated"] == reference
+    assert arcs["B"]["heldout"]["written"] is kept
+    assert arcs["A"]["worst_midpoint"] is None and arcs["A"]["heldout"]["written"] is True
 
 
 def test_an_arc_without_heldout_points_cannot_be_written(header):

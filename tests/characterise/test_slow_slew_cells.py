@@ -12,7 +12,7 @@ from ivory_span.characterise.setting import setting_of
 from ivory_span.liberty.reader import read_library
 
 from ..libraries import merged
-from .test_default_arcs import SPEC, cell_arcs
+from .test_default_arcs import ROOT, SPEC, cell_arcs
 
 KIT = "sky130hd"
 
@@ -139,3 +139,44 @@ def test_library_holds_the_bound_at_the_point(simulated, case):
             misses.append(f"{when or 'default'}: library {units.seconds(interpolated) * 1e12:.3f} ps against ngspice "
                           f"{units.seconds(value) * 1e12:.3f} ps, {ratio:.2f} of the bound")
     assert not misses, "; ".join(misses)
+
+
+# The held-out set against the grid that missed
+
+CAPPED = ROOT / "tests" / "cases" / "slow_slew" / "sky130_fd_sc_hd__inv_1.ss_100C_1v60.lib"
+
+
+def test_heldout_points_find_the_miss_of_the_capped_grid(tmp_path):
+    kit, corner = cli.kit_and_corner(SPEC, KIT, "ss_100C_1v60")
+    setting = setting_of(kit, corner)
+    cell = read_library(CAPPED).cell("sky130_fd_sc_hd__inv_1")
+    arc = next(arc for arc in cell_arcs(cell) if arc.related_pin == "A")
+    groups = [group for group in cell.pin("Y").timings if group.related_pin == "A"]
+    assert len(groups) == 1 and len(arc.states) == 1
+    tables = {f"default/{name}": (table.index_1, table.index_2, table.values)
+              for name, table in groups[0].tables.items()}
+    index_1, index_2 = groups[0].tables["cell_fall"].index_1, groups[0].tables["cell_fall"].index_2
+    assert (len(index_1), len(index_2)) == (13, 13)
+
+    # Simulate every held-out point of that grid in a fresh cache
+    points = heldout.heldout_points(index_1, index_2)
+    print(f"\nrunning {len(points)} held-out points of {CAPPED.name}", flush=True)
+    outcome = timing.measure(setting, kits.cell_facts(setting.files, cell.name), arc, arc.states[0],
+                             [timing.TimingPoint(*point) for point in points], None, tmp_path / "cache",
+                             tmp_path / "runs")
+    assert not outcome.cached
+    simulated = {point: {f"default/{name}": value for name, value in measured.tables.items()}
+                 for point, measured in zip(points, outcome.value.points)}
+    errors = heldout.compare(tables, simulated)
+
+    # The six spread points pass it, and a point of the last slew interval does not
+    absolute = setting.header.to_time_unit(heldout.HELDOUT_PICOSECONDS * 1e-12)
+    spread = heldout.worst([error for error in errors if error.point in points[:heldout.COUNT]],
+                           heldout.HELDOUT_PERCENT, absolute)
+    found = heldout.worst(errors, heldout.HELDOUT_PERCENT, absolute)
+    for name, error in (("six spread points", spread), ("every point", found)):
+        print(f"  {name}: worst {error.ratio(heldout.HELDOUT_PERCENT, absolute):.2f} of the bound in {error.table} "
+              f"at {error.point[0]:.6g} ns, {error.point[1]:.6g} pF")
+    assert heldout.passes(spread, heldout.HELDOUT_PERCENT, absolute)
+    assert not heldout.passes(found, heldout.HELDOUT_PERCENT, absolute)
+    assert grid.bracket(index_1, found.point[0]) == len(index_1) - 2

@@ -79,8 +79,9 @@ def heldout_points(index_1: list[float], index_2: list[float], count: int = COUN
     pairs picks an interval and a position in it, measured in intervals, so a geometric
     axis is covered evenly, and the first point is put in the last interval of both axes.
     Every other cell of the last interval of either axis then gets a point, at the
-    position of the next pair, because a table bends most at the slowest slews and the
-    largest loads. A pair too near a grid line is passed over."""
+    position of the next pair, so that every cell at the slowest slews, where delay can
+    bend with slew and load together, and at the largest loads is judged. A pair too near
+    a grid line is passed over."""
     axis_1, axis_2 = sorted(index_1), sorted(index_2)
     check_axis(axis_1)
     check_axis(axis_2)
