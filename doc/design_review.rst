@@ -363,6 +363,11 @@ project's decks, at points on and between the grid lines.
        delay has a fall_transition 24% below the greatest there). Its rising output is a listed miss,
        because the template's second edge starts before the rise stops depending on the time since the
        fall (pending row ``second_edge_settling``).
+   * - F6
+     - Refinement skipped cell centres and capped axes at 13 points, so sky130hd tables
+       missed 5% or 2 ps at slow-slew centres.
+     - Centres are judged, axes hold up to 25 points, and every last-interval cell has a held-out
+       point (``tests/characterise/test_slow_slew_cells.py``).
 
 CI step times
 -------------

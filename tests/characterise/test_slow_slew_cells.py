@@ -48,16 +48,7 @@ CASES = [
 ]
 
 # Cases that miss the bound stay listed here, with the error last measured
-BEFORE = "fragments of make lib at b9dcde3, whose refinement judged no cell centre"
-MISSES: dict[str, str] = {
-    CASES[0].name: f"library 28.476 ps against ngspice 31.388 ps, 1.46 of the bound ({BEFORE})",
-    CASES[1].name: f"library 9.234 ps against ngspice 12.015 ps, 1.39 of the bound ({BEFORE})",
-    CASES[2].name: f"library 98.094 ps against ngspice 105.151 ps, 1.34 of the bound ({BEFORE})",
-    CASES[3].name: f"library 18.450 ps against ngspice 20.871 ps, 1.21 of the bound ({BEFORE})",
-    CASES[4].name: f"library 23.062 ps against ngspice 25.544 ps, 1.24 of the bound ({BEFORE})",
-    CASES[5].name: f"library 28.072 ps against ngspice 30.442 ps in both groups, 1.19 of the bound ({BEFORE})",
-    CASES[6].name: f"library 7.144 ps against ngspice 9.487 ps, 1.17 of the bound ({BEFORE})",
-}
+MISSES: dict[str, str] = {}
 
 
 def params():

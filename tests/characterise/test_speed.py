@@ -272,7 +272,7 @@ def test_one_process_a_point_runs_the_same_points_in_ngspice(tmp_path):
     print(f"\n{len(batched)} points, {usages[0].decks} and {usages[1].decks} decks, "
           f"{usages[0].cpu:.2f} and {usages[1].cpu:.2f} CPU s, largest difference {100 * worst:.3f}%")
     assert (usages[0].decks, usages[1].decks) == (1, len(batched))
-    assert usages[0].points == usages[1].points == len(batched) == 8
+    assert usages[0].points == usages[1].points == len(batched) == 9     # 4 grid points, 4 midpoints, 1 centre
     assert usages[0].cached == usages[1].cached == 0
 
     # Allow 0.5%, because a point alone starts from a window of its own and ngspice steps differently

@@ -13,6 +13,7 @@ CORNERS = sorted(ROOT.glob("lib/*/*/cells"))
 CELLS = ROOT / "lib/ihp-sg13g2/typ_1p20V_25C/cells"
 INVERTER = CELLS / "sg13g2_inv_1.lib"
 XNOR = CELLS / "sg13g2_xnor2_1.lib"
+SIZE = read_library(INVERTER).templates[0].name.removeprefix("delay_template_")
 
 
 def copy(tmp_path: Path, source: Path, name: str, edits: dict[str, str] | None = None) -> Path:
@@ -68,7 +69,7 @@ def test_same_template_in_two_fragments_is_kept_once(tmp_path):
     other = copy(tmp_path, INVERTER, "other.lib", {"cell (sg13g2_inv_1)": "cell (sg13g2_inv_2)"})
     merged = merge([INVERTER, other])
     assert [cell.name for cell in merged.cells] == ["sg13g2_inv_1", "sg13g2_inv_2"]
-    assert [template.name for template in merged.templates] == ["delay_template_9x10", "power_template_9x10"]
+    assert [template.name for template in merged.templates] == [f"delay_template_{SIZE}", f"power_template_{SIZE}"]
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["first", "second"])
@@ -83,12 +84,13 @@ def test_header_that_differs_fails(tmp_path, reverse):
 
 
 def test_template_that_differs_fails(tmp_path):
-    index = '"1, 2, 3, 4, 5, 6, 7, 8, 9, 10"'
+    columns = int(SIZE.split("x")[1])
+    index = f'"{", ".join(str(number) for number in range(1, columns + 1))}"'
     other = copy(tmp_path, INVERTER, "other.lib", {"cell (sg13g2_inv_1)": "cell (sg13g2_inv_2)",
-                                                   index: index.replace("10", "11")})
+                                                   index: index.replace(f"{columns}\"", f"{columns + 1}\"")})
     with pytest.raises(MergeError) as caught:
         merge([INVERTER, other])
-    assert str(caught.value).startswith(f"{other}: template delay_template_9x10 differs from the one in {INVERTER}")
+    assert str(caught.value).startswith(f"{other}: template delay_template_{SIZE} differs from the one in {INVERTER}")
 
 
 def test_cell_in_two_fragments_fails(tmp_path):

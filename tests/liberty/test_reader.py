@@ -24,7 +24,8 @@ TABLE = f"{TIMING} cell_rise"
 def cell_rise_lines() -> dict[str, str]:
     """The index and value lines of the inverter's first cell_rise table, as committed."""
     lines = INVERTER.read_text().splitlines(keepends=True)
-    start = next(number for number, line in enumerate(lines) if "cell_rise (delay_template_9x10) {" in line)
+    start = next(number for number, line in enumerate(lines)
+                 if re.fullmatch(r"\s*cell_rise \(delay_template_\d+x\d+\) \{\n", line))
     return {"index_1": lines[start + 1], "index_2": lines[start + 2], "first_row": lines[start + 4],
             "third_row": lines[start + 6]}
 
@@ -33,6 +34,8 @@ COMMITTED = cell_rise_lines()
 THIRD_ROW = COMMITTED["third_row"]
 TABLE_INDEX_1 = COMMITTED["index_1"]
 TABLE_INDEX_2 = COMMITTED["index_2"]
+ROWS, COLUMNS = (len(COMMITTED[name].split('"')[1].split(", ")) for name in ("index_1", "index_2"))
+TEMPLATE = f"delay_template_{ROWS}x{COLUMNS}"
 FIRST_VALUE = COMMITTED["first_row"].split('"')[1].split(", ")[0]
 LAST_OF_FIRST_ROW = ", " + COMMITTED["first_row"].split('"')[1].split(", ")[-1]
 AREA_LINE = 1 + next(number for number, line in enumerate(INVERTER.read_text().splitlines()) if "area : 5.4432;" in line)
@@ -136,7 +139,7 @@ BROKEN = {
         lambda text: edited(text, "    process : 1;", "    process : 1;\n    tree_type : balanced_tree;"),
         "operating_conditions typ_1p20V_25C: unknown attribute tree_type"),
     "template attribute": (lambda text: edited(text, "    variable_2 :", '    index_3 ("1");\n    variable_2 :'),
-                           "lu_table_template delay_template_9x10: unknown attribute index_3"),
+                           f"lu_table_template {TEMPLATE}: unknown attribute index_3"),
     "cell attribute": (lambda text: edited(text, "    area :", "    dont_use : true;\n    area :"),
                        f"{CELL}: unknown attribute dont_use"),
     "leakage_power attribute": (lambda text: edited(text, '      when : "!A";', '      when : "!A";\n      mode : x;'),
@@ -174,7 +177,7 @@ BROKEN = {
     "operating_conditions missing": (lambda text: without(text, r"  operating_conditions \(.*?\n  }\n"),
                                      f"{LIBRARY}: holds 0 operating_conditions groups, not one"),
     "variable_2 missing": (lambda text: without(text, "    variable_2 : total_output_net_capacitance;\n"),
-                           "lu_table_template delay_template_9x10: index_2 is given without variable_2"),
+                           f"lu_table_template {TEMPLATE}: index_2 is given without variable_2"),
     "area missing": (lambda text: without(text, "    area : 5.4432;\n"), f"{CELL}: area is missing"),
     "area given twice": (lambda text: edited(text, "    area : 5.4432;", "    area : 5.4432;\n    area : 5.4432;"),
                          f"{CELL}: area is given 2 times"),
@@ -195,26 +198,26 @@ BROKEN = {
     "table index_2 missing": (lambda text: without(text, re.escape(TABLE_INDEX_2)), f"{TABLE}: index_2 is missing"),
 
     # Table shape
-    "one row fewer": (lambda text: without(text, re.escape(THIRD_ROW)), f"{TABLE}: 8 rows, index_1 has 9"),
-    "one row more": (lambda text: edited(text, THIRD_ROW, THIRD_ROW * 2), f"{TABLE}: 10 rows, index_1 has 9"),
-    "one value fewer": (lambda text: edited(text, LAST_OF_FIRST_ROW, ""), f"{TABLE}: row 1 has 9 values, index_2 has 10"),
+    "one row fewer": (lambda text: without(text, re.escape(THIRD_ROW)), f"{TABLE}: {ROWS - 1} rows, index_1 has {ROWS}"),
+    "one row more": (lambda text: edited(text, THIRD_ROW, THIRD_ROW * 2), f"{TABLE}: {ROWS + 1} rows, index_1 has {ROWS}"),
+    "one value fewer": (lambda text: edited(text, LAST_OF_FIRST_ROW, ""), f"{TABLE}: row 1 has {COLUMNS - 1} values, index_2 has {COLUMNS}"),
     "one value more": (lambda text: edited(text, LAST_OF_FIRST_ROW, LAST_OF_FIRST_ROW + ", 1"),
-                       f"{TABLE}: row 1 has 11 values, index_2 has 10"),
+                       f"{TABLE}: row 1 has {COLUMNS + 1} values, index_2 has {COLUMNS}"),
     "index_1 one point short of the template": (
         lambda text: edited(text, TABLE_INDEX_1, TABLE_INDEX_1.replace("0.0186, ", "")),
-        f"{TABLE}: index_1 has 8 points, template delay_template_9x10 has 9"),
+        f"{TABLE}: index_1 has {ROWS - 1} points, template {TEMPLATE} has {ROWS}"),
     "index_1 out of order": (lambda text: edited(text, "0.0381, 0.0576", "0.0576, 0.0381"),
                              f"{TABLE}: index_1 is not in ascending order"),
 
     # Templates
-    "template not defined": (lambda text: edited(text, "cell_rise (delay_template_9x10)",
-                                                 "cell_rise (delay_template_9x11)"),
-                             f"{TABLE}: template delay_template_9x11 is not defined in the library"),
-    "template name in another case": (lambda text: edited(text, "cell_rise (delay_template_9x10)",
-                                                          "cell_rise (Delay_template_9x10)"),
-                                      f"{TABLE}: template Delay_template_9x10 is not defined in the library"),
+    "template not defined": (lambda text: edited(text, f"cell_rise ({TEMPLATE})",
+                                                 f"cell_rise ({TEMPLATE}1)"),
+                             f"{TABLE}: template {TEMPLATE}1 is not defined in the library"),
+    "template name in another case": (lambda text: edited(text, f"cell_rise ({TEMPLATE})",
+                                                          f"cell_rise (D{TEMPLATE[1:]})"),
+                                      f"{TABLE}: template D{TEMPLATE[1:]} is not defined in the library"),
     "template group missing": (lambda text: without(text, r"  lu_table_template \(.*?\n  }\n"),
-                               f"{TABLE}: template delay_template_9x10 is not defined in the library"),
+                               f"{TABLE}: template {TEMPLATE} is not defined in the library"),
 
     # Numbers
     "area is a word": (lambda text: edited(text, "area : 5.4432;", "area : big;"), f"{CELL}: area is not a number"),

@@ -1,6 +1,6 @@
 // Written by ivory-span verilog from ivory_ihp_sg13g2_fast_1p32V_m40C; edit the generator, not this file
 // Kit ihp-sg13g2, corner fast_1p32V_m40C
-// Delays in ns are cell_rise and cell_fall at input transition 0.0381 ns and load 0.0038 pF, the second index_1 and index_2 point of every table
+// Delays in ns are cell_rise and cell_fall at input transition 0.0381 ns and load 0.0024 pF, the second index_1 and index_2 point of every table
 `timescale 1ns/1ps
 
 module sg13g2_inv_1 (A, Y);
@@ -10,6 +10,6 @@ module sg13g2_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A -=> Y) = (0.0271047, 0.0261304);
+    (A -=> Y) = (0.0235364, 0.0229573);
   endspecify
 endmodule

@@ -1,6 +1,6 @@
 // Written by ivory-span verilog from ivory_ihp_sg13g2_typ_1p20V_25C; edit the generator, not this file
 // Kit ihp-sg13g2, corner typ_1p20V_25C
-// Delays in ns are cell_rise and cell_fall at input transition 0.0381 ns and load 0.0038 pF, the second index_1 and index_2 point of every table
+// Delays in ns are cell_rise and cell_fall at input transition 0.0381 ns and load 0.0024 pF, the second index_1 and index_2 point of every table
 `timescale 1ns/1ps
 
 module sg13g2_inv_1 (A, Y);
@@ -10,6 +10,6 @@ module sg13g2_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A -=> Y) = (0.0358856, 0.0333139);
+    (A -=> Y) = (0.0318486, 0.0297865);
   endspecify
 endmodule

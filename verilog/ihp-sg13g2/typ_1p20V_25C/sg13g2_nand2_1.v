@@ -1,6 +1,6 @@
 // Written by ivory-span verilog from ivory_ihp_sg13g2_typ_1p20V_25C; edit the generator, not this file
 // Kit ihp-sg13g2, corner typ_1p20V_25C
-// Delays in ns are cell_rise and cell_fall at the second index_1 and index_2 point of each table, whose input transition and load follow each path
+// Delays in ns are cell_rise and cell_fall at input transition 0.0381 ns and load 0.0038 pF, the second index_1 and index_2 point of every table
 `timescale 1ns/1ps
 
 module sg13g2_nand2_1 (A, B, Y);
@@ -11,7 +11,7 @@ module sg13g2_nand2_1 (A, B, Y);
   assign Y = (~A | ~B);
 
   specify
-    (A -=> Y) = (0.038559, 0.0483735);  // 0.0381 ns, 0.0038 pF
-    (B -=> Y) = (0.0506884, 0.0663013);  // 0.0381 ns, 0.0066 pF
+    (A -=> Y) = (0.038559, 0.0483735);
+    (B -=> Y) = (0.0425898, 0.0545142);
   endspecify
 endmodule

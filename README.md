@@ -130,9 +130,10 @@ groups of its arc (or its input pin's state) are left out of the library. They m
 `ivory-span:power:KIT/CORNER/CELL/PIN(WHEN)` with the share measured, and `make check` fails when
 the list and the cell summaries disagree. An internal node that an NMOS charges towards VDD less its
 threshold keeps drawing a subthreshold current that falls as 1/t, which no window doubling settles.
-`make lib` at b9dcde3 left out the power of 21 output arcs and 30 input pin states in this way, at
-every corner, most of them between 1.0% and 1.8% and the worst at 4.94% (sg13g2_nand3_1 A with B&!C at
-slow_1p08V_125C). Most are at slow_1p08V_125C and typ_0p90V_25C (14 each) and ss_n40C_1v28 (8).
+`make lib` at fdb9324 left out the power of 27 output arcs and 30 input pin states in this way, at
+every corner, 49 of them between 1.0% and 1.8% and the worst at 4.94% (sg13g2_nand3_1 A with B&!C at
+slow_1p08V_125C). Most are at typ_0p90V_25C (15), slow_1p08V_125C (14), tt_025C_1v20 and ss_n40C_1v28
+(8 each).
 
 ## Index grids
 
@@ -517,8 +518,9 @@ refinement midpoints that never reach a table is in the figure.
   ones.
 - Share: `python -m ivory_span speed --kit KIT --corner CORNER --cell CELL --repeats 5` on one core,
   with sky130_fd_sc_hd__a21oi_2 and sg13g2_a21oi_1, while `make lib` ran on four other cores. It runs
-  the first refinement round of the A1 arc's first side state (133 points: 49 grid points and 84 midpoints) in one deck, and the same points twice
-  in another, five times each. The second pass costs only transients, so the difference of the median
+  the first refinement round of the A1 arc's first side state in one deck, and the same points twice
+  in another, five times each. At 66d4f5b that round held 133 points (49 grid points and 84
+  midpoints). It now holds 169, with the 36 cell centres, and the share has not been measured since. The second pass costs only transients, so the difference of the median
   CPU seconds is the transient CPU of the first deck.
 
 The aim of design review R17 is at least 65% in transient analysis at tt on sky130 and at least 3 of
