@@ -218,10 +218,9 @@ fragment at typ_1p20V_25C, with kit, signoff and held-out values chosen so that 
 the tests.
 
 Two pages are committed as samples in `doc/datasheet/`: sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 and
-sg13g2_nand2_1 at the reduced supply typ_0p90V_25C, where the kit comparison is absent. They were
-written by `python -m ivory_span datasheet --kit KIT --corner CORNER --cells CELL` after `make reports`,
-the xor2_1 page at commit 9688421 from the fragments of `make lib` at b9dcde3, and the nand2_1 page at
-commit 1525a41 from the fragments of `make lib` at f89325d, with the reduced-supply limits.
+sg13g2_nand2_1 at the reduced supply typ_0p90V_25C, where the kit comparison is absent. Both were
+written by `python -m ivory_span datasheet --kit KIT --corner CORNER --cells CELL` after `make reports`
+at commit cf82b9e, from the fragments of `make lib` at fdb9324.
 
 ## Wire reduction
 
