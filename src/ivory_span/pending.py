@@ -101,6 +101,12 @@ def between_ratio(arc: dict) -> float:
     return 0.0 if worst is None else float(worst["ratio"])
 
 
+def missed_between(arc: dict) -> bool:
+    """Whether an arc's error between grid points is the greater of its two errors, so
+    that it names why the arc is left out."""
+    return between_ratio(arc) > float(arc["heldout"]["worst"]["ratio"])
+
+
 def heldout_findings(rows: list[Row], fragments: list[Path]) -> tuple[int, list[str]]:
     """Checks the held-out record and the worst error between grid points of every arc
     of the cell summaries under each fragments folder. A written arc must be within the
@@ -254,7 +260,7 @@ def arc_row(key: str, arc: dict, run: str) -> str:
     between grid points, each as a share of the bound."""
     record = arc["heldout"]
     bound = f"{record['percent']:g}% or {record['picoseconds']:g} ps"
-    if between_ratio(arc) > float(record["worst"]["ratio"]):
+    if missed_between(arc):
         worst, what = arc["worst_midpoint"], "error between grid points"
         capped = " and ".join(arc["capped"])
         where = f", with {capped} at the point limit" if capped else ""

@@ -7,7 +7,7 @@ from pathlib import Path
 from .characterise import heldout, limits, supply
 from .characterise.arc import MAX_POINTS, REFINE_PERCENT, REFINE_PICOSECONDS
 from .liberty.header import unit_scale
-from .pending import between_ratio
+from .pending import between_ratio, missed_between
 
 
 class ReportError(ValueError):
@@ -170,7 +170,7 @@ def corner_report(kit: str, corner: str, fragments: Path, signoff_report: Path,
             rows.append(f"| {cell} | {arc['related_pin']} to {arc['output']} | {arc['timing_sense']} | "
                         f"{len(arc['side_states'])} | {arc['grid'][0]} x {arc['grid'][1]}{mark} | "
                         f"{arc['rounds']} | {error} | {worst['table'] if worst else ''} | {held} |")
-            if not kept and between_ratio(arc) > float(arc["heldout"]["worst"]["ratio"]):
+            if not kept and missed_between(arc):
                 left_out.append(f"{cell} {arc['related_pin']} to {arc['output']} missed by {error} between grid "
                                 f"points in {worst['table']}, so it is left out of the library.")
             elif not kept:
