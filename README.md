@@ -380,7 +380,11 @@ ngspice netlist and the three paths that the Icarus check follows.
 The cells are taken in topological order from the primary inputs. Each net of the SPEF is reduced a
 driver and an edge, with its sink pins loaded by their `rise_capacitance` or `fall_capacitance`, to an
 order-4 transfer function to each sink and an order-4 model of its driving-point admittance with the
-sinks open. Couplings to other nets are grounded.
+sinks open. Couplings to other nets are grounded, so a path through a coupled net whose neighbour
+switches against it is timed early. The small design's paths from `in` to `y_xor` and to `y_aoi`
+are such paths, since the XOR and MUX outputs share the coupled bus and switch in opposite senses,
+and at every sky130hd corner they fail the specification's 10% path bound against transistor-level
+ngspice (pending row `paths`).
 
 For every timing group of an instance, at the transition that has reached its related pin:
 
@@ -466,6 +470,12 @@ is three times the delay plus transition at the largest load already run, scaled
 (at least 2 ns). Every ngspice run has a watchdog of 20 times (6 s plus 0.1 s an analysis), and a run
 that reaches it fails. `char` prints what its runs cost: decks, points, transients, table points and
 ngspice CPU seconds.
+
+Every run folder gets its own `.spiceinit` and is the run's `HOME`, so a `~/.spiceinit` never reaches a
+run. sg13g2 decks get the kit's `libs.tech/ngspice/.spiceinit`. sky130 decks get an empty one, so they
+run without the `set ngbehavior=hsa` of the kit's own start-up file (`libs.tech/combined/spinit`),
+which signoff's runs set; direct runs made with that setting give rising outputs that differ from the
+sky130 tables at the corners other than tt, by an amount that no run of ours has measured.
 
 `char --one-process-a-point` writes every point of a deck into a deck of its own, so each point runs
 in an ngspice process of its own and the pool gets all of a round's points at once. It uses the same
