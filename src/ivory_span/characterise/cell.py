@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from .. import kits
 from ..liberty import model
 from ..liberty.header import Header
-from . import heldout, logic, supply
+from . import grid, heldout, logic, supply
 from .arc import ArcResult, ArcTables
 from .input_power import InputPower
 
@@ -31,7 +31,7 @@ def between_ratio(found: ArcResult, header: Header) -> float:
     if worst is None:
         return 0.0
     percent, absolute = heldout_bound(header)
-    return worst.error / max(abs(worst.reference) * percent / 100.0, absolute)
+    return worst.error / grid.bound(worst.reference, percent, absolute)
 
 
 def written(found: ArcResult, header: Header) -> bool:

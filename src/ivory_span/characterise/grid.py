@@ -31,8 +31,13 @@ def bilinear(index_1, index_2, values, x: float, y: float) -> float:
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
+def bound(reference: float, percent: float, absolute: float) -> float:
+    """The bound at a point: percent of the reference or absolute, whichever is larger."""
+    return max(abs(reference) * percent / 100.0, absolute)
+
+
 def exceeds(error: float, reference: float, percent: float, absolute: float) -> bool:
-    return error > max(abs(reference) * percent / 100.0, absolute)
+    return error > bound(reference, percent, absolute)
 
 
 @dataclass
@@ -76,7 +81,7 @@ def judge(axis_values, other_values, make_point, values, percent, absolute):
             for name, reference in simulated.items():
                 estimate = (values[make_point(low, other)][name] + values[make_point(high, other)][name]) / 2
                 error = abs(estimate - reference)
-                ratio = error / max(abs(reference) * percent / 100.0, absolute)
+                ratio = error / bound(reference, percent, absolute)
                 if ratio > worst_ratio:
                     worst_ratio = ratio
                     worst = MidpointError(make_point(middle, other), name, error, reference)
@@ -101,7 +106,7 @@ def judge_centres(axis_1, axis_2, values, percent, absolute):
                 corners = (values[(x0, y0)][name], values[(x1, y0)][name],
                            values[(x0, y1)][name], values[(x1, y1)][name])
                 error = abs(sum(corners) / 4 - reference)
-                ratio = error / max(abs(reference) * percent / 100.0, absolute)
+                ratio = error / bound(reference, percent, absolute)
                 if ratio > worst_ratio:
                     worst_ratio = ratio
                     worst = MidpointError((xm, ym), name, error, reference)

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .grid import Point, bilinear
+from .grid import Point, bilinear, bound
 
 HELDOUT_PERCENT = 5.0
 HELDOUT_PICOSECONDS = 2.0
@@ -124,7 +124,7 @@ class HeldOut:
 
     def ratio(self, percent: float, absolute: float) -> float:
         """The error as a share of the bound, the larger of percent and absolute."""
-        return self.error / max(abs(self.simulated) * percent / 100.0, absolute)
+        return self.error / bound(self.simulated, percent, absolute)
 
 
 def compare(tables: dict[str, tuple[list[float], list[float], list[list[float]]]],
