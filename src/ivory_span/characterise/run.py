@@ -10,7 +10,7 @@ from joblib import Parallel, delayed
 from .. import kits
 from ..liberty import writer
 from ..liberty.header import Header, HeaderError, read_grids
-from ..spice import cache
+from ..spice import cache, pool
 from ..spec import Corner, Kit
 from . import heldout, input_power, limits, logic, reduced, timing
 from .arc import ArcRefinement, ArcResult, DeckRequest, check_capacitance
@@ -130,9 +130,9 @@ def measure_input_powers(setting: Setting, results: dict[str, CellResult], truth
     requests = [(name, request) for name, result in results.items()
                 for request in quiet_requests(result, truth[name], setting.header)]
     order = sorted(range(len(requests)), key=lambda index: -len(requests[index][1].index_1))
-    outcomes = dict(zip(order, Parallel(n_jobs=workers, backend="loky")(
-        delayed(input_power.measure)(setting, results[requests[index][0]].facts, requests[index][1],
-                                     cache_folder, runs) for index in order)))
+    outcomes = dict(zip(order, pool.raise_first(Parallel(n_jobs=workers, backend="loky")(
+        delayed(pool.guarded)(input_power.measure, setting, results[requests[index][0]].facts,
+                              requests[index][1], cache_folder, runs) for index in order))))
     for index, (name, request) in enumerate(requests):
         points, attempts = outcomes[index].value
         usage.add(outcomes[index], len(request.index_1), attempts)
@@ -177,8 +177,8 @@ def characterise(kit: Kit, corner: Corner, names: list[str], out: Path, workers:
     # Find functions, arcs and leakage
     usage = Usage() if usage is None else usage
     began = time.time()
-    outcomes = Parallel(n_jobs=workers, backend="loky")(
-        delayed(run_states)(setting, facts[name], cache_folder, runs) for name in everyone)
+    outcomes = pool.raise_first(Parallel(n_jobs=workers, backend="loky")(
+        delayed(pool.guarded)(run_states, setting, facts[name], cache_folder, runs) for name in everyone))
     for outcome in outcomes:
         usage.add(outcome)
     results = {}

@@ -10,7 +10,7 @@ from joblib import delayed
 from .. import kits
 from ..liberty.header import Header
 from ..liberty.model import POWER_TABLES, TIMING_TABLES
-from ..spice import cache, ngspice
+from ..spice import cache, ngspice, pool
 from ..spice.deck import number, render, template
 from ..spice.ngspice import NgspiceError
 from . import supply
@@ -346,9 +346,9 @@ def measure_jobs(parallel, jobs: list[DeckJob], cache_folder, runs, usage) -> li
     """Runs a deck a job in one pass of the joblib pool parallel, the longest first, adds
     each deck's cost to usage, and returns the points of each job in its order."""
     order = sorted(range(len(jobs)), key=lambda index: -len(jobs[index].points))
-    outcomes = dict(zip(order, parallel(
-        delayed(measure)(jobs[index].setting, jobs[index].cell, jobs[index].arc, jobs[index].state,
-                         jobs[index].points, jobs[index].seed, cache_folder, runs) for index in order)))
+    outcomes = dict(zip(order, pool.raise_first(parallel(
+        delayed(pool.guarded)(measure, jobs[index].setting, jobs[index].cell, jobs[index].arc, jobs[index].state,
+                              jobs[index].points, jobs[index].seed, cache_folder, runs) for index in order))))
     found = []
     for index, job in enumerate(jobs):
         usage.add(outcomes[index], len(job.points), outcomes[index].value.attempts)

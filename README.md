@@ -468,7 +468,9 @@ has not come within 0.5% of its rail before the second edge and at the end is ru
 process with twice the window, four attempts at most, and then fails the arc. A point's first window
 is three times the delay plus transition at the largest load already run, scaled by the load ratio
 (at least 2 ns). Every ngspice run has a watchdog of 20 times (6 s plus 0.1 s an analysis), and a run
-that reaches it fails. `char` prints what its runs cost: decks, points, transients, table points and
+that reaches it fails. A deck that fails lets the other decks of its pool finish, and their outputs
+stay in the cache; the command then fails with the error of the first failed deck in the pool's
+order. `char` prints what its runs cost: decks, points, transients, table points and
 ngspice CPU seconds.
 
 Every run folder gets its own `.spiceinit` and is the run's `HOME`, so a `~/.spiceinit` never reaches a
@@ -624,7 +626,7 @@ The package `src/ivory_span/` has one folder a concern. You will find the Libert
 | `pending.py` | the pending list reader, the accuracy gates and the checks of held-out and power records against the list |
 | `report.py` | the corner reports |
 | `kits/` | the one kit table (paths under the PDK root, pg pins, processes, Liberty folder) and the readers of the kit's SPICE netlist, Verilog and LEF |
-| `spice/` | running ngspice and reading its output, the reader of model files and `.spiceinit`, the cache and run folders, and the deck templates in `spice/decks/` |
+| `spice/` | running ngspice and reading its output, the reader of model files and `.spiceinit`, the cache and run folders, the pool jobs whose errors come back as values, and the deck templates in `spice/decks/` |
 | `liberty/` | the Liberty model (library, cell, pin, timing and internal_power groups, table), the kit header reader, the writer, the fragment reader and merge, and the parser of `function` and `when` expressions |
 | `characterise/` | truth tables and arcs, DC states and leakage, the timing deck and its reader, supply energy and its settle test, input pin power, grid refinement a round at a time, the reduced-supply limits and their closure check, held-out points, the pool of decks, the speed measurements, and the phases that fill the Liberty model |
 | `datasheet/` | the datasheet inputs and their checks, the error figures and the page |
